@@ -22,17 +22,10 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 build/xschem:
 	@mkdir -p $@
 
-# Regenerate the generated leaf cells and DAC array; the build reads the committed files
-.PHONY: schematics
-schematics:
-	@python3 generators/output_cells.py
-	@python3 generators/dac_cells.py
+# Regenerate the DAC array netlist; the build reads the committed file
+.PHONY: array
+array:
 	@python3 generators/dac_array.py
-
-# Regenerate the bench decks; the sign-off reads the committed files
-.PHONY: benches
-benches:
-	@python3 generators/benches.py
 
 clean:
 	rm -rf build

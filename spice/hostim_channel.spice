@@ -12,10 +12,10 @@
 + DIS0 DIS1 DIS2
 
 * Bias and trim
-xbias VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CMP_EN VBP VBPC VSW IB_CN IB_CMP VREF bias_gen
+xbias VDD VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CMP_EN VBP VBPC IB_CN IB_CMP VREF bias_gen
 
 * Unit array, idle units dump to ground
-xdac VDD VSS VBP VBPC VSW
+xdac VDD VSS VBP VBPC
 + RT0 RT1 RT2 RT3 RT4 RT5 RT6 RT7 RT8 RT9
 + RT10 RT11 RT12 RT13 RT14 RT15
 + CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7 CT8 CT9
