@@ -16,7 +16,7 @@ C {lab_pin.sym} 180 -40 0 0 {name=l2 lab=GATE}
 C {lab_pin.sym} 220 -10 0 0 {name=l3 lab=MID}
 C {lab_pin.sym} 220 -40 0 0 {name=l4 lab=ANODE}
 T {Leg resistor} 160 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 200 180 0 0 {name=R1 W=2 L=2.65 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 180 0 0 {name=R1 W=2.85 L=3.78 model=res_high_po spiceprefix=X mult=1}
 T {1.3 squares and two heads, 0.6 kOhm; the leg is 1 kOhm with the switch} 240 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 150 0 0 {name=l5 lab=MID}
 C {lab_pin.sym} 200 210 0 0 {name=l6 lab=CATH}

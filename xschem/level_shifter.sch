@@ -54,3 +54,9 @@ C {lab_pin.sym} 1120 10 0 0 {name=l25 lab=OUT}
 C {lab_pin.sym} 1080 40 0 0 {name=l26 lab=OUTB}
 C {lab_pin.sym} 1120 70 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1120 40 0 0 {name=l28 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -120 0 0 {name=M8 W=0.42 L=10 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1120 -150 0 0 {name=l29 lab=VDDH}
+C {lab_pin.sym} 1080 -120 0 0 {name=l30 lab=VDD}
+C {lab_pin.sym} 1120 -90 0 0 {name=l31 lab=OUTB}
+C {lab_pin.sym} 1120 -120 0 0 {name=l32 lab=VDDH}
+T {weak keeper, long L: full on while VDD is absent, a quarter of that with VDD up} 1140 -140 0 0 0.2 0.2 {}
