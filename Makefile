@@ -4,9 +4,9 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists clean test measure-test signoff channel pending
+.PHONY: all netlists layout clean test measure-test signoff channel pending
 
-all: netlists cosim
+all: netlists cosim layout
 
 # Netlist the leaf cells
 netlists: $(NETLISTS)
@@ -21,6 +21,17 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 
 build/xschem:
 	@mkdir -p $@
+
+# Draw the unit array
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/dac_array.gds
+
+build/layout/dac_array.gds: layout/dac_array.tcl
+	@echo "layout $<"
+	@mkdir -p build/layout
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "no layout from $<"; exit 1; }
 
 # Regenerate the DAC array netlist; the build reads the committed file
 .PHONY: array

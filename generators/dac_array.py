@@ -40,14 +40,6 @@ for i in range(ROWS):
         lines.append(f"x_r{i}_c{j} VDD VSS VBP VBPC row{i} {next_row} {column} IOUT DUMP unit_cell")
 lines.append("")
 
-# Estimate the wire loads
-lines.append("* Estimate wire loads")
-lines.append("* bias and output grids, 16 x 200 um of met1 at 0.1 fF/um")
-lines += [f"Cwire_{net.lower()} {net} VSS 0.32p" for net in ("VBP", "VBPC", "IOUT", "DUMP")]
-lines.append("* row lines, 400 um of met1 across two rows")
-lines += [f"Cwire_row{i} row{i} VSS 40f" for i in range(ROWS)]
-lines.append("* column lines, 200 um of met2")
-lines += [f"Cwire_column{j} column{j} VSS 20f" for j in range(COLUMNS - 1)]
 lines.append(".ends dac_array")
 
 Path("spice/dac_array.spice").write_text("\n".join(lines) + "\n")
