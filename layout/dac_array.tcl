@@ -341,8 +341,6 @@ for {set line 0} {$line < $lines} {incr line} {
     mark RT$line m1 [expr {$input - 0.13}] [expr {$y + 2.44}] [expr {$input + 0.13}] [expr {$y + 2.76}]
     rect m2 $output [expr {$y + $track(VBP) - 0.15}] $x [expr {$y + $track(VBP) + 0.15}]
     m2_m3 $x [expr {$y + $track(VBP)}]
-    set low $y
-    set high $y
     lappend taps [list $line RTI [lindex $row_slot $line]]
     if {$line > 0} { lappend taps [list $line RTN [lindex $row_slot [expr {$line - 1}]]] }
 }
