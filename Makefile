@@ -64,3 +64,7 @@ pending:
 # Run the whole channel at typical
 channel: all
 	signoff sim signoff/hostim.toml channel --corner tt
+
+# Picture of the array for the README
+doc/dac_array.png: build/layout/dac_array.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
