@@ -268,6 +268,7 @@ proc line_buffer {} {
 unit_cell unit_cell 0
 unit_cell unit_dummy 1
 lassign [line_buffer] buffer_input buffer_output
+puts "drew unit_cell, unit_dummy and line_buffer"
 
 # Place a cell with its origin at (x, y)
 proc place {cell x y} {
@@ -393,8 +394,6 @@ for {set line 0} {$line < $lines} {incr line} { lset line_of_slot [lindex $colum
 for {set slot 0} {$slot < $lines} {incr slot} {
     set line [lindex $line_of_slot $slot]
     set x [expr {$x0 + ($slot + 1) * $cell_width}]
-    set low [expr {$y0 + $cell_height}]
-    set high [expr {$y0 + ($slots - 1) * $cell_height}]
     rect m3 [expr {$x + $lane(IOUT) - 0.15}] $low [expr {$x + $lane(IOUT) + 0.15}] [expr {$iout_bus + 0.165}]
     rect m3 [expr {$x + $lane(DUMP) - 0.15}] $low [expr {$x + $lane(DUMP) + 0.15}] [expr {$dump_bus + 0.165}]
     m2_m3 [expr {$x + $lane(IOUT)}] $iout_bus
@@ -418,6 +417,7 @@ for {set slot 0} {$slot < $lines} {incr slot} {
     set input [expr {$bx + $buffer_input}]
     mark CT$line m1 [expr {$input - 0.13}] [expr {$buffer_y + 2.44}] [expr {$input + 0.13}] [expr {$buffer_y + 2.76}]
 }
+puts "routed rows, columns, bias and outputs"
 
 # Label the supplies, bias and outputs
 mark VDD m3 [expr {$vdd_bus - 0.5}] $bottom [expr {$vdd_bus + 0.5}] [expr {$bottom + 1.0}]
