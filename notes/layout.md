@@ -52,14 +52,23 @@ about the middle code instead of one that grows along the ramp.
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
-| LVS against `spice/dac_array.spice` | match |
-| Extraction, `parasitics = "c"` | passed |
+| LVS against `spice/dac_array.spice` | 3196 devices and 37 ports match |
+| Extraction, `parasitics = "c"` | 7,414 fF of wiring |
 | Area (`dac_array.area_um2`) | 38,565 um2 |
-| `array_walk` at tt, smallest step | 0.62 uA |
+| `array_walk`, smallest step at tt, ss_cold, ff_hot | 0.622, 0.615, 0.628 uA |
+| Planted fault `swapped_row_lines` | caught, smallest step -8.70, -8.60, -8.79 uA |
+| `fast_edge` at ss_cold on the extraction | 0.288 us |
 
-These come from `signoff run signoff/hostim_array.toml`. The estimated wire capacitors of the
-array netlist are gone, and `signoff/hostim.toml` simulates the extracted array in every bench that
-includes `spice/dac_array.spice`.
+These come from `signoff run signoff/hostim_array.toml` and from `signoff sim` of `fast_edge`.
+The walk row still fails as a row, because its bench also simulates `bias_gen`, `output_ref`,
+`cal_load` and `comparator`, which have no layout yet. The estimated wire capacitors of the array
+netlist are gone, and `signoff/hostim.toml` simulates the extracted array in every bench that
+includes `spice/dac_array.spice`. Signoff drops that file's own `dac_array` from such a deck, so the
+decks need no change. `unit_cell` stays in `library.cells`, because signoff reads it for the
+schematic of `dac_array`.
+
+The extracted wiring slows the full-scale edge: `fast_edge` settles in 0.288 us at ss_cold, against
+0.057 us with the estimated loads, and still well within its 1 us limit.
 
 ## Design failures
 
