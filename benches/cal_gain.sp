@@ -3,6 +3,7 @@ hostim calibration path against cathode 1
 .include spice/output_stage.spice
 
 vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
 * Reference current with a real source impedance
 iiref 0 iref 10u
 riref iref 0 1g
@@ -34,8 +35,9 @@ rirc irc vdd 50k
 vprobe vdd vdd_cal 0
 xload vdd_cal vcal vref 0 cal_load
 
-* Cathode 1 at VDDH - 2.17 V
-vcath1 cath1 0 {vddh - 2.17}
+* Cathode 1 into the electrode load, near VDDH - 2.17 V at full scale
+rload1 vddh load1 1.7k
+vcath1 load1 cath1 0
 vcath2 cath2 0 2
 vcath3 cath3 0 2
 vcath4 cath4 0 2
@@ -45,7 +47,7 @@ set wr_singlescale
 set wr_vecnames
 dc vsel 0 1 1
 let ical = i(vprobe)
-let icath = -i(vcath1)
+let icath = i(vcath1)
 wrdata gain.txt ical icath
 .endc
 .end

@@ -1,27 +1,45 @@
 hostim calibration trip point
+.include spice/output_stage.spice
+
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+vddh vddh 0 {vddh}
+vhi hi 0 {vdd}
 * Reference current with a real source impedance
 iiref 0 iref 10u
 riref iref 0 1g
 ciref iref 0 1p
 
-* Bias with the comparator enabled, TRIM 16
-xbias vdd 0 iref 0 0 0 0 en en vbp vbpc ib_cn ib_cmp vref bias_gen
-rvbp vbp vdd 1meg
-rcn ib_cn 0 100k
+* Bias at TRIM 16 with the comparator enabled
+xbias vdd 0 iref 0 0 0 0 hi hi vbp vbpc ib_cn ib_cmp vref bias_gen
 
-* Load, comparator and the swept full-scale current
+* Output stage in calibration, every group off
+* The swept current enters IOUT where the array hands over its cascoded current,
+* and the figure is read on the CAL line, so it does not rest on the sweep.
+isweep vdd iout dc 159.6u
+cwire_iout iout 0 0.2p
+xout vdd 0 iout ib_cn hi
++ 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0
++ cal_out cath1 cath2 cath3 cath4 output_stage
+rcath1 vddh cath1 1.7k
+rcath2 vddh cath2 1.7k
+rcath3 vddh cath3 1.7k
+rcath4 vddh cath4 1.7k
+
+* Calibration load and comparator, CAL current through a probe
+vprobe vcal cal_out 0
 xload vdd vcal vref 0 cal_load
-xcmp vdd 0 vcal vref en ib_cmp cmp comparator
-isweep vcal 0 dc 1.28m
+xcmp vdd 0 vcal vref hi ib_cmp cmp comparator
 
 .control
 set wr_singlescale
 set wr_vecnames
-dc isweep 1.24m 1.32m 0.25u
+dc isweep 156.8u 162.4u 0.05u
 let cmp = v(cmp)
 let vdd = v(vdd)
-wrdata trip.txt cmp vdd
+let ical = i(vprobe)
+wrdata trip.txt cmp vdd ical
 .endc
 .end

@@ -135,10 +135,10 @@ def channel(folder):
 
 
 def cal_path(folder):
-    table = read_table(os.path.join(folder, "trip.txt"), ["i-sweep", "cmp", "vdd"])
-    currents = table["i-sweep"]
-    if currents != sorted(currents):
-        raise figures.MeasureError("the sweep does not rise")
+    table = read_table(os.path.join(folder, "trip.txt"), ["i-sweep", "cmp", "vdd", "ical"])
+    currents = table["ical"]
+    if any(high <= low for low, high in zip(currents, currents[1:])):
+        raise figures.MeasureError("the CAL current does not rise along the sweep")
 
     # Trip where the comparator output falls
     falling = [-value for value in table["cmp"]]
@@ -153,7 +153,11 @@ def cal_gain(folder):
     calibration, cathode = table["ical"][0], table["icath"][1]
     if calibration <= 0 or cathode <= 0:
         raise figures.MeasureError("a path does not sink current")
-    return {"cal_vs_cathode_pct": (cathode / calibration - 1) * 100}
+    return {
+        "cal_vs_cathode_pct": (cathode / calibration - 1) * 100,
+        "full_scale_ma": cathode * 1e3,
+        "untrimmed_error_pct": (cathode / FULL_SCALE - 1) * 100,
+    }
 
 
 def group_match(folder):
@@ -168,7 +172,54 @@ def group_match(folder):
     return {"group_mismatch_pct": worst * 100}
 
 
+def trim_step(folder):
+    table = read_table(os.path.join(folder, "steps.txt"), ["v-sweep", "irow"])
+    codes = [round(value) for value in table["v-sweep"]]
+    if codes != list(range(32)):
+        raise figures.MeasureError("expected one point for each of the 32 trim codes")
+
+    # Steps of the unit current as a share of its value at TRIM 16
+    currents = table["irow"]
+    nominal = currents[16]
+    if nominal <= 0:
+        raise figures.MeasureError("the unit row does not source current")
+    steps = [(high - low) / nominal * 100 for low, high in zip(currents, currents[1:])]
+    return {
+        "step_max_pct": max(steps),
+        "step_min_pct": min(steps),
+        "range_low_pct": (currents[0] / nominal - 1) * 100,
+        "range_high_pct": (currents[31] / nominal - 1) * 100,
+    }
+
+
+def cal_settle(folder):
+    settled = read_table(os.path.join(folder, "settled.txt"), ["v-sweep", "vdiff"])
+    codes = [round(value) for value in settled["v-sweep"]]
+    if codes != list(range(15, 25)):
+        raise figures.MeasureError("expected the settled points of codes 15 to 24")
+    level = dict(zip(codes, settled["vdiff"]))
+
+    # One trim step at the comparator input, averaged over the codes held
+    step = abs(level[24] - level[16]) / 8
+    if step <= 0:
+        raise figures.MeasureError("the trim code does not move V(CAL) against V(REF)")
+
+    # Residue at each sampling edge, 1 ns before it
+    trials = read_table(os.path.join(folder, "trials.txt"), ["time", "vdiff", "cmp", "vdd"])
+    times = trials["time"]
+    result = {"step_mv": step * 1e3}
+    for number, (edge, code) in enumerate(((5.5e-6, 16), (9.5e-6, 24)), start=1):
+        if times[-1] < edge:
+            raise figures.MeasureError(f"the run ends before trial {number} is sampled")
+        sample = figures.interpolate(times, trials["vdiff"], edge - 1e-9)
+        result[f"trial{number}_residue_pct_step"] = abs(sample - level[code]) / step * 100
+    result["residue_pct_step"] = max(result["trial1_residue_pct_step"], result["trial2_residue_pct_step"])
+    return result
+
+
 BENCHES = {
+    "cal_settle": cal_settle,
+    "trim_step": trim_step,
     "group_match": group_match,
     "cal_path": cal_path,
     "cal_gain": cal_gain,

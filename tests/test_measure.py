@@ -290,22 +290,90 @@ def test_post_main_fails_without_data(tmp_path, monkeypatch, capsys):
 
 def test_cal_path_trip(tmp_path):
     target = 127.5 * 1.005 * 10e-6
-    currents = [target * (0.97 + 0.0002 * index) for index in range(301)]
+    sweep = [155e-6 + 0.05e-6 * index for index in range(201)]
+    currents = [8.0 * value for value in sweep]
     trip = target * 1.004
     cmp = [1.8 if current < trip else 0.0 for current in currents]
-    write_table(tmp_path / "trip.txt", {"i-sweep": currents, "cmp": cmp, "vdd": [1.8] * 301})
+    write_table(tmp_path / "trip.txt", {"i-sweep": sweep, "cmp": cmp, "vdd": [1.8] * 201, "ical": currents})
     assert post.cal_path(str(tmp_path))["trip_error_pct"] == pytest.approx(0.4, abs=0.03)
-    cmp = [0.0 if current < trip else 1.8 for current in currents]
-    write_table(tmp_path / "trip.txt", {"i-sweep": currents, "cmp": cmp, "vdd": [1.8] * 301})
+    trip = target * 0.996
+    cmp = [1.8 if current < trip else 0.0 for current in currents]
+    write_table(tmp_path / "trip.txt", {"i-sweep": sweep, "cmp": cmp, "vdd": [1.8] * 201, "ical": currents})
+    assert post.cal_path(str(tmp_path))["trip_error_pct"] == pytest.approx(-0.4, abs=0.03)
+
+
+def test_cal_path_fails_on_wrong_edge_or_falling_current(tmp_path):
+    sweep = [155e-6 + 0.05e-6 * index for index in range(201)]
+    currents = [8.0 * value for value in sweep]
+    cmp = [0.0 if current < 1.2814e-3 else 1.8 for current in currents]
+    write_table(tmp_path / "trip.txt", {"i-sweep": sweep, "cmp": cmp, "vdd": [1.8] * 201, "ical": currents})
     with pytest.raises(figures.MeasureError):
         post.cal_path(str(tmp_path))
+    cmp = [1.8 if current < 1.2814e-3 else 0.0 for current in currents]
+    write_table(tmp_path / "trip.txt", {"i-sweep": sweep, "cmp": cmp, "vdd": [1.8] * 201, "ical": currents[::-1]})
+    with pytest.raises(figures.MeasureError):
+        post.cal_path(str(tmp_path))
+    (tmp_path / "trip.txt").write_text("i-sweep cmp vdd\n1 2 3\n")
+    with pytest.raises(TableError):
+        post.cal_path(str(tmp_path))
+
+
+def trim_currents(steps):
+    currents = [8.4e-6]
+    for step in steps:
+        currents.append(currents[-1] + step)
+    return currents
+
+
+def test_trim_step_known_steps_either_order(tmp_path):
+    steps = [0.1e-6] * 31
+    steps[15] = 0.13e-6
+    steps[7] = 0.05e-6
+    currents = trim_currents(steps)
+    write_table(tmp_path / "steps.txt", {"v-sweep": list(range(32)), "irow": currents})
+    result = post.trim_step(str(tmp_path))
+    nominal = currents[16]
+    assert result["step_max_pct"] == pytest.approx(0.13e-6 / nominal * 100)
+    assert result["step_min_pct"] == pytest.approx(0.05e-6 / nominal * 100)
+    assert result["range_low_pct"] == pytest.approx((8.4e-6 / nominal - 1) * 100)
+    assert result["range_high_pct"] == pytest.approx((currents[31] / nominal - 1) * 100)
+    steps[15], steps[7] = 0.05e-6, 0.13e-6
+    write_table(tmp_path / "steps.txt", {"v-sweep": list(range(32)), "irow": trim_currents(steps)})
+    swapped = post.trim_step(str(tmp_path))
+    assert swapped["step_max_pct"] == pytest.approx(0.13e-6 / trim_currents(steps)[16] * 100)
+    assert swapped["step_min_pct"] == pytest.approx(0.05e-6 / trim_currents(steps)[16] * 100)
+
+
+def test_trim_step_catches_a_falling_step(tmp_path):
+    steps = [0.1e-6] * 31
+    steps[15] = -0.02e-6
+    write_table(tmp_path / "steps.txt", {"v-sweep": list(range(32)), "irow": trim_currents(steps)})
+    assert post.trim_step(str(tmp_path))["step_min_pct"] < 0
+
+
+def test_trim_step_fails_on_missing_codes_or_no_current(tmp_path):
+    currents = trim_currents([0.1e-6] * 31)
+    write_table(tmp_path / "steps.txt", {"v-sweep": list(range(31)), "irow": currents[:31]})
+    with pytest.raises(figures.MeasureError):
+        post.trim_step(str(tmp_path))
+    write_table(tmp_path / "steps.txt", {"v-sweep": list(range(32)), "irow": [-value for value in currents]})
+    with pytest.raises(figures.MeasureError):
+        post.trim_step(str(tmp_path))
+    (tmp_path / "steps.txt").write_text("v-sweep\n0\n")
+    with pytest.raises(TableError):
+        post.trim_step(str(tmp_path))
 
 
 def test_cal_gain_either_order(tmp_path):
     write_table(tmp_path / "gain.txt", {"v-sweep": [0, 1], "ical": [1.275e-3, 0.0], "icath": [0.0, 1.2814e-3]})
-    assert post.cal_gain(str(tmp_path))["cal_vs_cathode_pct"] == pytest.approx(0.5, abs=0.01)
+    result = post.cal_gain(str(tmp_path))
+    assert result["cal_vs_cathode_pct"] == pytest.approx(0.5, abs=0.01)
+    assert result["untrimmed_error_pct"] == pytest.approx(0.5012, abs=0.001)
+    assert result["full_scale_ma"] == pytest.approx(1.2814)
     write_table(tmp_path / "gain.txt", {"v-sweep": [0, 1], "ical": [1.2814e-3, 0.0], "icath": [0.0, 1.275e-3]})
-    assert post.cal_gain(str(tmp_path))["cal_vs_cathode_pct"] == pytest.approx(-0.4994, abs=0.01)
+    result = post.cal_gain(str(tmp_path))
+    assert result["cal_vs_cathode_pct"] == pytest.approx(-0.4994, abs=0.01)
+    assert result["untrimmed_error_pct"] == pytest.approx(0.0, abs=1e-9)
     write_table(tmp_path / "gain.txt", {"v-sweep": [0], "ical": [1.275e-3], "icath": [0.0]})
     with pytest.raises(figures.MeasureError):
         post.cal_gain(str(tmp_path))

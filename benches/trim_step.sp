@@ -1,0 +1,55 @@
+hostim trim DAC steps
+vdd vdd 0 {vdd}
+vhi hi 0 {vdd}
+* Reference current with a real source impedance
+iiref 0 iref 10u
+riref iref 0 1g
+ciref iref 0 1p
+
+* Decode the swept code into the five trim lines
+* Each line enters through 1 kOhm, the output impedance of a logic driver.
+vcode code 0 0
+btrim0 trim0_drive 0 v = {vdd} * (v(code) / 2 - floor(v(code) / 2 + 1e-6) > 0.25 ? 1 : 0)
+btrim1 trim1_drive 0 v = {vdd} * (v(code) / 4 - floor(v(code) / 4 + 1e-6) > 0.375 ? 1 : 0)
+btrim2 trim2_drive 0 v = {vdd} * (v(code) / 8 - floor(v(code) / 8 + 1e-6) > 0.4375 ? 1 : 0)
+btrim3 trim3_drive 0 v = {vdd} * (v(code) / 16 - floor(v(code) / 16 + 1e-6) > 0.46875 ? 1 : 0)
+btrim4 trim4_drive 0 v = {vdd} * (v(code) > 15.5 ? 1 : 0)
+rtrim0 trim0_drive trim0 1k
+rtrim1 trim1_drive trim1 1k
+rtrim2 trim2_drive trim2 1k
+rtrim3 trim3_drive trim3 1k
+rtrim4 trim4_drive trim4 1k
+
+* Bias as during calibration, comparator and reference branch enabled
+xbias vdd 0 iref trim0 trim1 trim2 trim3 trim4 hi vbp vbpc ib_cn ib_cmp vref bias_gen
+xload vdd vcal vref 0 cal_load
+xcmp vdd 0 vcal vref hi ib_cmp cmp comparator
+
+* One row of unit sources, all on, into the mirror reference
+xunit0 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit1 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit2 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit3 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit4 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit5 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit6 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit7 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit8 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit9 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit10 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit11 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit12 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit13 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit14 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+xunit15 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
+vprobe row iout 0
+xref 0 iout ib_cn output_ref
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vcode 0 31 1
+let irow = i(vprobe)
+wrdata steps.txt irow
+.endc
+.end
