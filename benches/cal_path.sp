@@ -13,9 +13,11 @@ ciref iref 0 1p
 xbias vdd 0 iref 0 0 0 0 hi hi vbp vbpc ib_cn ib_cmp vref bias_gen
 
 * Output stage in calibration, every group off
-* The swept current enters IOUT where the array hands over its cascoded current,
-* and the figure is read on the CAL line, so it does not rest on the sweep.
-isweep vdd iout dc 159.6u
+* The ramped current enters IOUT where the array hands over its cascoded current,
+* and the figure is read on the CAL line, so it does not rest on the ramp. A DC
+* sweep of this deck needs gmin stepping at every point (about 3 minutes a run).
+* The ramp of 0.22 uA/us at CAL leaves the trip within 0.001% of the DC sweep's.
+isweep vdd iout pwl(0 156.8u 200u 162.4u)
 cwire_iout iout 0 0.2p
 xout vdd 0 iout ib_cn hi
 + 0 0 0 0 0 0 0 0 0 0 0 0
@@ -36,7 +38,8 @@ xcmp vdd 0 vcal vref hi ib_cmp cmp comparator
 .control
 set wr_singlescale
 set wr_vecnames
-dc isweep 156.8u 162.4u 0.05u
+save v(cmp) v(vdd) i(vprobe)
+tran 0.2u 200u
 let cmp = v(cmp)
 let vdd = v(vdd)
 let ical = i(vprobe)

@@ -135,14 +135,15 @@ def channel(folder):
 
 
 def cal_path(folder):
-    table = read_table(os.path.join(folder, "trip.txt"), ["i-sweep", "cmp", "vdd", "ical"])
+    table = read_table(os.path.join(folder, "trip.txt"), ["time", "cmp", "vdd", "ical"])
     currents = table["ical"]
-    if any(high <= low for low, high in zip(currents, currents[1:])):
-        raise figures.MeasureError("the CAL current does not rise along the sweep")
+    if currents[-1] <= currents[0]:
+        raise figures.MeasureError("the CAL current does not rise along the ramp")
 
     # Trip where the comparator output falls
     falling = [-value for value in table["cmp"]]
-    trip = figures.first_rise(currents, falling, -table["vdd"][0] / 2)
+    trip_time = figures.first_rise(table["time"], falling, -table["vdd"][0] / 2)
+    trip = figures.interpolate(table["time"], currents, trip_time)
     return {"trip_error_pct": (trip / (127.5 * HALF_STEP_SHARE * IREF) - 1) * 100}
 
 

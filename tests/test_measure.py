@@ -290,30 +290,30 @@ def test_post_main_fails_without_data(tmp_path, monkeypatch, capsys):
 
 def test_cal_path_trip(tmp_path):
     target = 127.5 * 1.005 * 10e-6
-    sweep = [155e-6 + 0.05e-6 * index for index in range(201)]
-    currents = [8.0 * value for value in sweep]
+    sweep = [1e-6 * index for index in range(201)]
+    currents = [8.0 * (155e-6 + 0.05e-6 * index) for index in range(201)]
     trip = target * 1.004
     cmp = [1.8 if current < trip else 0.0 for current in currents]
-    write_table(tmp_path / "trip.txt", {"i-sweep": sweep, "cmp": cmp, "vdd": [1.8] * 201, "ical": currents})
+    write_table(tmp_path / "trip.txt", {"time": sweep, "cmp": cmp, "vdd": [1.8] * 201, "ical": currents})
     assert post.cal_path(str(tmp_path))["trip_error_pct"] == pytest.approx(0.4, abs=0.03)
     trip = target * 0.996
     cmp = [1.8 if current < trip else 0.0 for current in currents]
-    write_table(tmp_path / "trip.txt", {"i-sweep": sweep, "cmp": cmp, "vdd": [1.8] * 201, "ical": currents})
+    write_table(tmp_path / "trip.txt", {"time": sweep, "cmp": cmp, "vdd": [1.8] * 201, "ical": currents})
     assert post.cal_path(str(tmp_path))["trip_error_pct"] == pytest.approx(-0.4, abs=0.03)
 
 
 def test_cal_path_fails_on_wrong_edge_or_falling_current(tmp_path):
-    sweep = [155e-6 + 0.05e-6 * index for index in range(201)]
-    currents = [8.0 * value for value in sweep]
+    sweep = [1e-6 * index for index in range(201)]
+    currents = [8.0 * (155e-6 + 0.05e-6 * index) for index in range(201)]
     cmp = [0.0 if current < 1.2814e-3 else 1.8 for current in currents]
-    write_table(tmp_path / "trip.txt", {"i-sweep": sweep, "cmp": cmp, "vdd": [1.8] * 201, "ical": currents})
+    write_table(tmp_path / "trip.txt", {"time": sweep, "cmp": cmp, "vdd": [1.8] * 201, "ical": currents})
     with pytest.raises(figures.MeasureError):
         post.cal_path(str(tmp_path))
     cmp = [1.8 if current < 1.2814e-3 else 0.0 for current in currents]
-    write_table(tmp_path / "trip.txt", {"i-sweep": sweep, "cmp": cmp, "vdd": [1.8] * 201, "ical": currents[::-1]})
+    write_table(tmp_path / "trip.txt", {"time": sweep, "cmp": cmp, "vdd": [1.8] * 201, "ical": currents[::-1]})
     with pytest.raises(figures.MeasureError):
         post.cal_path(str(tmp_path))
-    (tmp_path / "trip.txt").write_text("i-sweep cmp vdd\n1 2 3\n")
+    (tmp_path / "trip.txt").write_text("time cmp vdd\n1 2 3\n")
     with pytest.raises(TableError):
         post.cal_path(str(tmp_path))
 
@@ -392,3 +392,37 @@ def test_group_match_either_order(tmp_path):
     write_table(tmp_path / "groups.txt", {"v-sweep": sweep, **diagonal})
     with pytest.raises(figures.MeasureError):
         post.group_match(str(tmp_path))
+
+
+def write_settle(path, first, second, codes=range(15, 25), stop=9.6e-6):
+    codes = list(codes)
+    write_table(path / "settled.txt", {"v-sweep": codes, "vdiff": [1e-3 - 5e-3 * (code - 16) for code in codes]})
+    times = [index * 10e-9 for index in range(int(round(stop / 10e-9)) + 1)]
+    vdiff = [1e-3 + first if time < 5.505e-6 else -39e-3 + second for time in times]
+    write_table(path / "trials.txt", {"time": times, "vdiff": vdiff, "cmp": [1.8] * len(times), "vdd": [1.8] * len(times)})
+
+
+def test_cal_settle_known_residues_either_order(tmp_path):
+    write_settle(tmp_path, 0.5e-3, -0.25e-3)
+    result = post.cal_settle(str(tmp_path))
+    assert result["step_mv"] == pytest.approx(5.0)
+    assert result["trial1_residue_pct_step"] == pytest.approx(10.0, rel=1e-3)
+    assert result["trial2_residue_pct_step"] == pytest.approx(5.0, rel=1e-3)
+    assert result["residue_pct_step"] == pytest.approx(10.0, rel=1e-3)
+    write_settle(tmp_path, -0.25e-3, 0.5e-3)
+    result = post.cal_settle(str(tmp_path))
+    assert result["trial1_residue_pct_step"] == pytest.approx(5.0, rel=1e-3)
+    assert result["residue_pct_step"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_cal_settle_fails_on_short_run_or_missing_codes(tmp_path):
+    write_settle(tmp_path, 0.0, 0.0, stop=8e-6)
+    with pytest.raises(figures.MeasureError):
+        post.cal_settle(str(tmp_path))
+    write_settle(tmp_path, 0.0, 0.0, codes=range(16, 25))
+    with pytest.raises(figures.MeasureError):
+        post.cal_settle(str(tmp_path))
+    (tmp_path / "trials.txt").write_text("time vdiff\n0 0\n")
+    write_table(tmp_path / "settled.txt", {"v-sweep": list(range(15, 25)), "vdiff": [0.0] * 10})
+    with pytest.raises(figures.MeasureError):
+        post.cal_settle(str(tmp_path))

@@ -37,13 +37,13 @@ C {lab_pin.sym} 1380 0 0 0 {name=l10 lab=IREF}
 C {lab_pin.sym} 1420 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 1420 0 0 0 {name=l12 lab=VSS}
 T {0.16 IREF for the trim reference} 1440 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=Mtrim_turn_diode W=2 L=8 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=Mtrim_turn_diode W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 1980 0 0 0 {name=l14 lab=trim_feed}
 C {lab_pin.sym} 2020 30 0 0 {name=l15 lab=trim_feed}
 C {lab_pin.sym} 2020 0 0 0 {name=l16 lab=VDD}
-T {turns the feed toward the trim diode} 2040 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=Mtrim_turn W=2 L=8 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {turns the feed toward the trim diode; W/L 2 leaves the feed 0.5 V at ss_cold} 2040 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=Mtrim_turn W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 180 300 0 0 {name=l18 lab=trim_feed}
 C {lab_pin.sym} 220 330 0 0 {name=l19 lab=trim_gate}
