@@ -14,55 +14,21 @@ ciref iref 0 1p
 
 * Calibration lines in the controller's order, clock edges at 0.5 us and every 1 us
 * CAL and CMP_EN rise on the first edge, every RT and CT line on the next, and CMP is
-* sampled 4 clocks later. The DC values hold the lines as during the search.
-vcal_line cal_drv 0 dc {vdd} pwl(0 0 0.5u 0 0.501u {vdd})
-vcmp_en_line cmp_en_drv 0 dc {vdd} pwl(0 0 0.5u 0 0.501u {vdd})
-vunits_line units_drv 0 dc {vdd} pwl(0 0 1.5u 0 1.501u {vdd})
+* sampled 4 clocks later, at 5.5 us (TRIM 16) and 9.5 us (TRIM 24). TRIM 24 is then
+* held to 19.5 us and TRIM 16 to 29.5 us, which gives both codes' settled levels.
+* A DC sweep of the settled codes fell back to a transient operating point at every
+* code (about 90 s each).
+vcal_step cal_drv 0 pwl(0 0 0.5u 0 0.501u {vdd})
+vunits_step units_drv 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rcal cal_drv cal 1k
-rcmp_en cmp_en_drv cmp_en 1k
-rrt0 units_drv rt0 1k
-rrt1 units_drv rt1 1k
-rrt2 units_drv rt2 1k
-rrt3 units_drv rt3 1k
-rrt4 units_drv rt4 1k
-rrt5 units_drv rt5 1k
-rrt6 units_drv rt6 1k
-rrt7 units_drv rt7 1k
-rrt8 units_drv rt8 1k
-rrt9 units_drv rt9 1k
-rrt10 units_drv rt10 1k
-rrt11 units_drv rt11 1k
-rrt12 units_drv rt12 1k
-rrt13 units_drv rt13 1k
-rrt14 units_drv rt14 1k
-rrt15 units_drv rt15 1k
-rct0 units_drv ct0 1k
-rct1 units_drv ct1 1k
-rct2 units_drv ct2 1k
-rct3 units_drv ct3 1k
-rct4 units_drv ct4 1k
-rct5 units_drv ct5 1k
-rct6 units_drv ct6 1k
-rct7 units_drv ct7 1k
-rct8 units_drv ct8 1k
-rct9 units_drv ct9 1k
-rct10 units_drv ct10 1k
-rct11 units_drv ct11 1k
-rct12 units_drv ct12 1k
-rct13 units_drv ct13 1k
-rct14 units_drv ct14 1k
+rcmp_en cal_drv cmp_en 1k
 
-* Trim lines from the code, TRIM3 also from the first decision at 5.5 us
-vcode code 0 16
-vdecide decide 0 dc 0 pwl(0 0 5.5u 0 5.501u {vdd})
-btrim0 trim0_drv 0 v = {vdd} * (v(code) / 2 - floor(v(code) / 2 + 1e-6) > 0.25 ? 1 : 0)
-btrim1 trim1_drv 0 v = {vdd} * (v(code) / 4 - floor(v(code) / 4 + 1e-6) > 0.375 ? 1 : 0)
-btrim2 trim2_drv 0 v = {vdd} * (v(code) / 8 - floor(v(code) / 8 + 1e-6) > 0.4375 ? 1 : 0)
-btrim3 trim3_drv 0 v = {vdd} * (v(code) / 16 - floor(v(code) / 16 + 1e-6) > 0.46875 || v(decide) > {vdd / 2} ? 1 : 0)
-btrim4 trim4_drv 0 v = {vdd} * (v(code) > 15.5 ? 1 : 0)
-rtrim0 trim0_drv trim0 1k
-rtrim1 trim1_drv trim1 1k
-rtrim2 trim2_drv trim2 1k
+* Trim lines, TRIM3 set by the first decision and cleared again at 19.5 us
+vtrim4 trim4_drv 0 {vdd}
+vtrim3 trim3_drv 0 pwl(0 0 5.5u 0 5.501u {vdd} 19.5u {vdd} 19.501u 0)
+rtrim0 0 trim0 1k
+rtrim1 0 trim1 1k
+rtrim2 0 trim2 1k
 rtrim3 trim3_drv trim3 1k
 rtrim4 trim4_drv trim4 1k
 
@@ -86,14 +52,9 @@ rcath4 cath4 vddh 10k
 set wr_singlescale
 set wr_vecnames
 
-* Settle every trim code the first two trials can hold
-dc vcode 15 24 1
-let vdiff = v(xchan.vcal) - v(xchan.vref)
-wrdata settled.txt vdiff
-
-* Run the first two trials
+* Run both trials and hold the settled codes
 save v(vdd) v(xchan.vcal) v(xchan.vref) v(cmp) v(trim3)
-tran 10n 9.6u
+tran 10n 29.6u
 let vdiff = v(xchan.vcal) - v(xchan.vref)
 let vdd = v(vdd)
 let cmp = v(cmp)

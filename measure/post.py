@@ -194,29 +194,30 @@ def trim_step(folder):
 
 
 def cal_settle(folder):
-    settled = read_table(os.path.join(folder, "settled.txt"), ["v-sweep", "vdiff"])
-    codes = [round(value) for value in settled["v-sweep"]]
-    if codes != list(range(15, 25)):
-        raise figures.MeasureError("expected the settled points of codes 15 to 24")
-    level = dict(zip(codes, settled["vdiff"]))
+    trials = read_table(os.path.join(folder, "trials.txt"), ["time", "vdiff", "cmp", "vdd"])
+    times, vdiff = trials["time"], trials["vdiff"]
+    if times[-1] < 29.5e-6:
+        raise figures.MeasureError("the run ends before TRIM 16 is held to 29.5 us")
 
-    # One trim step at the comparator input, averaged over the codes held
-    step = abs(level[24] - level[16]) / 8
+    # Settled levels at the end of each hold, 1 ns before the next edge
+    def level(at):
+        return figures.interpolate(times, vdiff, at - 1e-9)
+
+    settled = {24: level(19.5e-6), 16: level(29.5e-6)}
+    step = abs(settled[24] - settled[16]) / 8
     if step <= 0:
         raise figures.MeasureError("the trim code does not move V(CAL) against V(REF)")
-
-    # Residue at each sampling edge, 1 ns before it
-    trials = read_table(os.path.join(folder, "trials.txt"), ["time", "vdiff", "cmp", "vdd"])
-    times = trials["time"]
     result = {"step_mv": step * 1e3}
-    for number, (edge, code) in enumerate(((5.5e-6, 16), (9.5e-6, 24)), start=1):
-        if times[-1] < edge:
-            raise figures.MeasureError(f"the run ends before trial {number} is sampled")
-        sample = figures.interpolate(times, trials["vdiff"], edge - 1e-9)
-        result[f"trial{number}_residue_pct_step"] = abs(sample - level[code]) / step * 100
-    result["residue_pct_step"] = max(result["trial1_residue_pct_step"], result["trial2_residue_pct_step"])
-    return result
 
+    # Residue at each sampling edge against the settled level of its code
+    for number, (edge, code) in enumerate(((5.5e-6, 16), (9.5e-6, 24)), start=1):
+        result[f"trial{number}_residue_pct_step"] = abs(level(edge) - settled[code]) / step * 100
+    result["residue_pct_step"] = max(result["trial1_residue_pct_step"], result["trial2_residue_pct_step"])
+
+    # Drift over the last 2 us of each hold, to show the levels are settled
+    drift = max(abs(level(19.5e-6) - level(17.5e-6)), abs(level(29.5e-6) - level(27.5e-6)))
+    result["hold_drift_pct_step"] = drift / step * 100
+    return result
 
 BENCHES = {
     "cal_settle": cal_settle,

@@ -394,12 +394,21 @@ def test_group_match_either_order(tmp_path):
         post.group_match(str(tmp_path))
 
 
-def write_settle(path, first, second, codes=range(15, 25), stop=9.6e-6):
-    codes = list(codes)
-    write_table(path / "settled.txt", {"v-sweep": codes, "vdiff": [1e-3 - 5e-3 * (code - 16) for code in codes]})
+def write_settle(path, first, second, stop=29.6e-6):
     times = [index * 10e-9 for index in range(int(round(stop / 10e-9)) + 1)]
-    vdiff = [1e-3 + first if time < 5.505e-6 else -39e-3 + second for time in times]
-    write_table(path / "trials.txt", {"time": times, "vdiff": vdiff, "cmp": [1.8] * len(times), "vdd": [1.8] * len(times)})
+
+    # TRIM 16 settles at 1 mV, TRIM 24 at -39 mV, a step of 5 mV
+    def vdiff(time):
+        if time < 5.505e-6:
+            return 1e-3 + first
+        if time < 9.505e-6:
+            return -39e-3 + second
+        if time < 19.505e-6:
+            return -39e-3
+        return 1e-3
+
+    write_table(path / "trials.txt", {"time": times, "vdiff": [vdiff(time) for time in times],
+                                      "cmp": [1.8] * len(times), "vdd": [1.8] * len(times)})
 
 
 def test_cal_settle_known_residues_either_order(tmp_path):
@@ -409,20 +418,21 @@ def test_cal_settle_known_residues_either_order(tmp_path):
     assert result["trial1_residue_pct_step"] == pytest.approx(10.0, rel=1e-3)
     assert result["trial2_residue_pct_step"] == pytest.approx(5.0, rel=1e-3)
     assert result["residue_pct_step"] == pytest.approx(10.0, rel=1e-3)
+    assert result["hold_drift_pct_step"] == pytest.approx(0.0, abs=1e-6)
     write_settle(tmp_path, -0.25e-3, 0.5e-3)
     result = post.cal_settle(str(tmp_path))
     assert result["trial1_residue_pct_step"] == pytest.approx(5.0, rel=1e-3)
     assert result["residue_pct_step"] == pytest.approx(10.0, rel=1e-3)
 
 
-def test_cal_settle_fails_on_short_run_or_missing_codes(tmp_path):
-    write_settle(tmp_path, 0.0, 0.0, stop=8e-6)
+def test_cal_settle_fails_on_short_run_or_no_step(tmp_path):
+    write_settle(tmp_path, 0.0, 0.0, stop=25e-6)
     with pytest.raises(figures.MeasureError):
         post.cal_settle(str(tmp_path))
-    write_settle(tmp_path, 0.0, 0.0, codes=range(16, 25))
+    times = [index * 10e-9 for index in range(2961)]
+    write_table(tmp_path / "trials.txt", {"time": times, "vdiff": [0.0] * 2961, "cmp": [0.0] * 2961, "vdd": [1.8] * 2961})
     with pytest.raises(figures.MeasureError):
         post.cal_settle(str(tmp_path))
     (tmp_path / "trials.txt").write_text("time vdiff\n0 0\n")
-    write_table(tmp_path / "settled.txt", {"v-sweep": list(range(15, 25)), "vdiff": [0.0] * 10})
-    with pytest.raises(figures.MeasureError):
+    with pytest.raises(TableError):
         post.cal_settle(str(tmp_path))

@@ -12,8 +12,9 @@ clamps near ground at ss_cold and tt and lifts VSW at ff_hot, where the switch V
 The first PMOS reference was one W = 24 um device standing for 16 units of W = 1.5 um. The
 narrow-width shift of the kit's pfet made full scale 207 uA instead of 149 uA (+39%).
 Fix: the reference is 16 separate unit sources under 16 unit cascodes. The NMOS trim mirror
-is built from one unit (W/L = 2/10, 4% of IREF) in parallel and in series (1% is four units
-in series, 2% two, 16% four in parallel), so no ratio rests on the width of a narrow device.
+is built from one unit (W/L = 1/20, 4% of IREF) in parallel, and the trim bits from parallel
+units on a 1% reference, so no ratio rests on the width of a narrow device. The trim DAC is
+described in the calibration notes.
 
 ## Code sweep is slow
 A 256-point DC sweep of the array takes about 35 Newton iterations a point, because each step
@@ -29,7 +30,6 @@ Fix: the deck sets `.options klu` (about 2x). rshunt and vntol did not cut the i
   Its recovery after a full-scale code step has not been simulated.
 - The cascode Vds is 0.19 V at ss_cold at full scale. A shorter switch (L = 0.35 um) would
   lower the switch node from 1.14 V and give the cascode more room.
-- The IRC copy reads 0.99976 to 1.0075 of the received IREF over 10 tt mismatch samples
-  (sigma 0.28%), against 0.1% in the budget. The 25-unit diode and copy (500 um2 each) run
-  near weak inversion at 10 uA, where gm/I is about 20 /V, so the area needed for 0.1% is
-  several times larger, or the devices must run at a higher Vov.
+- The IRC copy read 0.99976 to 1.0075 of the received IREF over 10 tt mismatch samples
+  (sigma 0.28%) with 2/10 units near weak inversion. It now uses 1/20 units (see the
+  calibration notes).
