@@ -22,6 +22,37 @@ vcal_step cal_drv 0 pwl(0 0 0.5u 0 0.501u {vdd})
 vunits_step units_drv 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rcal cal_drv cal 1k
 rcmp_en cal_drv cmp_en 1k
+rrt0 units_drv rt0 1k
+rrt1 units_drv rt1 1k
+rrt2 units_drv rt2 1k
+rrt3 units_drv rt3 1k
+rrt4 units_drv rt4 1k
+rrt5 units_drv rt5 1k
+rrt6 units_drv rt6 1k
+rrt7 units_drv rt7 1k
+rrt8 units_drv rt8 1k
+rrt9 units_drv rt9 1k
+rrt10 units_drv rt10 1k
+rrt11 units_drv rt11 1k
+rrt12 units_drv rt12 1k
+rrt13 units_drv rt13 1k
+rrt14 units_drv rt14 1k
+rrt15 units_drv rt15 1k
+rct0 units_drv ct0 1k
+rct1 units_drv ct1 1k
+rct2 units_drv ct2 1k
+rct3 units_drv ct3 1k
+rct4 units_drv ct4 1k
+rct5 units_drv ct5 1k
+rct6 units_drv ct6 1k
+rct7 units_drv ct7 1k
+rct8 units_drv ct8 1k
+rct9 units_drv ct9 1k
+rct10 units_drv ct10 1k
+rct11 units_drv ct11 1k
+rct12 units_drv ct12 1k
+rct13 units_drv ct13 1k
+rct14 units_drv ct14 1k
 
 * Trim lines, TRIM3 set by the first decision and cleared again at 19.5 us
 vtrim4 trim4_drv 0 {vdd}

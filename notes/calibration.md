@@ -31,14 +31,14 @@ from `cal_gain`.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest trim step, 30 samples, mean + 3 sigma | 1.12% | | |
-| Smallest trim step, 30 samples, mean - 3 sigma | 0.79% | | |
-| Trim step without mismatch | 0.99 to 1.01% | 0.96 to 0.98% | 0.996 to 0.999% |
-| Trim range without mismatch | -15.9% to +14.9% | -15.5% to +14.4% | -16.0% to +14.9% |
+| Largest trim step, 30 samples, mean + 3 sigma | 1.15% | | |
+| Smallest trim step, 30 samples, mean - 3 sigma | 0.77% | | |
+| Trim step without mismatch | 0.99% | 0.96 to 0.98% | 1.00 to 1.01% |
+| Trim range without mismatch | -15.9% to +14.9% | -15.5% to +14.4% | -16.1% to +15.1% |
 | Trip against 127.5 x 1.005 IREF, 30 samples | mean -0.07%, sigma 0.185% | | |
-| Full scale at TRIM 16 into 1.7 kOhm | 1.2651 mA | 1.2480 mA | 1.2779 mA |
-| Untrimmed error | -0.78% | -2.12% | +0.22% |
-| Cathode 1 against CAL | 0.063% | 0.061% | 0.097% |
+| Full scale at TRIM 16 into 1.7 kOhm | 1.2672 mA | 1.2480 mA | 1.2800 mA |
+| Untrimmed error | -0.61% | -2.12% | +0.39% |
+| Cathode 1 against CAL | 0.063% | 0.061% | 0.096% |
 
 ## Trim budget
 
@@ -48,13 +48,13 @@ calibration path as a root sum square, because the two are independent.
 
 | Term | Source | Budget |
 |---|---|---|
-| Quantisation, rounded search | half the largest step, `trim_step_max` | 0.56% |
+| Quantisation, rounded search | half the largest step, `trim_step_max` | 0.57% |
 | Trial settling | under 10% of a step at the sampling edge, `cal_trial_settling` | 0.10% |
 | Calibration path (comparator offset, R_ref to R_d ratio, IREF copy) | `cal_path_mismatch` | 0.63% |
 | Cathode 1 against CAL | `cal_vs_cathode`, every corner | 0.10% |
-| Cathode 1 total | | 1.39% |
+| Cathode 1 total | | 1.40% |
 | Groups, root sum square with the calibration path | `group_match` at its 0.9% limit | +0.47% |
-| Any cathode total | | 1.86% |
+| Any cathode total | | 1.87% |
 
 ## Design failures met
 
