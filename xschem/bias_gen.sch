@@ -24,7 +24,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=IREF}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-T {IREF diode, 25 units of 0.04 IREF; 1/20 for Vov near 0.2 V} 240 -20 0 0 0.2 0.2 {}
+T {IREF diode, 25 units of 0.04 IREF, 1/20 for a Vov near 0.2 V} 240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mtrim_base[20:0] W=1 L=20 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l5 lab=VBP}
 C {lab_pin.sym} 780 0 0 0 {name=l6 lab=IREF}
@@ -42,13 +42,13 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 1980 0 0 0 {name=l14 lab=trim_feed}
 C {lab_pin.sym} 2020 30 0 0 {name=l15 lab=trim_feed}
 C {lab_pin.sym} 2020 0 0 0 {name=l16 lab=VDD}
-T {turns the feed toward the trim diode; W/L 2 leaves the feed 0.5 V at ss_cold} 2040 -20 0 0 0.2 0.2 {}
+T {turns the feed toward the trim diode, W/L = 2 leaves the feed 0.5 V at ss_cold} 2040 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=Mtrim_turn W=4 L=2 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 180 300 0 0 {name=l18 lab=trim_feed}
 C {lab_pin.sym} 220 330 0 0 {name=l19 lab=trim_gate}
 C {lab_pin.sym} 220 300 0 0 {name=l20 lab=VDD}
-T {1:1; its error scales every step alike} 240 280 0 0 0.2 0.2 {}
+T {1:1, its error scales every step alike} 240 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=Mtrim_diode[15:0] W=1 L=20 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l21 lab=trim_gate}
 C {lab_pin.sym} 780 300 0 0 {name=l22 lab=trim_gate}
