@@ -95,4 +95,6 @@ calibration path as a root sum square, because the two are independent.
 
 - The base units see V(VBP) as drain voltage, which is 0.32 V at ss_cold. The untrimmed error
   there is -2.1%, well inside the trim range.
-- Bias outputs other than VBP were checked through `cal_gain` and `cal_vs_cathode` only.
+- Against the previous bias generator, without mismatch, IB_CN and IB_CMP moved by -0.1 to
+  -0.5%, VBPC by under 6 mV and V(REF) by under 1.3 mV at the three corners. That comparison
+  was a one-off operating point outside the benches.
