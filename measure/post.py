@@ -135,14 +135,15 @@ def channel(folder):
 
 
 def cal_path(folder):
-    table = read_table(os.path.join(folder, "trip.txt"), ["i-sweep", "cmp", "vdd"])
-    currents = table["i-sweep"]
-    if currents != sorted(currents):
-        raise figures.MeasureError("the sweep does not rise")
+    table = read_table(os.path.join(folder, "trip.txt"), ["time", "cmp", "vdd", "ical"])
+    currents = table["ical"]
+    if currents[-1] <= currents[0]:
+        raise figures.MeasureError("the CAL current does not rise along the ramp")
 
     # Trip where the comparator output falls
     falling = [-value for value in table["cmp"]]
-    trip = figures.first_rise(currents, falling, -table["vdd"][0] / 2)
+    trip_time = figures.first_rise(table["time"], falling, -table["vdd"][0] / 2)
+    trip = figures.interpolate(table["time"], currents, trip_time)
     return {"trip_error_pct": (trip / (127.5 * HALF_STEP_SHARE * IREF) - 1) * 100}
 
 
@@ -153,7 +154,11 @@ def cal_gain(folder):
     calibration, cathode = table["ical"][0], table["icath"][1]
     if calibration <= 0 or cathode <= 0:
         raise figures.MeasureError("a path does not sink current")
-    return {"cal_vs_cathode_pct": (cathode / calibration - 1) * 100}
+    return {
+        "cal_vs_cathode_pct": (cathode / calibration - 1) * 100,
+        "full_scale_ma": cathode * 1e3,
+        "untrimmed_error_pct": (cathode / FULL_SCALE - 1) * 100,
+    }
 
 
 def group_match(folder):
@@ -168,7 +173,55 @@ def group_match(folder):
     return {"group_mismatch_pct": worst * 100}
 
 
+def trim_step(folder):
+    table = read_table(os.path.join(folder, "steps.txt"), ["v-sweep", "irow"])
+    codes = [round(value) for value in table["v-sweep"]]
+    if codes != list(range(32)):
+        raise figures.MeasureError("expected one point for each of the 32 trim codes")
+
+    # Steps of the unit current as a share of its value at TRIM 16
+    currents = table["irow"]
+    nominal = currents[16]
+    if nominal <= 0:
+        raise figures.MeasureError("the unit row does not source current")
+    steps = [(high - low) / nominal * 100 for low, high in zip(currents, currents[1:])]
+    return {
+        "step_max_pct": max(steps),
+        "step_min_pct": min(steps),
+        "range_low_pct": (currents[0] / nominal - 1) * 100,
+        "range_high_pct": (currents[31] / nominal - 1) * 100,
+    }
+
+
+def cal_settle(folder):
+    trials = read_table(os.path.join(folder, "trials.txt"), ["time", "vdiff", "cmp", "vdd"])
+    times, vdiff = trials["time"], trials["vdiff"]
+    if times[-1] < 29.5e-6:
+        raise figures.MeasureError("the run ends before TRIM 16 is held to 29.5 us")
+
+    # Settled levels at the end of each hold, 1 ns before the next edge
+    def level(at):
+        return figures.interpolate(times, vdiff, at - 1e-9)
+
+    settled = {24: level(19.5e-6), 16: level(29.5e-6)}
+    step = abs(settled[24] - settled[16]) / 8
+    if step <= 0:
+        raise figures.MeasureError("the trim code does not move V(CAL) against V(REF)")
+    result = {"step_mv": step * 1e3}
+
+    # Residue at each sampling edge against the settled level of its code
+    for number, (edge, code) in enumerate(((5.5e-6, 16), (9.5e-6, 24)), start=1):
+        result[f"trial{number}_residue_pct_step"] = abs(level(edge) - settled[code]) / step * 100
+    result["residue_pct_step"] = max(result["trial1_residue_pct_step"], result["trial2_residue_pct_step"])
+
+    # Drift over the last 2 us of each hold, to show the levels are settled
+    drift = max(abs(level(19.5e-6) - level(17.5e-6)), abs(level(29.5e-6) - level(27.5e-6)))
+    result["hold_drift_pct_step"] = drift / step * 100
+    return result
+
 BENCHES = {
+    "cal_settle": cal_settle,
+    "trim_step": trim_step,
     "group_match": group_match,
     "cal_path": cal_path,
     "cal_gain": cal_gain,
