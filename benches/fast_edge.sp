@@ -42,11 +42,15 @@ rcath4 cath4 vddh 10k
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vprobe) v(rel) v(vdd)
+save i(vprobe) v(rel) v(vdd) v(xchan.vbp) v(xchan.vbpc) v(xchan.xdac.x_r0_c0.common)
 tran 5n 4.2u
 let isink = i(vprobe)
 let release = v(rel)
 let vdd = v(vdd)
-wrdata edge.txt isink release vdd
+let vbp = v(xchan.vbp)
+let vbpc = v(xchan.vbpc)
+let vcommon = v(xchan.xdac.x_r0_c0.common)
+wrdata edge.txt isink release vdd vbp vbpc vcommon
+rusage all
 .endc
 .end

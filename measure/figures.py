@@ -95,6 +95,52 @@ def settle_time(times, values, start, final, fraction=0.975):
     return max(crossing, start) - start
 
 
+def band_settle_time(times, values, start, final, band=0.025):
+    """Time from start until the waveform last leaves the band final x (1 +- band)."""
+    _check_lengths(times, values)
+    if final <= 0:
+        raise MeasureError("the final value must be positive")
+    if not times[0] <= start < times[-1]:
+        raise MeasureError(f"start {start:g} lies outside the waveform")
+    low, high = (1 - band) * final, (1 + band) * final
+    if not low <= values[-1] <= high:
+        raise MeasureError("the waveform ends outside its final band")
+
+    # Find the last sample outside the band, then where it re-enters
+    last_out = None
+    for index, (time, value) in enumerate(zip(times, values)):
+        if time >= start and not low <= value <= high:
+            last_out = index
+    if last_out is None:
+        return 0.0
+    v0, v1 = values[last_out], values[last_out + 1]
+    level = high if v0 > high else low
+    t0, t1 = times[last_out], times[last_out + 1]
+    crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return max(crossing, start) - start
+
+
+def overshoot(times, values, start, final):
+    """Largest excursion above final after start, as a share of final."""
+    _check_lengths(times, values)
+    if final <= 0:
+        raise MeasureError("the final value must be positive")
+    inside = [value for time, value in zip(times, values) if time >= start]
+    if len(inside) < 2:
+        raise MeasureError(f"start {start:g} leaves no waveform")
+    return max(0.0, max(inside) / final - 1)
+
+
+def deviation(times, values, start, stop, final):
+    """Largest distance of a waveform from final between two times."""
+    _check_lengths(times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the waveform")
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    inside += [interpolate(times, values, start), interpolate(times, values, stop)]
+    return max(abs(value - final) for value in inside)
+
+
 def first_rise(times, values, threshold, after=None):
     """Time at which a logic waveform first rises through a threshold."""
     _check_lengths(times, values)

@@ -12,22 +12,12 @@ IREF = 10e-6
 
 
 def dac_ramp(folder):
-    ramp = read_table(os.path.join(folder, "ramp.txt"), ["v-sweep", "idac"])
-
-    # Join the two mirror sweeps into one transfer curve
-    inputs, outputs = [], []
-    for name in ("mirror_low.txt", "mirror_high.txt"):
-        part = read_table(os.path.join(folder, name), ["i-sweep", "icath"])
-        for current, sink in zip(part["i-sweep"], part["icath"]):
-            if not inputs or current > inputs[-1]:
-                inputs.append(current)
-                outputs.append(sink)
-
-    # Carry every code through the mirror
-    cathode = [figures.interpolate(inputs, outputs, current) for current in ramp["idac"]]
-    result = figures.ramp_figures(ramp["v-sweep"], cathode)
+    table = read_table(os.path.join(folder, "ramp.txt"), ["v-sweep", "isink"])
+    if sorted(round(code) for code in table["v-sweep"]) != list(range(256)):
+        raise figures.MeasureError("the ramp does not cover codes 0 to 255")
+    result = figures.ramp_figures(table["v-sweep"], table["isink"])
     figures_out = {name: result[name] for name in ("min_step_lsb", "dnl_max_lsb", "inl_max_lsb")}
-    figures_out["full_scale_ma"] = max(cathode) * 1e3
+    figures_out["full_scale_ma"] = max(table["isink"]) * 1e3
     return figures_out
 
 
@@ -40,15 +30,28 @@ def steering(folder):
 
 
 def fast_edge(folder):
-    table = read_table(os.path.join(folder, "edge.txt"), ["time", "isink", "release", "vdd"])
+    names = ["time", "isink", "release", "vdd", "vbp", "vbpc", "vcommon"]
+    table = read_table(os.path.join(folder, "edge.txt"), names)
     times = table["time"]
     release = figures.first_rise(times, table["release"], table["vdd"][0] / 2)
 
-    # Take the final value over the last tenth of the run
+    # Take final values over the last tenth of the run
     span = times[-1] - release
-    final = figures.average(times, table["isink"], times[-1] - span / 10, times[-1])
-    settle = figures.settle_time(times, table["isink"], release, final)
-    return {"settle_us": settle * 1e6, "final_ma": final * 1e3}
+    tail = times[-1] - span / 10
+    final = figures.average(times, table["isink"], tail, times[-1])
+    result = {
+        "settle_us": figures.settle_time(times, table["isink"], release, final) * 1e6,
+        "band_settle_us": figures.band_settle_time(times, table["isink"], release, final) * 1e6,
+        "overshoot_pct": figures.overshoot(times, table["isink"], release, final) * 100,
+        "final_ma": final * 1e3,
+    }
+
+    # Bias nodes of the array from 1 us after the release
+    for name in ("vbp", "vbpc", "vcommon"):
+        level = figures.average(times, table[name], tail, times[-1])
+        error = figures.deviation(times, table[name], release + 1e-6, times[-1], level)
+        result[f"{name}_recovery_mv"] = error * 1e3
+    return result
 
 
 def discharge(folder):

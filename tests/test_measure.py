@@ -57,32 +57,32 @@ def test_ramp_rejects_falling_and_gaps():
         figures.ramp_figures([0, 1, 3], [0.0, 1.0, 3.0])
 
 
-def write_mirror(folder, gain):
-    low = [index * 0.5e-6 for index in range(11)]
-    high = [5e-6 + index * 5e-6 for index in range(33)]
-    write_table(folder / "mirror_low.txt", {"i-sweep": low, "icath": [gain(value) * value for value in low]})
-    write_table(folder / "mirror_high.txt", {"i-sweep": high, "icath": [gain(value) * value for value in high]})
-
-
-def test_dac_ramp_through_mirror(tmp_path):
+def test_dac_ramp_known_step(tmp_path):
     codes = list(range(256))
-    currents = [code * 0.625e-6 for code in codes]
-    currents[128:] = [current + 0.3 * 0.625e-6 for current in currents[128:]]
-    write_table(tmp_path / "ramp.txt", {"v-sweep": codes, "idac": currents})
-    write_mirror(tmp_path, lambda value: 8.0)
+    currents = [code * 5e-6 for code in codes]
+    currents[128:] = [current + 0.3 * 5e-6 for current in currents[128:]]
+    write_table(tmp_path / "ramp.txt", {"v-sweep": codes, "isink": currents})
     result = post.dac_ramp(str(tmp_path))
-    lsb = (255.3 / 255)
+    lsb = 255.3 / 255
     assert result["dnl_max_lsb"] == pytest.approx(1.3 / lsb - 1, rel=1e-3)
-    assert result["full_scale_ma"] == pytest.approx(8 * 255.3 * 0.625e-3, rel=1e-6)
+    assert result["min_step_lsb"] == pytest.approx(1 / lsb, rel=1e-3)
+    assert result["full_scale_ma"] == pytest.approx(255.3 * 5e-3, rel=1e-6)
 
 
-def test_dac_ramp_mirror_bend_shows(tmp_path):
+def test_dac_ramp_bow_shows_in_inl(tmp_path):
     codes = list(range(256))
-    write_table(tmp_path / "ramp.txt", {"v-sweep": codes, "idac": [code * 0.625e-6 for code in codes]})
-    write_mirror(tmp_path, lambda value: 8.0 * (1 + 0.02 * value / 165e-6))
+    currents = [code * 5e-6 * (1 + 0.02 * code / 255) for code in codes]
+    write_table(tmp_path / "ramp.txt", {"v-sweep": codes, "isink": currents})
     assert post.dac_ramp(str(tmp_path))["inl_max_lsb"] > 0.5
-    (tmp_path / "mirror_high.txt").unlink()
+    write_table(tmp_path / "ramp.txt", {"v-sweep": codes, "idac": currents})
     with pytest.raises(TableError):
+        post.dac_ramp(str(tmp_path))
+
+
+def test_dac_ramp_needs_every_code(tmp_path):
+    codes = list(range(200))
+    write_table(tmp_path / "ramp.txt", {"v-sweep": codes, "isink": [code * 5e-6 for code in codes]})
+    with pytest.raises(figures.MeasureError):
         post.dac_ramp(str(tmp_path))
 
 
@@ -174,13 +174,100 @@ def test_steering_either_order(tmp_path):
         post.steering(str(tmp_path))
 
 
+def ringing(tau, period, start, stop, final, points=8000):
+    times = [stop * index / points for index in range(points + 1)]
+    values = []
+    for time in times:
+        if time < start:
+            values.append(0.0)
+            continue
+        age = time - start
+        values.append(final * (1 - math.exp(-age / tau) * math.cos(2 * math.pi * age / period)))
+    return times, values
+
+
+def edge_table(folder, times, values, bias=None):
+    release = [0.0 if time < 1e-6 else 1.8 for time in times]
+    flat = [1.0] * len(times)
+    columns = {"time": times, "isink": values, "release": release, "vdd": [1.8] * len(times),
+               "vbp": flat, "vbpc": flat, "vcommon": flat}
+    columns.update(bias or {})
+    write_table(folder / "edge.txt", columns)
+
+
+def test_band_settle_ringing():
+    times, values = ringing(300e-9, 400e-9, 1e-6, 6e-6, 1.275e-3)
+    settle = figures.band_settle_time(times, values, 1e-6, 1.275e-3)
+    # The envelope falls to 2.5% at tau ln(40); the last exit is on a peak just before it
+    assert 0.8e-6 < settle <= 300e-9 * math.log(40) + 1e-9
+    assert figures.settle_time(times, values, 1e-6, 1.275e-3) < settle
+    slower_times, slower = ringing(600e-9, 400e-9, 1e-6, 8e-6, 1.275e-3)
+    assert figures.band_settle_time(slower_times, slower, 1e-6, 1.275e-3) > 1.8 * settle
+
+
+def test_band_settle_judges_the_whole_record():
+    times, values = exponential(100e-9, 1e-6, 4e-6, 1.0)
+    values = [1.04 if 3.0e-6 <= time <= 3.1e-6 else value for time, value in zip(times, values)]
+    assert figures.band_settle_time(times, values, 1e-6, 1.0) == pytest.approx(2.1e-6, rel=0.01)
+    low = [0.96 if 3.0e-6 <= time <= 3.1e-6 else value for time, value in zip(times, values)]
+    assert figures.band_settle_time(times, low, 1e-6, 1.0) == pytest.approx(2.1e-6, rel=0.01)
+
+
+def test_band_settle_rejects_bad_input():
+    times, values = exponential(100e-9, 1e-6, 3e-6, 1.0)
+    with pytest.raises(figures.MeasureError):
+        figures.band_settle_time(times, values, 1e-6, 0.0)
+    with pytest.raises(figures.MeasureError):
+        figures.band_settle_time(times, [1.1 * value for value in values], 1e-6, 1.0)
+    with pytest.raises(figures.MeasureError):
+        figures.band_settle_time(times, values[:-1], 1e-6, 1.0)
+
+
+def first_peak(tau, period):
+    omega = 2 * math.pi / period
+    age = (math.pi - math.atan(1 / (omega * tau))) / omega
+    return -math.exp(-age / tau) * math.cos(omega * age)
+
+
+def test_overshoot_and_deviation():
+    times, values = ringing(300e-9, 400e-9, 1e-6, 6e-6, 1.0)
+    assert figures.overshoot(times, values, 1e-6, 1.0) == pytest.approx(first_peak(300e-9, 400e-9), rel=0.01)
+    assert figures.overshoot(times, [0.5 * value for value in values], 1e-6, 1.0) == 0.0
+    wave = [0.0, 1.0, 0.2, -0.5, 0.0]
+    assert figures.deviation([0.0, 1.0, 2.0, 3.0, 4.0], wave, 2.0, 4.0, 0.0) == pytest.approx(0.5)
+    assert figures.deviation([0.0, 1.0, 2.0, 3.0, 4.0], [-value for value in wave], 0.5, 4.0, 0.0) == pytest.approx(1.0)
+    with pytest.raises(figures.MeasureError):
+        figures.deviation([0.0, 1.0], [0.0, 1.0], 0.5, 2.0, 0.0)
+
+
 def test_fast_edge_known_answer(tmp_path):
+    times, values = exponential(150e-9, 1e-6, 4e-6, 1.2e-3)
+    edge_table(tmp_path, times, values)
+    result = post.fast_edge(str(tmp_path))
+    assert result["settle_us"] == pytest.approx(0.15 * math.log(40), rel=0.02)
+    assert result["band_settle_us"] == pytest.approx(0.15 * math.log(40), rel=0.02)
+    assert result["overshoot_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert result["final_ma"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_fast_edge_ringing_and_bias_recovery(tmp_path):
+    times, values = ringing(300e-9, 400e-9, 1e-6, 6e-6, 1.2e-3)
+    vbp = [1.0 + (0.02 * math.exp(-(time - 1e-6) / 0.5e-6) if time >= 1e-6 else 0.0) for time in times]
+    edge_table(tmp_path, times, values, {"vbp": vbp, "vbpc": [2 - value for value in vbp]})
+    result = post.fast_edge(str(tmp_path))
+    assert result["overshoot_pct"] == pytest.approx(100 * first_peak(300e-9, 400e-9), rel=0.02)
+    assert result["band_settle_us"] > result["settle_us"]
+    assert result["vbp_recovery_mv"] == pytest.approx(20 * math.exp(-2), rel=0.05)
+    assert result["vbpc_recovery_mv"] == pytest.approx(20 * math.exp(-2), rel=0.05)
+    assert result["vcommon_recovery_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_fast_edge_needs_bias_nodes(tmp_path):
     times, values = exponential(150e-9, 1e-6, 4e-6, 1.2e-3)
     release = [0.0 if time < 1e-6 else 1.8 for time in times]
     write_table(tmp_path / "edge.txt", {"time": times, "isink": values, "release": release, "vdd": [1.8] * len(times)})
-    result = post.fast_edge(str(tmp_path))
-    assert result["settle_us"] == pytest.approx(0.15 * math.log(40), rel=0.02)
-    assert result["final_ma"] == pytest.approx(1.2, rel=1e-3)
+    with pytest.raises(TableError):
+        post.fast_edge(str(tmp_path))
 
 
 def discharge_waves(steps):
