@@ -263,5 +263,6 @@ let trim4 = v(trim4)
 wrdata channel.txt isink vdd vcal vref en ready cmp_en active code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3 trim4
 let err_end = v(err)[length(v(err)) - 1]
 echo "err_end = $&err_end"
+rusage all
 .endc
 .end

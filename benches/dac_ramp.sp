@@ -1,6 +1,8 @@
-hostim DAC ramp and output mirror transfer
+hostim DAC ramp into cathode 1
 .include spice/dac_array.spice
 .include spice/output_stage.spice
+.include spice/discharge.spice
+.include spice/hostim_channel.spice
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -10,36 +12,25 @@ iiref 0 iref 10u
 riref iref 0 1g
 ciref iref 0 1p
 
-* Bias at TRIM 16, comparator path off
-xbias vdd 0 iref 0 0 0 0 hi 0 vbp vbpc ib_cn ib_cmp vref bias_gen
-xload vdd vcal vref 0 cal_load
-xcmp vdd 0 vcal vref 0 ib_cmp cmp comparator
-
-* Array into IOUT held at the mirror's input level
-* The held node keeps the DC sweep clear of the mirror input, whose Newton steps
-* stall when 255 cell drains load it. The array's output moves by under 1e-5 from
-* 0.5 to 0.8 V, so the hold costs nothing in the ramp.
-xdac vdd 0 vbp vbpc
+* Channel at TRIM 16 with group 1 on cathode 1 and the legs open
+xchan vdd 0 vddh iref vddh cath1 cath2 cath3 cath4
 + rt0 rt1 rt2 rt3 rt4 rt5 rt6 rt7 rt8 rt9 rt10 rt11
 + rt12 rt13 rt14 rt15
 + ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11
 + ct12 ct13 ct14
-+ iout 0 dac_array
-vhold iout 0 0.75
-
-* Output stage fed by a swept current, cathode 1 on and held at 2 V
-imirror vdd mirror_in dc 0
-cwire_iout mirror_in 0 0.2p
-xout vdd 0 mirror_in ib_cn 0
++ 0 0 0 0 hi 0 0 cmp
 + hi hi hi hi hi hi hi hi hi hi hi hi
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
-+ vcal cath1 cath2 cath3 cath4 output_stage
-vcath1 cath1 0 2
-vcath2 cath2 0 2
-vcath3 cath3 0 2
-vcath4 cath4 0 2
++ 0 0 0 hostim_channel
+
+* Electrode at the start of a pulse, its capacitor still discharged
+vprobe vddh el_top 0
+rel el_top cath1 1.7k
+rcath2 cath2 vddh 10k
+rcath3 cath3 vddh 10k
+rcath4 cath4 vddh 10k
 
 * Decode the swept code into row and column lines
 vcode code 0 0
@@ -75,21 +66,24 @@ bct12 ct12 0 v = {vdd} * (v(code) - 16 * floor(v(code) / 16 + 1e-6) > 12.5 ? 1 :
 bct13 ct13 0 v = {vdd} * (v(code) - 16 * floor(v(code) / 16 + 1e-6) > 13.5 ? 1 : 0)
 bct14 ct14 0 v = {vdd} * (v(code) - 16 * floor(v(code) / 16 + 1e-6) > 14.5 ? 1 : 0)
 
+* Keep one static XSPICE instance in the deck
+* With an event-driven instance ngspice runs the sweep on its event path, which starts
+* each code from the last solution. Without it every code is solved from scratch and
+* the mirror input needs gmin stepping.
+.model hold_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+astatic [hi] [d_static] hold_in
+
 .control
 set wr_singlescale
 set wr_vecnames
+save i(vprobe) v(cath1) v(xchan.iout)
 
 * Sweep the code
 dc vcode 0 255 1
-let idac = i(vhold)
-wrdata ramp.txt idac
-
-* Sweep the mirror input, finely near zero
-dc imirror 0 5u 0.5u
-let icath = -i(vcath1)
-wrdata mirror_low.txt icath
-dc imirror 5u 200u 5u
-let icath = -i(vcath1)
-wrdata mirror_high.txt icath
+let isink = i(vprobe)
+let vcath = v(cath1)
+let vmirror = v(xchan.iout)
+wrdata ramp.txt isink vcath vmirror
+rusage all
 .endc
 .end

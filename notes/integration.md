@@ -17,16 +17,24 @@
    With the two fixes, 20 us of the channel took 115 s instead of more than 15 minutes.
 4. **The code sweep stalled at the mirror input.** A DC sweep of the code with the array driving
    the output-stage reference took about 430 Newton iterations a code, with gmin stepping at most
-   codes, and did not finish in 30 minutes. The reference's input node, whose own conductance is
-   only the cascode's output conductance, stalls Newton when 255 cell drains load it; held by a
-   source, the array needs about 76 iterations a code. Fix: `dac_ramp` sweeps the array into
-   IOUT held at 0.75 V, sweeps the output stage separately with a current, and carries each code
-   through that transfer curve. The array's output moves by under 1e-5 between 0.5 and 0.8 V.
+   codes, and did not finish in 30 minutes. The first cut held IOUT at 0.75 V with a source and
+   swept the output stage on its own, which put two ideal sources between the blocks. Cause: in
+   the HSPICE-compatible mode a DC sweep point that misses convergence within `itl2` (50)
+   iterations is solved again from scratch with gmin stepping, and with the mirror attached a code
+   that flips a line buffer and its cells needs 100 to 200 iterations. Fix: `dac_ramp` is now one
+   circuit (array into the real mirror input, cathode 1 through 1.7 kOhm to VDDH). One static
+   XSPICE instance puts the sweep on ngspice's event-driven path, which starts each code from the
+   last solution. The ramp then takes 31,528 iterations at tt (448 s of analysis, 14 ms an
+   iteration), with gmin stepping at about 30 codes. Raising `itl2` to 400 helps the first 48
+   codes (8,971 iterations against 13,625) but costs more over the whole ramp (36,490).
 5. **ngspice's `>=` in a B-source.** `floor(x) >= 15 ? 1 : 0` gave 0 with floor(x) equal to 15, while
    the same test against 14 worked, so row line 15 never rose in the code sweep and codes 240 to
    255 came out 16 units short. Fix: the benches compare against half-integers
    (`floor(x) > 14.5`).
 6. **Corner runs much slower than typical.** The code sweep took 422 s at tt, 511 s at ss_cold
    and up to 1215 s at ff_hot, where most points needed gmin stepping, and the whole channel took
-   786 s at tt against 2150 s and 2550 s at the corners. Not fixed yet: sweeping the mirror's input
-   voltage instead of its current would avoid the ill-conditioned input node in the mirror sweep.
+   786 s at tt against 2150 s and 2550 s at the corners. `bypass=1` is now set for every
+   simulation in `signoff/hostim.toml`, which skips device evaluation where the terminal voltages
+   have not moved. A stepped transient ramp was tried in place of the DC sweep and rejected: it
+   took 10,559 iterations and 594 rejected time points for 48 codes, and the mirror input slews
+   for several microseconds from code 0 to code 3 (0.625 uA into about 11 pF).
