@@ -78,8 +78,10 @@ set wr_singlescale
 set wr_vecnames
 save i(vprobe) v(cath1) v(xchan.iout)
 
-* Sweep the code
-dc vcode 0 255 1
+* Sweep the code downwards
+* Going down from full scale takes about half the Newton iterations of a sweep from
+* zero up, and gives the same currents.
+dc vcode 255 0 -1
 let isink = i(vprobe)
 let vcath = v(cath1)
 let vmirror = v(xchan.iout)

@@ -43,7 +43,8 @@ rcath4 cath4 vddh 10k
 set wr_singlescale
 set wr_vecnames
 save i(vprobe) v(rel) v(vdd) v(xchan.vbp) v(xchan.vbpc) v(xchan.xdac.x_r0_c0.common)
-tran 5n 4.2u
+* Cap the step at 20 ns, and let truncation error set it at the edge
+tran 5n 4.2u 0 20n
 let isink = i(vprobe)
 let release = v(rel)
 let vdd = v(vdd)

@@ -36,9 +36,11 @@ rcath4 cath4 vddh 10k
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vddh) i(vdd) i(vddh)
-tran 10n 20u
+* Let the step grow to 500 ns, because nothing moves at code zero
+tran 10n 20u 0 500n
 let pvdd = -v(vdd) * i(vdd)
 let pvddh = -v(vddh) * i(vddh)
 wrdata idle.txt pvdd pvddh
+rusage all
 .endc
 .end
