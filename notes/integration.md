@@ -26,7 +26,9 @@
    XSPICE instance puts the sweep on ngspice's event-driven path, which starts each code from the
    last solution. The ramp then takes 31,528 iterations at tt (448 s of analysis, 14 ms an
    iteration), with gmin stepping at about 30 codes. Raising `itl2` to 400 helps the first 48
-   codes (8,971 iterations against 13,625) but costs more over the whole ramp (36,490).
+   codes (8,971 iterations against 13,625) but costs more over the whole ramp (36,490). Sweeping
+   from code 255 down to 0 gives the same currents (within 0.4 nA) in 17,583 iterations (261 s),
+   so the deck sweeps downwards.
 5. **ngspice's `>=` in a B-source.** `floor(x) >= 15 ? 1 : 0` gave 0 with floor(x) equal to 15, while
    the same test against 14 worked, so row line 15 never rose in the code sweep and codes 240 to
    255 came out 16 units short. Fix: the benches compare against half-integers
