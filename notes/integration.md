@@ -37,6 +37,14 @@
    and up to 1215 s at ff_hot, where most points needed gmin stepping, and the whole channel took
    786 s at tt against 2150 s and 2550 s at the corners. `bypass=1` is now set for every
    simulation in `signoff/hostim.toml`, which skips device evaluation where the terminal voltages
-   have not moved. A stepped transient ramp was tried in place of the DC sweep and rejected: it
+   have not moved. It brought the channel to 761 s at tt (8,156 time points, 33,481 iterations)
+   and 1,882 s at ss_cold (9,962 time points, 1,875 rejected, 120,896 iterations) with the same
+   figures. At ss_cold each time point of the pulse takes about 12 Newton iterations against 4 at
+   tt, and the step is cut back by truncation error each time it reaches 40 to 70 ns while the
+   cathode current is flat and V(REF) moves by 0.4 mV, which is the size of the Newton tolerance
+   (reltol times 1.62 V). The node that sets this is not found yet. Each clock edge costs 25 to 27
+   time points in every phase, set by the PULSE corners and the doubling of the step back to
+   200 ns; moving the pin bridges' delay from 1 ns to 0.5 ns changed no count (957 against 958
+   points over the first 12 us). A stepped transient ramp was tried in place of the DC sweep and rejected: it
    took 10,559 iterations and 594 rejected time points for 48 codes, and the mirror input slews
    for several microseconds from code 0 to code 3 (0.625 uA into about 11 pF).
