@@ -42,11 +42,16 @@ rcath4 cath4 vddh 10k
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vprobe) v(rel) v(vdd)
-tran 5n 4.2u
+save i(vprobe) v(rel) v(vdd) v(xchan.vbp) v(xchan.vbpc) v(xchan.xdac.x_r0_c0.common)
+* Cap the step at 20 ns, and let truncation error set it at the edge
+tran 5n 4.2u 0 20n
 let isink = i(vprobe)
 let release = v(rel)
 let vdd = v(vdd)
-wrdata edge.txt isink release vdd
+let vbp = v(xchan.vbp)
+let vbpc = v(xchan.vbpc)
+let vcommon = v(xchan.xdac.x_r0_c0.common)
+wrdata edge.txt isink release vdd vbp vbpc vcommon
+rusage all
 .endc
 .end
