@@ -53,9 +53,14 @@ measure-test:
 # Run as many simulations as memory allows, 3.1 GB for each whole channel
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemAvailable/ {print int($$2 / 3500000)}' /proc/meminfo); j=$$(( m < n ? m : n )); echo $$(( j < 1 ? 1 : j )))
 
+# Run the drawn array's configuration after the channel's, even when the first fails
 signoff: all
 	@echo "== signoff run signoff/hostim.toml on $(SIGNOFF_JOBS) cores"
-	signoff run -j $(SIGNOFF_JOBS) signoff/hostim.toml
+	@status=0; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/hostim.toml || status=1; \
+	echo "== signoff run signoff/hostim_array.toml on $(SIGNOFF_JOBS) cores"; \
+	signoff run -j $(SIGNOFF_JOBS) signoff/hostim_array.toml || status=1; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

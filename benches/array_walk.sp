@@ -90,6 +90,12 @@ rct13 ct13_src ct13 1k
 bct14 ct14_src 0 v = {vdd} * (v(code) - 16 * floor(v(code) / 16 + 1e-6) > 14.5 ? 1 : 0)
 rct14 ct14_src ct14 1k
 
+* Keep one static XSPICE instance in the deck
+* With an event-driven instance ngspice runs the sweep on its event path, which starts
+* each code from the last solution instead of solving it from scratch.
+.model hold_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+astatic [hi] [d_static] hold_in
+
 .control
 * Walk every boundary in one sweep
 echo walking codes 13 to 18, 125 to 130, 237 to 242 and 252 to 255

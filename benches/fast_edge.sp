@@ -42,7 +42,8 @@ rcath4 cath4 vddh 10k
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vprobe) v(rel) v(vdd) v(xchan.vbp) v(xchan.vbpc) v(xchan.xdac.x_r0_c0.common)
+* Probe the common node by its extracted name, x_r0_c0_common in the drawn array
+save i(vprobe) v(rel) v(vdd) v(xchan.vbp) v(xchan.vbpc) v(xchan.xdac.x_r0_c0_common)
 * Cap the step at 20 ns, and let truncation error set it at the edge
 tran 5n 4.2u 0 20n
 let isink = i(vprobe)
@@ -50,7 +51,7 @@ let release = v(rel)
 let vdd = v(vdd)
 let vbp = v(xchan.vbp)
 let vbpc = v(xchan.vbpc)
-let vcommon = v(xchan.xdac.x_r0_c0.common)
+let vcommon = v(xchan.xdac.x_r0_c0_common)
 wrdata edge.txt isink release vdd vbp vbpc vcommon
 rusage all
 .endc

@@ -45,6 +45,12 @@ xunit15 vdd 0 vbp vbpc 0 hi 0 row 0 unit_cell
 vprobe row iout 0
 xref 0 iout ib_cn output_ref
 
+* Turn off device bypass for this sweep
+* With bypass on, single trim codes at ff, 0 C and 1.62 V and at ss with low resistors
+* converged to a false point with VBP near ground (1.5 mA in the row); a fresh operating
+* point at the same code, or the sweep without bypass, gives the right 10 uA.
+.option bypass=0
+
 .control
 set wr_singlescale
 set wr_vecnames
