@@ -4,7 +4,8 @@ Design review
 The plan of hostim was reviewed before any circuit was drawn, from the requirements and the plan
 alone. Each finding below is a failing case that the reviewers worked through by hand, with the fix
 now in the design and the test or sign-off row that covers it. A second review of the plan added
-cases R1 to R5. Rows named here are rows of ``signoff/hostim.toml`` or of the locked limits, and
+cases R1 to R5, and a review of the first cut added cases C1 to C11 in the second table.
+Rows named here are rows of ``signoff/hostim.toml`` or of the locked limits, and
 each figure comes from the schematic unless it says otherwise.
 
 .. list-table::
@@ -27,11 +28,12 @@ each figure comes from the schematic unless it says otherwise.
      - At ff_hot the full-scale drop on R_d is 0.45 V, so a 3 mV comparator offset is 0.66%.
      - moderate
      - Input pair of at least 50 um2 per device, offset sigma under 0.75 mV.
-     - ``cal_path_mismatch`` (10 mismatch samples at tt)
+     - ``cal_path_mismatch`` (30 mismatch samples at tt, mean plus and minus 3 sigma)
    * - 3
      - res_high_po units 1.41 um wide give 1.45% at 3 sigma on the R_ref to R_d ratio.
      - moderate
-     - Units 5.73 um wide, and a cascoded 1:1 IREF copy of about 500 um2 per device.
+     - Units 5.73 um wide, and a cascoded 1:1 IREF copy of 25 units of W/L = 1/20 (500 um2) on
+       each side, about 0.15% sigma.
      - ``cal_path_mismatch``
    * - 4
      - The calibration cascodes see V(CAL) near 1 to 1.5 V while cathode 1 sits near 2.3 to
@@ -112,7 +114,9 @@ each figure comes from the schematic unless it says otherwise.
      - serious
      - A configuration of kind analog for the array, with DRC, LVS and an extracted code walk
        across row and column boundaries, and a planted layout fault aimed at it.
-     - Open: the layout is not drawn yet, listed in ``signoff/pending``
+     - ``array_walk`` in ``signoff/hostim_array.toml``, with its DRC, LVS and extraction, and the
+       planted fault ``swapped_row_lines``. The row is pending while its bench's bias generator
+       and mirror reference are schematics.
    * - R5
      - The 2% budget left out the mismatch between group 1, which is trimmed, and the mirror
        devices of cathodes 2 to 4.
@@ -121,4 +125,102 @@ each figure comes from the schematic unless it says otherwise.
        (0.3%) taken as systematic and the offset (0.5%), ratio and copy (0.4%) and group terms
        added as root sum square, the groups may differ by 0.9% at most. Each slice has two
        15/1 devices, 360 um2 a group, more than the 240 um2 the case assumed.
-     - ``group_match`` (10 mismatch samples at tt)
+     - ``group_match`` (30 mismatch samples at tt, mean plus 3 sigma)
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as built, from its schematics, benches and sign-off report. Each case
+below was shown on a run of the first cut. The figures in the last column come from the runs named
+in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ``dac_ramp`` held IOUT with a source, swept the output stage from another, and joined the
+       curves in Python, so two ideal sources stood between the array and the output stage.
+     - serious
+     - One circuit: the array drives the mirror reference, and the figure is the cathode 1 current
+       into 1.7 kOhm to VDDH. One static XSPICE instance puts the sweep on ngspice's event-driven
+       DC path, and the sweep runs from full scale down.
+     - ``monotonic``, ``dnl`` and ``inl``
+   * - C2
+     - The low trim bits were units in series. Bit 0 gave 0.91 to 0.93% and every fourth step
+       1.16 to 1.21%, up to 1.36% with mismatch, so the search could end 0.86% low against 0.6%.
+     - serious
+     - Every bit is built from parallel units on a 1% reference (16 units fed with 0.16 IREF
+       through a PMOS turn-around pair).
+     - ``trim_step_max`` and ``trim_step_min`` (30 samples at tt, 3 sigma)
+   * - C3
+     - The IREF copy ran near weak inversion (0.28% sigma), and the trip row passed only because
+       10 samples missed the tail (mean minus 3 sigma was -1.19% against 0.9%).
+     - serious
+     - Units of W/L = 1/20 at the same area. The row takes 30 samples at 3 sigma, and its bench
+       reads the CAL current of the real output stage in calibration.
+     - ``cal_path_mismatch``
+   * - C4
+     - With VDD absent, the leg switches turned on before the wake-up device tipped the latch:
+       325 uA from a 0.65 V electrode on a 100 us VDDH ramp, 257 uA on a 10 ms ramp at ss_cold.
+       The row averaged the current after the latches flipped and read 8 pA.
+     - serious
+     - A pfet_g5v0d10v5 0.42/10 keeper from VDDH to OUTB with its gate on VDD. The row takes the
+       peak over the whole ramp, 100 us and 10 ms, against 1 uA, under 1% of the step limit.
+     - ``legs_wake_off`` at every corner
+   * - C5
+     - The legs' res_high_po were 2 um wide, a width that the kit's Magic rules cannot draw.
+     - moderate
+     - Every leg resistor is 2.85 um wide, with its length scaled by 1.425.
+     - ``discharge`` at every corner and at the crossings
+   * - C6
+     - ``fast_edge`` timed only the first crossing of 97.5%, so ringing and creep after it went
+       unjudged, and no row showed the output reference loop's stability.
+     - moderate
+     - The edge is judged until the current last leaves a 2.5% band, and the step overshoot
+       stands for the loop's stability: under 10% on a second-order step means a phase margin
+       of about 60 degrees or more. The ringing of the first cut did not recur once VSW was tied
+       to VSS. No AC loop-gain bench exists yet, which is listed.
+     - ``edge_in_band`` (ss_cold), ``edge_overshoot`` (every corner)
+   * - C7
+     - VSW jumped to 0.235 V at the release and left the cascode 53 mV for about 150 ns.
+     - moderate
+     - The switch and decoder low level is VSS inside the unit cell, and the VSW generator is
+       gone. ``fast_edge`` prints how far VBP, VBPC and a cell's common node stand from their
+       final values 1 us after the release.
+     - ``edge_bias_vbp``, ``edge_bias_vbpc``, ``edge_bias_common`` (printed)
+   * - C8
+     - The untrimmed error was a ratio of the drops on R_d and R_ref, not the electrode current.
+     - minor
+     - ``cal_gain`` prints the cathode 1 current at TRIM 16 into 1.7 kOhm at every corner. The
+       locked row still reads the channel bench's ratio, because benches share no results.
+     - ``untrimmed_cathode``; listed in ``signoff/pending``
+   * - C9
+     - The output stage had no ground-rail resistance, and 1 mV between the reference's ground
+       and a slice's moves that slice by about 1.1%.
+     - moderate
+     - The rail is modelled as 20 um of met3 along the 48 slices, tapped at the centre beside the
+       reference. The slices stand in blocks of eight ordered by group 1 2 3 4 4 3 2 1, so every
+       group has the same mean distance from the tap.
+     - ``group_match`` (30 samples at tt, 3 sigma)
+   * - C10
+     - At ff, 85 C and 1.62 V the code walk stepped 5.37 uA near code 16 and 5.0 uA near full
+       scale, and code 128 lay 0.91% of full scale high.
+     - moderate
+     - Cause: impact ionization in the g5v0d10v5 slice cascodes, whose drains sit near VDDH at
+       low codes. The mirror gain falls from 8.41 at code 1 to 8.01 at full scale. A 120/2
+       cascode cut it only from 5.0 to 4.4%. A second high-voltage device in each slice is the
+       likely fix and is not built.
+     - ``inl`` and ``inl_fast_low_supply`` (stretch, printed); listed in ``signoff/pending``
+   * - C11
+     - At ff_hot, V(CAL) and V(REF) still drifted 1.7 us after CAL rose, and CMP changed twice
+       within the first trial.
+     - moderate
+     - None needed in the controller. A whole-channel run of the first two trials in the
+       controller's order and timing leaves well under 1% of a trim step at each sampling edge.
+     - ``cal_trial_settling`` at every corner

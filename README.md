@@ -31,7 +31,10 @@ core (1.62 to 1.98 V) and a 4.5 to 5.5 V electrode supply on g5v0d10v5 devices, 
 
 The leaf cells are xschem schematics in `xschem/`, the levels above them hand-written SPICE in
 `spice/`, and the controller is synthesisable SystemVerilog in `rtl/`. In the whole-channel bench the
-controller runs in ngspice through d_cosim and Verilator.
+controller runs in ngspice through d_cosim and Verilator. The 16 x 16 unit array is drawn by a
+Magic Tcl script, and every bench that contains it simulates its extracted netlist.
+
+![Unit array, 38,565 um2 with its dummy ring and line buffers](doc/dac_array.png)
 
 ## Results
 
@@ -82,7 +85,7 @@ Run the whole channel at typical (power-up, calibration and one pulse on cathode
 
     make channel
 
-Run every test and the whole sign-off, as CI does:
+Run every test and the whole sign-off of both configurations, as CI does:
 
     make test
 
@@ -142,10 +145,11 @@ allowed.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells; most are written by the scripts in `generators/` (`make schematics`) |
-| `spice/` | `dac_array`, `output_stage`, `discharge` and the top `hostim_channel` |
+| `xschem/` | Leaf cells, drawn and edited in xschem |
+| `spice/` | `dac_array` (written by `generators/dac_array.py`, `make array`), `output_stage`, `discharge` and the top `hostim_channel` |
+| `layout/` | Magic Tcl script of the 16 x 16 unit array (`make layout`) and its picture script |
 | `rtl/`, `mk/rtl.mk` | Controller, its d_cosim wrapper and their build |
-| `benches/` | ngspice decks of the sign-off rows, written by `generators/benches.py` (`make benches`) except `shifter_wake.sp` |
+| `benches/` | ngspice decks of the sign-off rows |
 | `measure/` | The figures that the decks' post scripts print, with tests in `tests/` |
-| `signoff/` | Sign-off configuration, locked limits and the pending list |
-| `doc/`, `notes/` | Design review table and the design notes of each block |
+| `signoff/` | Sign-off configurations (`hostim.toml` for the channel, `hostim_array.toml` for the drawn array), locked limits and the pending list |
+| `doc/`, `notes/` | Design review table, the array picture and the design notes of each block |
