@@ -48,3 +48,38 @@
    points over the first 12 us). A stepped transient ramp was tried in place of the DC sweep and rejected: it
    took 10,559 iterations and 594 rejected time points for 48 codes, and the mirror input slews
    for several microseconds from code 0 to code 3 (0.625 uA into about 11 pF).
+
+## Crossings
+
+Each block's shortest bench ran once, outside CI, at the crossings of the ranges, through
+`signoff sim` with extra corners in an uncommitted configuration that includes `hostim.toml`:
+ss at 85 C, 1.98 V and 5.5 V (x_ss_hot_high); ff at 0 C, 1.62 V and 4.5 V (x_ff_cold_low); ff at
+85 C, 1.62 V and 4.5 V (x_ff_hot_low); and the passives against the transistors, resistors and
+capacitors high at ff, 85 C and the high supplies (x_ff_res_high) and low at ss, 0 C and the low
+supplies (x_ss_res_low). Every row that these benches feed was met at every crossing.
+
+| Bench | Figure | x_ss_hot_high | x_ff_cold_low | x_ff_hot_low | x_ff_res_high | x_ss_res_low |
+|---|---|---|---|---|---|---|
+| shifter_wake | leg peak on the VDDH ramps (uA) | 0.26 | 0.053 | 0.36 | 0.36 | 0.034 |
+| shifter_wake | leg 2 once VDD is up (uA) | 234 | 238 | 233 | 223 | 250 |
+| discharge | steps 1, 2, 3 (uA) | 96.6, 106.4, 107.9 | 98.2, 105.8, 105.3 | 95.0, 105.1, 107.1 | 88.1, 103.0, 113.6 | 109.0, 108.8, 98.1 |
+| discharge | residue at 20 ms (mV) | 27.2 | 24.9 | 27.5 | 30.9 | 21.4 |
+| discharge | leg 1 alone after a reset (uA) | 98.4 | 101.7 | 97.6 | 89.6 | 113.3 |
+| steering | cathode difference, 2 mismatch samples (% of I0) | 0.20 | 0.23 | 0.20 | 0.20 | 0.23 |
+| fast_edge | in band after the release (us), extracted array | 0.29 | 0.27 | 0.28 | 0.29 | 0.29 |
+| fast_edge | overshoot (%) | 1.25 | 1.90 | 1.03 | 1.59 | 1.80 |
+| cal_gain | cathode 1 against CAL (%) | 0.092 | 0.068 | 0.056 | 0.106 | 0.052 |
+| cal_gain | untrimmed error at TRIM 16 (%) | -0.25 | -2.02 | -1.21 | -0.01 | -2.56 |
+| cal_path | trip error, 2 mismatch samples (%) | -0.25 to -0.12 | -0.45 to -0.29 | -0.37 to -0.23 | -0.25 to -0.09 | -0.73 to -0.59 |
+| trim_step | largest step, 2 samples (%) | 1.08 | 1.07 | 1.07 | 1.09 | 1.06 |
+| trim_step | smallest step, 2 samples (%) | 0.94 | 0.91 | 0.93 | 0.94 | 0.90 |
+| trim_step | trim range (%) | -16.5 to +15.4 | -16.2 to +15.1 | -16.3 to +15.2 | -16.6 to +15.5 | -16.1 to +14.9 |
+
+Two cases were found and kept. The trim sweep with device bypass fell into a false operating point
+at one code (VBP near ground, 1.5 mA in the row) at x_ff_cold_low and x_ss_res_low. A fresh
+operating point at the same code was right, so `trim_step` turns bypass off, and the row
+`trim_step_fast_cold` keeps the case. The code walk's bow at ff, 85 C and 1.62 V is kept by the
+stretch row `inl_fast_low_supply`. The calibration trip error moves to -0.66% at ss with low
+resistors (tt -0.07%). The full-scale budget, worked at tt, does not cover that crossing, and the
+whole channel was not run there. The `dac_ramp` and
+`channel` decks, which take 100 to 1900 s a run, were not run at the crossings.
