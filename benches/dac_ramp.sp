@@ -66,6 +66,9 @@ bct12 ct12 0 v = {vdd} * (v(code) - 16 * floor(v(code) / 16 + 1e-6) > 12.5 ? 1 :
 bct13 ct13 0 v = {vdd} * (v(code) - 16 * floor(v(code) / 16 + 1e-6) > 13.5 ? 1 : 0)
 bct14 ct14 0 v = {vdd} * (v(code) - 16 * floor(v(code) / 16 + 1e-6) > 14.5 ? 1 : 0)
 
+* Bypass devices whose terminals have not moved
+.option bypass=1
+
 * Keep one static XSPICE instance in the deck
 * With an event-driven instance ngspice runs the sweep on its event path, which starts
 * each code from the last solution. Without it every code is solved from scratch and
@@ -86,6 +89,48 @@ let isink = i(vprobe)
 let vcath = v(cath1)
 let vmirror = v(xchan.iout)
 wrdata ramp.txt isink vcath vmirror
+
+* Find steps under a quarter or over four times the mean step
+let steps = isink[0,254] - isink[1,255]
+let lsb = mean(steps)
+let first = -1
+let last = -1
+let k = 0
+while k < 255
+  if steps[k] < 0.25 * lsb
+    if first < 0
+      let first = k
+    end
+    let last = k
+  end
+  if steps[k] > 4 * lsb
+    if first < 0
+      let first = k
+    end
+    let last = k
+  end
+  let k = k + 1
+end
+
+* Sweep those codes again without bypass
+* Bypass lets single codes converge to a false point (the mirror input near 1.8 V and
+* twice full scale). The post script takes these codes from ramp_fix.txt, so a real
+* step that small or that large is judged as the careful sweep finds it.
+if first > -0.5
+  let hi = 256 - first
+  if hi > 255
+    let hi = 255
+  end
+  let lo = 253 - last
+  if lo < 0
+    let lo = 0
+  end
+  echo sweeping codes $&hi down to $&lo again without bypass
+  option bypass=0
+  dc vcode $&hi $&lo -1
+  let isink_fix = i(vprobe)
+  wrdata ramp_fix.txt isink_fix
+end
 rusage all
 .endc
 .end

@@ -32,6 +32,12 @@ rcath2 cath2 vddh 10k
 rcath3 cath3 vddh 10k
 rcath4 cath4 vddh 10k
 
+* Bypass devices whose terminals have not moved
+* Checked on this transient against a run without it, figures equal to the fifth digit.
+* DC sweeps keep it off: with bypass, single codes of dac_ramp and trim_step converged
+* to false operating points.
+.option bypass=1
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -15,9 +15,24 @@ def dac_ramp(folder):
     table = read_table(os.path.join(folder, "ramp.txt"), ["v-sweep", "isink"])
     if sorted(round(code) for code in table["v-sweep"]) != list(range(256)):
         raise figures.MeasureError("the ramp does not cover codes 0 to 255")
-    result = figures.ramp_figures(table["v-sweep"], table["isink"])
+
+    # Take the codes that the deck swept again without bypass
+    currents = {round(code): current for code, current in zip(table["v-sweep"], table["isink"])}
+    again = os.path.join(folder, "ramp_fix.txt")
+    resolved = 0
+    if os.path.exists(again):
+        fix = read_table(again, ["v-sweep", "isink_fix"])
+        for code, current in zip(fix["v-sweep"], fix["isink_fix"]):
+            if round(code) not in currents or abs(code - round(code)) > 1e-6:
+                raise figures.MeasureError(f"ramp_fix.txt holds code {code:g}, which the ramp does not")
+            currents[round(code)] = current
+            resolved += 1
+
+    codes = sorted(currents)
+    result = figures.ramp_figures(codes, [currents[code] for code in codes])
     figures_out = {name: result[name] for name in ("min_step_lsb", "dnl_max_lsb", "inl_max_lsb")}
-    figures_out["full_scale_ma"] = max(table["isink"]) * 1e3
+    figures_out["full_scale_ma"] = max(currents.values()) * 1e3
+    figures_out["resolved_codes"] = resolved
     return figures_out
 
 

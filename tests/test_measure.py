@@ -86,6 +86,41 @@ def test_dac_ramp_needs_every_code(tmp_path):
         post.dac_ramp(str(tmp_path))
 
 
+def test_dac_ramp_takes_resolved_codes(tmp_path):
+    codes = list(range(255, -1, -1))
+    currents = [code * 5e-6 for code in codes]
+    false_point = codes.index(63)
+    currents[false_point] = 2.57e-3
+    write_table(tmp_path / "ramp.txt", {"v-sweep": codes, "isink": currents})
+    assert post.dac_ramp(str(tmp_path))["dnl_max_lsb"] > 100
+    write_table(tmp_path / "ramp_fix.txt", {"v-sweep": [65, 64, 63, 62, 61],
+                                            "isink_fix": [code * 5e-6 for code in (65, 64, 63, 62, 61)]})
+    result = post.dac_ramp(str(tmp_path))
+    assert result["dnl_max_lsb"] == pytest.approx(0, abs=1e-6)
+    assert result["resolved_codes"] == 5
+    assert result["full_scale_ma"] == pytest.approx(1.275, rel=1e-6)
+
+
+def test_dac_ramp_keeps_a_real_step_in_resolved_codes(tmp_path):
+    codes = list(range(256))
+    currents = [code * 5e-6 for code in codes]
+    write_table(tmp_path / "ramp.txt", {"v-sweep": codes, "isink": currents})
+    write_table(tmp_path / "ramp_fix.txt", {"v-sweep": [64, 63], "isink_fix": [64 * 5e-6, 62.5 * 5e-6]})
+    result = post.dac_ramp(str(tmp_path))
+    assert result["min_step_lsb"] == pytest.approx(0.5 * 255 / 255, rel=1e-2)
+
+
+def test_dac_ramp_rejects_a_garbled_fix(tmp_path):
+    codes = list(range(256))
+    write_table(tmp_path / "ramp.txt", {"v-sweep": codes, "isink": [code * 5e-6 for code in codes]})
+    write_table(tmp_path / "ramp_fix.txt", {"v-sweep": [300], "isink_fix": [1e-3]})
+    with pytest.raises(figures.MeasureError):
+        post.dac_ramp(str(tmp_path))
+    write_table(tmp_path / "ramp_fix.txt", {"v-sweep": [63], "current": [1e-3]})
+    with pytest.raises(TableError):
+        post.dac_ramp(str(tmp_path))
+
+
 # Settling
 def exponential(tau, start, stop, final, points=4000):
     times = [stop * index / points for index in range(points + 1)]
