@@ -35,9 +35,9 @@
    (`floor(x) > 14.5`).
 6. **Corner runs much slower than typical.** The code sweep took 422 s at tt, 511 s at ss_cold
    and up to 1215 s at ff_hot, where most points needed gmin stepping, and the whole channel took
-   786 s at tt against 2150 s and 2550 s at the corners. `bypass=1` is now set for every
-   simulation in `signoff/hostim.toml`, which skips device evaluation where the terminal voltages
-   have not moved. It brought the channel to 761 s at tt (8,156 time points, 33,481 iterations)
+   786 s at tt against 2150 s and 2550 s at the corners. `bypass=1`, which skips device
+   evaluation where the terminal voltages have not moved, is set in the transient decks
+   (`channel`, `fast_edge`, `idle`) and in `dac_ramp` (see 7). It brought the channel to 761 s at tt (8,156 time points, 33,481 iterations)
    and 1,882 s at ss_cold (9,962 time points, 1,875 rejected, 120,896 iterations) with the same
    figures. At ss_cold each time point of the pulse takes about 12 Newton iterations against 4 at
    tt, and the step is cut back by truncation error each time it reaches 40 to 70 ns while the
@@ -48,6 +48,16 @@
    points over the first 12 us). A stepped transient ramp was tried in place of the DC sweep and rejected: it
    took 10,559 iterations and 594 rejected time points for 48 codes, and the mirror input slews
    for several microseconds from code 0 to code 3 (0.625 uA into about 11 pF).
+7. **Device bypass converged to false points in DC sweeps.** With `bypass=1` for every
+   simulation, 5 of the first 9 tt samples of `dac_ramp` in a whole sign-off run had one code
+   (code 63 in sample 2) at 2.57 mA with the mirror input at 1.78 V, and the trim sweep had one
+   code at 1.5 mA with VBP near ground at two crossings. A fresh operating point at the same code,
+   or the sweep without bypass, gave the right value. Without bypass the ramp costs about 1.6
+   times as much (ss_cold sample 1: 8,421 iterations in 292 s against 7,981 in 180 s), which the
+   sign-off cannot afford. Fix: bypass is off in the configuration and on in the decks that use it.
+   `dac_ramp` sweeps with it, finds every step under a quarter or over four times the mean step,
+   and sweeps that stretch of codes again without bypass; the post script takes those codes from
+   the second sweep and prints how many it took (`resolved_codes`). `trim_step` runs without it.
 
 ## Crossings
 
