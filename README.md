@@ -34,45 +34,80 @@ The leaf cells are xschem schematics in `xschem/`, the levels above them hand-wr
 controller runs in ngspice through d_cosim and Verilator. The 16 x 16 unit array is drawn by a
 Magic Tcl script, and every bench that contains it simulates its extracted netlist.
 
-![Unit array, 38,565 um2 with its dummy ring and line buffers](doc/dac_array.png)
+![Unit array with its dummy ring and line buffers](doc/dac_array.png)
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and from one run of
-`signoff run signoff/hostim.toml` by `.ci/run` in a clean clone of commit 8b6d8e0 on 2026-12-20.
-Rows with samples ran 10 fixed-seed mismatch samples at each listed corner, and the worst sample is
-given. No figure comes from a model or an extracted layout.
+Every figure below comes from one run of `make test` by `.ci/run` in a clean clone of commit
+f280203 on 2026-12-21. The unit array is its extracted layout in every bench that holds it; every
+other block is its schematic. No figure comes from a model. Rows with samples ran fixed-seed
+mismatch samples at each listed corner: the worst sample is given, or mean and 3 sigma where the
+row says so.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Smallest DAC step (monotonic) | at least 0.01 LSB | 0.951 | 0.949 | 0.955 |
-| Largest DNL | at most 0.5 LSB | 0.049 | 0.051 | 0.057 |
-| Largest INL (stretch) | at most 1 LSB | 0.38 | | |
-| Full scale after trim, into 1.7 kOhm | within 2% | -0.35% | +0.36% | -0.55% |
-| Full scale before trim (printed) | none | -0.41% | -1.46% | +0.57% |
+| Smallest DAC step (monotonic), 10 samples | at least 0.01 LSB | 0.949 | 0.953 | 0.941 |
+| Largest DNL, 10 samples | at most 0.5 LSB | 0.090 | 0.061 | 0.161 |
+| Largest INL (stretch), 10 samples | at most 1 LSB | 1.85 (unmet) | | |
+| Full scale after trim, into 1.7 kOhm | within 2% | -0.06% | -0.68% | -0.02% |
+| Full scale before trim, calibration path at TRIM 16 (printed) | none | -1.06% | -2.27% | -0.08% |
 | Calibration time (stretch) | at most 30 us | 21.5 us | 21.5 us | 21.5 us |
-| Worst amplitude error over the code walk | at most 2% of full scale | 0.35% | 0.36% | 0.55% |
-| Fast edge, 97.5% of full scale | at most 1 us | | 0.057 us | |
-| Cathode matching, I0/2 and I0/2 at 0.85 V | at most 4% of I0 | 0.42% | 0.44% | 0.38% |
-| Discharge steps 1, 2, 3 | at most 127.5 uA each | 96.9, 106.0, 106.8 uA | 88.4, 101.7, 109.5 uA | 106.1, 109.8, 103.0 uA |
-| Residue 20 ms after the pulse | at most 100 mV | 27.0 mV | 30.1 mV | 24.3 mV |
-| Idle power, enabled at code zero | at most 0.8 mW | 0.346 mW | | |
+| Worst amplitude error over the code walk | at most 2% of full scale | 0.29% | 0.68% | 0.71% |
+| Fast edge, 97.5% of full scale, extracted array | at most 1 us | | 0.286 us | |
+| Cathode matching, I0/2 and I0/2 at 0.85 V, 10 samples | at most 4% of I0 | 0.33% | 0.35% | 0.30% |
+| Discharge steps 1, 2, 3 | at most 127.5 uA each | 97.9, 106.1, 106.0 uA | 88.9, 101.5, 108.5 uA | 107.2, 109.8, 102.0 uA |
+| Residue 20 ms after the pulse | at most 100 mV | 25.5 mV | 28.4 mV | 23.0 mV |
+| Idle power, enabled at code zero | at most 0.8 mW | 0.395 mW | | |
 | Model against transistors | within 1% | not built | | |
 | Controller rows (bench, reset test, flow) | | not built | | |
 
-The project's own rows, from the design review, in the same run:
+The project's own rows, in the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Calibration trip point over mismatch (offset, ratio, IREF copy) | within 0.9% | -0.68% | | |
-| Group 1 into V(CAL) against cathode 1 at VDDH - 2.17 V | within 0.3% | 0.062% | 0.060% | 0.097% |
-| Cathodes 2 to 4 against cathode 1 over mismatch | at most 0.9% | 0.55% | | |
-| Leg 1 alone from 0.65 V, as after a reset | at most 127.5 uA | 99.2 uA | 91.5 uA | 107.5 uA |
-| Leg current with VDD at 0 after VDDH rises | at most 1 uA | 8 pA | 8 pA | 39 pA |
-| Leg 2 of four cathodes after VDD rises | at least 150 uA | 233 uA | 224 uA | 243 uA |
+| Full scale at TRIM 16, cathode 1 into 1.7 kOhm (printed) | none | -1.04% | -2.56% | -0.01% |
+| Calibration trip point (offset, ratio, IREF copy), 30 samples, mean and 3 sigma | within 0.9% | -0.63% to +0.48% | | |
+| Largest trim step, 30 samples, mean plus 3 sigma | at most 1.2% | 1.15% | | |
+| Smallest trim step, 30 samples, mean minus 3 sigma | at least 0.5% | 0.77% | | |
+| Smallest trim step at ff, 0 C and 1.62 V | at least 0.5% | | | 0.97% |
+| Trial residue at the comparator's sampling edge, share of a trim step | at most 10% | 0.076% | 0.070% | 0.13% |
+| Group 1 into V(CAL) against cathode 1 at VDDH - 2.17 V | within 0.3% | 0.065% | 0.062% | 0.099% |
+| Cathodes 2 to 4 against cathode 1 with the ground rail, 30 samples, mean plus 3 sigma | at most 0.9% | 0.83% | | |
+| Edge in its 2.5% band for good, extracted array | at most 1 us | | 0.286 us | |
+| Step overshoot at full scale | at most 10% | 1.97% | 1.89% | 1.65% |
+| VBP, VBPC and a cell's switch node 1 us after the release, from final (printed) | none | 2.2, 23.0, 0.69 mV | 2.2, 18.3, 0.74 mV | 2.2, 28.3, 0.71 mV |
+| Largest INL at ff_hot and 1.62 V (stretch) | at most 1 LSB | | | 3.09 (unmet) |
+| Leg 1 alone from 0.65 V, as after a reset | at most 127.5 uA | 100.9 uA | 93.1 uA | 109.4 uA |
+| Peak leg current over 100 us and 10 ms VDDH ramps with VDD at 0 | at most 1 uA | 0.076 uA | 0.042 uA | 0.37 uA |
+| Leg 2 of four cathodes after VDD rises | at least 150 uA | 237 uA | 227 uA | 246 uA |
 
-The untrimmed error is taken from the calibration path at the search's first trial (TRIM 16), as
-the ratio of the drops on R_d and R_ref, because no pulse can reach a cathode before calibration.
+The drawn array, from `signoff/hostim_array.toml` in the same run:
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | 0 errors |
+| LVS against `spice/dac_array.spice` | match |
+| Area | 38,565 um2 |
+| Extracted code walk across row and column boundaries, smallest step | 0.620 / 0.611 / 0.626 uA at tt / ss_cold / ff_hot, so every step is positive; the row stays pending while its bias generator and mirror reference are schematics |
+| Planted fault, row lines 14 and 15 exchanged | caught by the walk (358 s for the faults check) |
+
+The locked untrimmed row reads the calibration path's ratio of the drops on R_d and R_ref at the
+first trial, because no pulse reaches a cathode before calibration and benches share no results.
+The cathode 1 current at TRIM 16 is the row above it in the second table, from `cal_gain`. The INL
+rows exceed 1 LSB because impact ionization in the slice cascodes, whose drains sit near VDDH at
+low codes, raises the mirror gain from 8.01 at full scale to 8.41 at code 1. These rows are
+stretch rows and gate nothing, and the fix is listed in `signoff/pending`.
+
+## Sign-off time
+
+The whole sign-off of both configurations does not yet fit the 30 minutes on 8 cores and the
+3 core-hours of CPU that it aims at, and it stands in `signoff/pending` as `ci_time`. The run named
+under Results took 95 minutes from a clean clone, with six simulations at a time, because
+each deck that holds the extracted array takes 3.8 GB in ngspice. The 30 runs of `dac_ramp` take
+about two thirds of it: the low codes of the sweep still need gmin stepping. The measures that
+are in place are device bypass in the transient decks and in the ramp, whose false points are
+swept again without it, ngspice's event-driven DC path for the sweeps, a ramp swept from full
+scale down, and a 20 ns step limit in `fast_edge` and 500 ns in `idle`.
 
 ## Running it
 
@@ -119,27 +154,28 @@ power-up.
 
 ## Bench times
 
-CPU time of one run of each deck, one thread, from the same run (mean over the mismatch samples
-where a row has them). The sign-off runs six simulations at a time, because each whole-channel
-netlist takes 3.1 GB in ngspice.
+Time of one run of each deck, one thread, from the same run, with six runs at a time on the
+machine (mean over the mismatch samples where a row has them). For `channel`, `dac_ramp`,
+`fast_edge` and `idle` it is ngspice's own elapsed time (`rusage`); for the rest it is the time
+from the run's deck to its log, which includes loading the netlist.
 
 | Deck | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `dac_ramp` | 422 s | 511 s | 773 s (up to 1215 s) |
-| `channel` | 786 s | 2550 s | 2150 s |
-| `steering` | 28 s | 28 s | 25 s |
-| `discharge` | 112 s | 109 s | 106 s |
-| `fast_edge` | | 167 s | |
-| `idle` | 107 s | | |
-| `cal_path` | 22 s | | |
-| `cal_gain` | 28 s | 29 s | 35 s |
-| `group_match` | 53 s | | |
-| `shifter_wake` | 1 s | 1 s | 1 s |
+| `dac_ramp` (10 samples) | 687 s (up to 1047 s) | 181 s | 763 s (385 s at 1.62 V) |
+| `channel` | 1193 s | 1183 s | 1139 s |
+| `group_match` (30 samples) | 88 s | | |
+| `cal_settle` | 400 s | 404 s | 402 s |
+| `discharge` | 264 s | 272 s | 262 s |
+| `fast_edge` | 90 s | 82 s | 84 s |
+| `steering` (10 samples) | 41 s | 47 s | 43 s |
+| `cal_gain` | 57 s | 79 s | 43 s |
+| `trim_step` (30 samples) | 34 s | | 17 s at 0 C and 1.62 V |
+| `cal_path` (30 samples) | 16 s | | |
+| `idle` | 38 s | | |
+| `shifter_wake` | 7 s | 7 s | 5 s |
 
-The whole sign-off took about 88 minutes on 8 cores, against the 30 minutes it aims at. The code
-sweep of `dac_ramp` and the corner runs of `channel` take most of it. The longest single runs,
-`channel` at ss_cold (43 minutes) and `dac_ramp` at ff_hot (20 minutes), have 75 and 45 minutes
-allowed.
+The runs of `signoff/hostim.toml` add up to about 7.8 hours, the planted fault's three `fast_edge`
+runs aside. `dac_ramp` takes 59% of it.
 
 ## Repository
 
