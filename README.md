@@ -11,7 +11,7 @@ core (1.62 to 1.98 V) and a 4.5 to 5.5 V electrode supply on g5v0d10v5 devices, 
 ```
  IREF 10 uA                 VDD                                     VDDH = ANODE
     |                        |                                            |
-+---v------+ VBP VBPC VSW +--v-----------+ IOUT 0..159 uA +---------------+--------+
++---v------+ VBP VBPC     +--v-----------+ IOUT 0..159 uA +---------------+--------+
 | bias_gen |------------->| dac_array    |--------------->| output_stage, gain 8   |--> CATH1..4
 | 5-bit    | IB_CN        | 16 x 16      |                | 4 groups x 12 slices   |
 | trim     |------------------------------------------+-->| calibration cascodes   |--> VCAL

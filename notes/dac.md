@@ -7,6 +7,8 @@ IOUT + 0.1 V = 0.9 V and a switch Vsg near 1 V, VSW would have to sit at or belo
 Fix: the switches are W/L = 1/0.5, so the node lands near 1.05 V with VSW at ground, and the VSW
 generator is a diode chain (VDD - Vsg(drop) - Vsg(switch replica)) over an NMOS sink, which
 clamps near ground at ss_cold and tt and lifts VSW at ff_hot, where the switch Vsg is small.
+Later the generator was removed and the low level tied to VSS inside the unit cell, because VSW
+jumped to 0.235 V at a full-scale release (design review case C7).
 
 ## Single wide reference device did not match the unit source
 The first PMOS reference was one W = 24 um device standing for 16 units of W = 1.5 um. The
@@ -25,7 +27,7 @@ Fix: the deck sets `.options klu` (about 2x). rshunt and vntol did not cut the i
 - A 1 MOhm shunt on the IREF source takes V(IREF)/1 MOhm, 0.61 to 0.69 V here, so the pin
   receives 9.31 to 9.39 uA, and the calibration scales to the current the pin receives. The
   benches now give IREF a 1 GOhm source impedance, which costs under 0.07%.
-- VSW stays within 0.1 V of ground at every corner (0.06 V at ff_hot). The rail is then the
+- (First cut, before the tie to VSS) VSW stayed within 0.1 V of ground at every corner (0.06 V at ff_hot). The rail is then the
   triode resistance of the 25-unit sink (about 5 kOhm) plus 7.5 pF of PMOS decoupling.
   Its recovery after a full-scale code step has not been simulated.
 - The cascode Vds is 0.19 V at ss_cold at full scale. A shorter switch (L = 0.35 um) would
