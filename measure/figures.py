@@ -71,13 +71,17 @@ def peak(times, values, start, stop):
     return max(inside)
 
 
-def settle_time(times, values, start, final, fraction=0.975):
-    """Time from start until the waveform last rises through fraction x final."""
+def _check_settle(times, values, start, final):
     _check_lengths(times, values)
     if final <= 0:
         raise MeasureError("the final value must be positive")
     if not times[0] <= start < times[-1]:
         raise MeasureError(f"start {start:g} lies outside the waveform")
+
+
+def settle_time(times, values, start, final, fraction=0.975):
+    """Time from start until the waveform last rises through fraction x final."""
+    _check_settle(times, values, start, final)
     level = fraction * final
     if values[-1] < level:
         raise MeasureError("the waveform never reaches its final band")
@@ -97,11 +101,7 @@ def settle_time(times, values, start, final, fraction=0.975):
 
 def band_settle_time(times, values, start, final, band=0.025):
     """Time from start until the waveform last leaves the band final x (1 +- band)."""
-    _check_lengths(times, values)
-    if final <= 0:
-        raise MeasureError("the final value must be positive")
-    if not times[0] <= start < times[-1]:
-        raise MeasureError(f"start {start:g} lies outside the waveform")
+    _check_settle(times, values, start, final)
     low, high = (1 - band) * final, (1 + band) * final
     if not low <= values[-1] <= high:
         raise MeasureError("the waveform ends outside its final band")
