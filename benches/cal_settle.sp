@@ -85,7 +85,7 @@ set wr_vecnames
 
 * Run both trials and hold the settled codes
 save v(vdd) v(xchan.vcal) v(xchan.vref) v(cmp) v(trim3)
-tran 10n 29.6u
+tran 100n 29.6u
 let vdiff = v(xchan.vcal) - v(xchan.vref)
 let vdd = v(vdd)
 let cmp = v(cmp)

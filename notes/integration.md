@@ -59,6 +59,26 @@
    and sweeps that stretch of codes again without bypass; the post script takes those codes from
    the second sweep and prints how many it took (`resolved_codes`). `trim_step` runs without it.
 
+8. **The code sweep does not continue from the last code.** In a DC sweep with the event path,
+   ngspice first runs Newton from the last solution (at most `itl2` iterations) and otherwise
+   solves the code afresh. On the whole channel that first attempt almost never converges: a
+   sweep whose code moves by a tenth, so that no line changes, still solved every point afresh
+   with gmin stepping. Each part re-converges on its own, but slowly: per unchanged point the
+   array with IOUT held by a source took 14 iterations, the output stage fed from a current source
+   18 (8.5 without the comparator), and small test circuits 2 for one transistor, 4.5 for a CMOS
+   gate at the rails, 7 for a node between two off PMOS and 21 for the disabled comparator,
+   whose first-stage and second-stage source nodes float. Together they exceed `itl2`, so every
+   code costs a failed attempt and a fresh solve (about 120 iterations). Shunts from every node
+   to ground (`rshunt` from 1 TOhm to 1 GOhm) did not help; 10 MOhm did, but moved the cathode
+   current. `itl2` of 20 to 30 saved 13% over 32 high codes but 4% over a whole ramp, and a
+   transient staircase took longer than the sweep for 20 codes. The deck is left as it was.
+9. **Shorter records.** The whole-channel run now releases reset at 2 us and EN at 4 us, starts the
+   pulse at 34 us and walks the codes every 5 us, 87 us in all instead of 131 us. At tt that is
+   5,755 accepted time points and 20,649 iterations against 8,170 and 28,134, and the figures
+   moved by at most 0.01% of full scale. `cal_settle` lets its step grow to 100 ns instead of
+   10 ns in the holds (143 s against 400 s at tt); its trial residue reads 0.16% of a trim step
+   against 0.08% before, both well under the Newton tolerance of about 0.2 mV.
+
 ## Crossings
 
 Each block's shortest bench ran once, outside CI, at the crossings of the ranges, through
