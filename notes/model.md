@@ -1,0 +1,158 @@
+# Real-number model of the channel
+
+`model/hostim_model.sv` models the analog channel between the controller's outputs and the
+cathodes. It takes RT, CT, TRIM, CAL, CMP_EN, GRP_EN and DIS as the controller drives them and
+gives CMP back, so a bench can close the calibration loop around `hostim_ctrl`. It runs in Icarus
+(`iverilog -g2012`) and lints in Verilator (`--timing`).
+
+## Equations
+
+The unit current follows the trim code linearly about TRIM 16:
+
+    I_unit = UnitCurrent x (1 + TrimStep x (TRIM - 16))
+
+The array turns on cell (i, j) when RT[i+1] is high, or RT[i] and CT[j] are, with RT[16] and
+CT[15] taken as low, so code N turns on exactly N units and cell (15, 15) never turns on. Each of
+the 48 slices carries MirrorGain / 12 of the mirror input, and a cathode sinks the current of its
+enabled slices. The SPLIT codes 0 to 6 enable 0, 3, 4, 6, 8, 9 or 12 slices of a group, which
+gives the shares 0, I0/4, I0/3, I0/2, 2I0/3, 3I0/4 and I0. While CAL is high, every slice of
+group 1 feeds the calibration load and cathode 1 sinks nothing.
+
+Every output (the four cathode currents and the CAL current) settles to its target with one time
+constant, SettleTime. The comparator is high while CMP_EN is high and
+
+    I_CAL < LoadRatio x ReferenceCurrent x (1 + HalfStep)
+
+which is V(CAL) above V(REF) with R_ref = 127.5 R_d and the half step that the R_ref branch carries
+during calibration. R_d itself cancels.
+
+Each cathode has its own electrode, ElectrodeResistance in series with ElectrodeCapacitance from
+the anode. The closed legs put their resistances in parallel between the cathode and the anode,
+which gives the electrode current
+
+    I_electrode = (I_sink x R_legs - V_C) / (R_legs + ElectrodeResistance)
+
+and dV_C/dt = I_electrode / ElectrodeCapacitance. With every leg open the electrode carries the
+sink current, and with the sink off the legs discharge the capacitor, so the current reverses.
+The model steps every TimeStep (10 ns). The currents move by the exact first-order share of each
+step, and the capacitor voltages by a forward Euler step, whose error is negligible against time
+constants of milliseconds.
+
+## Parameters
+
+| Parameter | Default | Source |
+|---|---|---|
+| UnitCurrent | none | `model` bench: row of 16 unit cells into the mirror reference, at TRIM 16, divided by 16 |
+| TrimStep | none | `model` bench: (I(TRIM 31) - I(TRIM 0)) / 31 over the same row, share of I(TRIM 16) |
+| MirrorGain | none | `model` bench: output stage with the full-scale current (255 units) at IOUT, cathode 1 through 1.7 kOhm to VDDH |
+| SettleTime | none | `model` bench: the same output stage stepped from zero with group 1, time to 97.5% divided by ln 40 |
+| ReferenceCurrent | 10 uA | IREF |
+| HalfStep | 0.005 | half a trim step added to the R_ref branch while CMP_EN is high |
+| LoadRatio | 127.5 | R_ref / R_d in `cal_load` |
+| ElectrodeResistance, ElectrodeCapacitance | 1.7 kOhm, 2 uF | electrode of the specification |
+| Leg1Resistance, Leg2Resistance, Leg3Resistance | 4.9, 4.2, 1.0 kOhm | nominal leg totals of `spice/discharge.spice` |
+| TimeStep | 10 ns | |
+
+The four measured parameters have no default, so the model cannot run without figures from a
+corner. The other defaults are design values, not corner values. The leg resistors are res_high_po
+and move with the resistor corner, which the model does not follow.
+
+## Outputs
+
+| Port | Unit | Meaning |
+|---|---|---|
+| cmp | | Comparator output, low while CMP_EN is low |
+| cathode_current[0:3] | A | Current sunk by cathodes 1 to 4 |
+| electrode_current[0:3] | A | Current through each electrode from the anode, negative while the legs discharge it |
+| electrode_voltage[0:3] | V | Voltage on each electrode capacitor, anode side positive |
+| cal_current | A | Current into the calibration load |
+
+## The model bench
+
+The bench `model` in `signoff/hostim.toml` is a command bench, `python3 -m measure.model`. At
+each corner it writes four runs into the corner's folder:
+
+1. `benches/model_unit.sp`: `bias_gen` with CMP_EN low and one row of 16 `unit_cell` into
+   `output_ref`, swept over the 32 trim codes without device bypass. This gives UnitCurrent and
+   TrimStep.
+2. `benches/model_output.sp`: `bias_gen` at TRIM 16 for VCN, and `output_stage` with 255 times the
+   measured unit current at IOUT, group 1 on, `cal_load` and `comparator` off. The operating
+   point gives MirrorGain, a transient step of the current and of GRP_EN from zero gives
+   SettleTime.
+3. `benches/model_reference.sp`: `hostim_channel` with the drawn array, code 255, TRIM 16, group 1,
+   legs open, CMP_EN and CAL low, cathode 1 through 1.7 kOhm to VDDH as at the start of a pulse.
+   Its operating point is the transistors' full scale.
+4. `benches/model_full_scale.sv`: the model with the four measured parameters, at TRIM 16 and code
+   255 on cathode 1, in Icarus.
+
+The driver adds the corner's header and cell netlists to each deck, checks ngspice's exit code and
+log, and prints the parameters and the agreement as figures. Any failed run makes it exit
+non-zero. The figures are computed in `measure/model.py` and tested in `tests/test_model.py`,
+which also runs the model's own test (`tests/model/hostim_model_tb.sv`) in Icarus and lints the
+model in Verilator.
+
+## Results
+
+From `signoff sim signoff/hostim.toml model --corner CORNER -j 1`, with the same figures in a
+partial run of the model rows alone.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| UnitCurrent (`model.unit_current_ua`) | 0.62048 uA | 0.61121 uA | 0.62634 uA |
+| TrimStep (`model.trim_step_pct`) | 0.992% | 0.967% | 1.006% |
+| MirrorGain (`model.mirror_gain`) | 7.9814 | 7.9784 | 7.9885 |
+| Output stage edge to 97.5% (`model.edge_ns`) | 57.7 ns | 59.7 ns | 56.0 ns |
+| SettleTime (`model.settle_time_ns`) | 15.7 ns | 16.2 ns | 15.2 ns |
+| Transistors' full scale (`model.transistor_fs_ma`) | 1.2617 mA | 1.2424 mA | 1.2749 mA |
+| Model's full scale (`model.model_fs_ma`) | 1.2628 mA | 1.2435 mA | 1.2759 mA |
+| Agreement (`model.fs_agreement_pct`), within 1% | +0.089% | +0.092% | +0.082% |
+| Time of the bench | 82 s | 69 s | 53 s |
+
+The reference run holds the whole channel with the drawn array and takes 3.8 GB, so run the
+corners one at a time.
+
+The model reads 0.08 to 0.09% high at every corner, and the whole difference lies in the unit
+current. At ff_hot the drawn array at code 255 carries 0.625825 uA a unit, and the same circuit
+with the schematic array 0.626340 uA, equal to the row's 0.626341 uA. The extracted unit cells
+carry other junction areas and perimeters than the schematic and source 0.08% less. The array's
+output resistance plays no part: raising IOUT in the row deck from 0.52 V to 0.71 V, its
+full-scale level, moves the row current by 0.00015%. The mirror gain is taken at the full-scale
+input current and at the channel's cathode voltage, so the bow at low codes
+(`slice_cascode_ionization`) does not enter the row.
+
+## Limits of the model
+
+- One time constant cannot show the channel's edge. The output stage alone reaches 97.5% 58 ns
+  after the step, but in `fast_edge` at ss_cold the channel with the drawn array reaches 63% after
+  41 ns and 97.5% only after 0.286 us, because VBPC, kicked by the release, recovers over
+  microseconds. The model's edge is that of the output stage.
+- The sink is ideal. It has no compliance limit, and its gain does not rise at low codes as the
+  transistors' does near VDDH.
+- The leg resistances do not follow the resistor corner, and the model has no comparator offset
+  or trim step mismatch.
+
+## Planted fault
+
+`tests/faults/short_trim_bit4.patch` draws the 16 units of trim bit 4 in `bias_gen` at L = 10 um
+instead of 20 um, so bit 4 carries 31% of IREF instead of 16%. The project row `model_trim_step`
+holds the mean step that the model takes to 0.5 to 1.2%. Half the largest step is the quantisation
+term of the trim budget (0.6% at 1.2%), and the largest step is never below the mean. At half its
+nominal size the step still gives a range of -8% to +7.5%, three times the largest untrimmed error.
+
+| Figure under the fault | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| TrimStep | 1.288% | 1.254% | 1.307% |
+| UnitCurrent at TRIM 16 | 0.71616 uA | 0.70233 uA | 0.72486 uA |
+| Agreement | +0.098% | +0.102% | +0.090% |
+
+The fault is caught at every corner (`signoff run` on a configuration that holds the model rows
+alone, `--only faults`, 395 s on one core). The agreement does not move, because the model takes
+its unit current from the same faulty bias generator.
+
+## Failures met
+
+1. **ngspice exits 0 after an error in the control block.** A missing vector in `wrdata` printed
+   `Error: no such vector` and left no table, with exit code 0. Fix: the driver deletes each
+   table before the run, fails on a missing table, and fails on any `Error` line in the log.
+2. **Icarus found no top module.** A module whose parameters have no default is not taken as a
+   root, so `iverilog` printed "No top level modules". Fix: the driver names the top with `-s`.
