@@ -71,7 +71,10 @@
    code costs a failed attempt and a fresh solve (about 120 iterations). Shunts from every node
    to ground (`rshunt` from 1 TOhm to 1 GOhm) did not help; 10 MOhm did, but moved the cathode
    current. `itl2` of 20 to 30 saved 13% over 32 high codes but 4% over a whole ramp, and a
-   transient staircase took longer than the sweep for 20 codes. The deck is left as it was.
+   transient staircase took longer than the sweep for 20 codes. Clamping the disabled
+   comparator's first-stage nodes to VDD changed nothing (4,011 iterations over 32 codes against
+   3,973), nor did VDDH at 4.5 V or 4 V at tt, although the ss_cold ramps take about a third of the
+   tt ramps' iterations. The deck is left as it was.
 9. **Shorter records.** The whole-channel run now releases reset at 2 us and EN at 4 us, starts the
    pulse at 34 us and walks the codes every 5 us, 87 us in all instead of 131 us. At tt that is
    5,755 accepted time points and 20,649 iterations against 8,170 and 28,134, and the figures
