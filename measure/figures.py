@@ -11,8 +11,8 @@ def _check_lengths(*series):
         raise MeasureError("series are empty or of unequal length")
 
 
-def ramp_figures(codes, currents):
-    """Smallest step, largest DNL and largest INL (endpoint fit) of a DC code ramp, in LSB."""
+def ramp_profile(codes, currents):
+    """DNL of every step and INL of every code (endpoint fit) of a DC code ramp, in LSB."""
     _check_lengths(codes, currents)
     pairs = sorted(zip(codes, currents))
     ordered = [round(code) for code, _ in pairs]
@@ -25,12 +25,23 @@ def ramp_figures(codes, currents):
     if lsb <= 0:
         raise MeasureError("the ramp does not rise from its first code to its last")
     steps = [(high - low) / lsb for low, high in zip(values, values[1:])]
-    inl = [(value - values[0]) / lsb - number for number, value in enumerate(values)]
     return {
-        "min_step_lsb": min(steps),
-        "dnl_max_lsb": max(abs(step - 1.0) for step in steps),
-        "inl_max_lsb": max(abs(error) for error in inl),
+        "codes": ordered,
+        "steps": steps,
+        "dnl": [step - 1.0 for step in steps],
+        "inl": [(value - values[0]) / lsb - number for number, value in enumerate(values)],
         "lsb": lsb,
+    }
+
+
+def ramp_figures(codes, currents):
+    """Smallest step, largest DNL and largest INL (endpoint fit) of a DC code ramp, in LSB."""
+    profile = ramp_profile(codes, currents)
+    return {
+        "min_step_lsb": min(profile["steps"]),
+        "dnl_max_lsb": max(abs(error) for error in profile["dnl"]),
+        "inl_max_lsb": max(abs(error) for error in profile["inl"]),
+        "lsb": profile["lsb"],
     }
 
 
