@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout clean test measure-test signoff channel pending
+.PHONY: all netlists layout clean test measure-test signoff channel pending plots area
 
 all: netlists cosim layout
 
@@ -74,3 +74,13 @@ channel: all
 # Picture of the array for the README
 doc/dac_array.png: build/layout/dac_array.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
+
+# Datasheet plots and area from the last sign-off run
+SIGNOFF_BUILD ?= build/signoff
+
+plots:
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plots.py $(SIGNOFF_BUILD) doc
+
+area:
+	python3 -m measure.area $(SIGNOFF_BUILD)
