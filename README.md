@@ -38,65 +38,17 @@ Magic Tcl script, and every bench that contains it simulates its extracted netli
 
 ## Results
 
-Every figure below comes from one run of `make test` by `.ci/run` in a clean clone of commit
-f280203 on 2026-12-21. The unit array is its extracted layout in every bench that holds it; every
-other block is its schematic. No figure comes from a model. Rows with samples ran fixed-seed
-mismatch samples at each listed corner: the worst sample is given, or mean and 3 sigma where the
-row says so.
+The [datasheet](doc/datasheet.md) gives every figure of the specification and of the project's own
+rows at each corner, with the netlist that it comes from, the pending rows with their reasons, the
+area and the plots. Its figures come from one run of `make test` by `.ci/run` in a clean clone of
+commit f280203 on 2026-12-21. The unit array is its extracted layout in every bench that holds it,
+and every other block is its schematic. No figure comes from a model.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Smallest DAC step (monotonic), 10 samples | at least 0.01 LSB | 0.949 | 0.953 | 0.941 |
-| Largest DNL, 10 samples | at most 0.5 LSB | 0.090 | 0.061 | 0.161 |
-| Largest INL (stretch), 10 samples | at most 1 LSB | 1.85 (unmet) | | |
-| Full scale after trim, into 1.7 kOhm | within 2% | -0.06% | -0.68% | -0.02% |
-| Full scale before trim, calibration path at TRIM 16 (printed) | none | -1.06% | -2.27% | -0.08% |
-| Calibration time (stretch) | at most 30 us | 21.5 us | 21.5 us | 21.5 us |
-| Worst amplitude error over the code walk | at most 2% of full scale | 0.29% | 0.68% | 0.71% |
-| Fast edge, 97.5% of full scale, extracted array | at most 1 us | | 0.286 us | |
-| Cathode matching, I0/2 and I0/2 at 0.85 V, 10 samples | at most 4% of I0 | 0.33% | 0.35% | 0.30% |
-| Discharge steps 1, 2, 3 | at most 127.5 uA each | 97.9, 106.1, 106.0 uA | 88.9, 101.5, 108.5 uA | 107.2, 109.8, 102.0 uA |
-| Residue 20 ms after the pulse | at most 100 mV | 25.5 mV | 28.4 mV | 23.0 mV |
-| Idle power, enabled at code zero | at most 0.8 mW | 0.395 mW | | |
-| Model against transistors | within 1% | not built | | |
-| Controller rows (bench, reset test, flow) | | not built | | |
-
-The project's own rows, in the same run:
-
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Full scale at TRIM 16, cathode 1 into 1.7 kOhm (printed) | none | -1.04% | -2.56% | -0.01% |
-| Calibration trip point (offset, ratio, IREF copy), 30 samples, mean and 3 sigma | within 0.9% | -0.63% to +0.48% | | |
-| Largest trim step, 30 samples, mean plus 3 sigma | at most 1.2% | 1.15% | | |
-| Smallest trim step, 30 samples, mean minus 3 sigma | at least 0.5% | 0.77% | | |
-| Smallest trim step at ff, 0 C and 1.62 V | at least 0.5% | | | 0.97% |
-| Trial residue at the comparator's sampling edge, share of a trim step | at most 10% | 0.076% | 0.070% | 0.13% |
-| Group 1 into V(CAL) against cathode 1 at VDDH - 2.17 V | within 0.3% | 0.065% | 0.062% | 0.099% |
-| Cathodes 2 to 4 against cathode 1 with the ground rail, 30 samples, mean plus 3 sigma | at most 0.9% | 0.83% | | |
-| Edge in its 2.5% band for good, extracted array | at most 1 us | | 0.286 us | |
-| Step overshoot at full scale | at most 10% | 1.97% | 1.89% | 1.65% |
-| VBP, VBPC and a cell's switch node 1 us after the release, from final (printed) | none | 2.2, 23.0, 0.69 mV | 2.2, 18.3, 0.74 mV | 2.2, 28.3, 0.71 mV |
-| Largest INL at ff_hot and 1.62 V (stretch) | at most 1 LSB | | | 3.09 (unmet) |
-| Leg 1 alone from 0.65 V, as after a reset | at most 127.5 uA | 100.9 uA | 93.1 uA | 109.4 uA |
-| Peak leg current over 100 us and 10 ms VDDH ramps with VDD at 0 | at most 1 uA | 0.076 uA | 0.042 uA | 0.37 uA |
-| Leg 2 of four cathodes after VDD rises | at least 150 uA | 237 uA | 227 uA | 246 uA |
-
-The drawn array, from `signoff/hostim_array.toml` in the same run:
-
-| Check | Result |
-|---|---|
-| DRC, KLayout deck and Magic full rules | 0 errors |
-| LVS against `spice/dac_array.spice` | match |
-| Area | 38,565 um2 |
-| Extracted code walk across row and column boundaries, smallest step | 0.620 / 0.611 / 0.626 uA at tt / ss_cold / ff_hot, so every step is positive; the row stays pending while its bias generator and mirror reference are schematics |
-| Planted fault, row lines 14 and 15 exchanged | caught by the walk (358 s for the faults check) |
-
-The locked untrimmed row reads the calibration path's ratio of the drops on R_d and R_ref at the
-first trial, because no pulse reaches a cathode before calibration and benches share no results.
-The cathode 1 current at TRIM 16 is the row above it in the second table, from `cal_gain`. The INL
-rows exceed 1 LSB because impact ionization in the slice cascodes, whose drains sit near VDDH at
-low codes, raises the mirror gain from 8.01 at full scale to 8.41 at code 1. These rows are
-stretch rows and gate nothing, and the fix is listed in `signoff/pending`.
+In that run every row that gates the sign-off is met, except the items of `signoff/pending`: the
+model's row, the controller's bench, reset test and flow, and the drawn array's walk, whose bench
+still holds schematic blocks. Two stretch rows are unmet: the largest INL reads 1.85 LSB at tt
+and 3.09 LSB at ff_hot with VDD at 1.62 V, against 1 LSB, because impact ionization in the slice
+cascodes bows the ramp.
 
 ## Sign-off time
 

@@ -1,0 +1,250 @@
+# hostim datasheet
+
+hostim is one current stimulator channel for an implanted functional electrical stimulation chip
+on SKY130. It sinks 0 to 1.275 mA in 5 uA steps from one of four cathodes of a nerve cuff, or
+shares the current between two to four of them, and returns the charge through a three-step
+passive discharge to the anode. The amplitude comes from an 8-bit current-steering DAC of 255
+PMOS unit sources of 0.625 uA in a 16 x 16 array, each of which decodes its own row and column
+thermometer lines, so a rising code only ever adds units. A cascoded NMOS mirror of gain 8 on
+g5v0d10v5 cascodes carries the array current to the cathodes. At power-up a successive-approximation
+search sets a 5-bit trim of the bias generator, comparing the current in a res_high_po dummy load
+with the reference current across a matched resistor, so full scale rests on a resistor ratio and
+is within 2% of 1.275 mA. The channel runs from a 1.8 V core and a 4.5 to 5.5 V electrode supply
+over 0 to 85 C. A synthesisable controller sequences calibration, pulses and discharge.
+
+## Pins
+
+| Pin | Type | Direction | Range | Function |
+|---|---|---|---|---|
+| VDD | supply | in | 1.62 to 1.98 V | Core supply |
+| VSS | supply | in | 0 V | Ground |
+| VDDH | supply | in | 4.5 to 5.5 V | Electrode compliance supply |
+| IREF | analog | in | 10 uA into the pin, which sits near 0.82 V at tt | Reference current |
+| ANODE | analog | inout | VDDH | Electrode anode, tied to VDDH outside the channel |
+| CATH1 to CATH4 | analog | out | 0.85 V to VDDH while sinking | Cathode sinks, each through a 2 uF safety capacitor |
+| CLK | digital | in | 0 to VDD | 1 MHz clock |
+| RST_N | digital | in | 0 to VDD | Asynchronous reset, active low |
+| EN | digital | in | 0 to VDD | Channel enable, a rising EN starts calibration |
+| STIM | digital | in | 0 to VDD | Pulse request on the rising edge, the pulse lasts while STIM is high |
+| CODE[7:0] | digital | in | 0 to VDD | Amplitude, 5 uA x CODE |
+| SPLIT[11:0] | digital | in | 0 to VDD | Share of the current for each cathode, 3 bits a cathode, SPLIT[2:0] for CATH1 |
+| READY | digital | out | 0 to VDD | Calibration done |
+| ERR | digital | out | 0 to VDD | The last request was refused, or the trim search ended at TRIM 0 or 31 |
+
+The lowest cathode voltage at which the current has been checked is 0.85 V (`cathode_matching`).
+Each SPLIT field takes one of the codes below, and the fields must add up to I0.
+
+| Field | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Share of I0 | 0 | I0/4 | I0/3 | I0/2 | 2I0/3 | 3I0/4 | I0 | refused |
+| Output slices on | 0 | 3 | 4 | 6 | 8 | 9 | 12 | |
+
+## Operation
+
+### Power-up and calibration
+
+Hold RST_N low until VDD and VDDH are both up. While RST_N is low every DAC line, group enable and
+calibration line is low, so no current can reach a cathode, and only the first discharge leg is
+closed. VDDH may come up before VDD, because the level shifters of legs 2 and 3 hold their
+switches off while VDD is absent (`legs_wake_off`).
+
+After RST_N is released, a rising EN, or EN already high at the release, starts calibration. The
+controller turns on every unit and steers group 1 through its own calibration cascodes into the
+dummy load, never into a cathode. It searches TRIM MSB first with four clocks a decision, then
+releases the lines and raises READY 21.5 us after EN at a 1 MHz clock. If the search ends at
+TRIM 0 or 31, ERR is raised with READY, because the untrimmed current then lies at or beyond the
+end of the trim range and full scale may miss its 2%. Every rising EN calibrates again. Dropping
+EN aborts a calibration, ends a pulse through its normal end sequence and clears READY, so you
+must wait for READY after each rising EN before you request a pulse.
+
+![Trim search in the channel testbench at each corner](trim_search.png)
+
+### Pulses
+
+A rising STIM with READY high requests a pulse. The controller checks SPLIT on the accepting clock
+edge, opens the discharge legs, and releases the DAC lines and the group enables together one
+clock later, so the current starts one to two clocks after STIM rises. During the pulse the
+current follows CODE one clock late, which lets you shape a pulse. The pulse ends when STIM falls
+or after 1000 clocks (1 ms at 1 MHz), whichever comes first. STIM must be seen low before the next
+rising STIM counts as a request.
+
+When a pulse ends, the DAC lines and group enables clear on the same edge and the discharge legs
+close 1 clock, 5.5 ms and 9.5 ms later. All three stay closed until the next pulse.
+
+The clock must run at 1 MHz. The pulse limit, the discharge schedule and the 20 ms window all
+count clocks, and the discharge steps are shown for a full-scale pulse of 1 ms. A slower clock
+allows a longer pulse, which leaves more charge on the capacitor and a larger first step.
+
+![Full-scale edge at ss_cold](fast_edge.png)
+
+![Three-step discharge at each corner](discharge.png)
+
+### Refused requests and ERR
+
+A request is refused, and ERR is raised, when a SPLIT field is 7, when the fields do not add up
+to I0, or when the request comes within 20 ms (20,000 clocks) of the end of the last pulse. The
+20 ms window lets the discharge bring the capacitor below 100 mV before the next pulse. ERR also
+reports a trim search that ended at TRIM 0 or 31. It stays high until the next accepted pulse or
+the end of the next calibration.
+
+### Reset during the discharge
+
+After a reset that comes less than 20 ms after a pulse's end, you must wait 20 ms before the next
+STIM. The controller cannot tell such a reset from the one at power-up, so it starts the 20 ms
+window only at the end of a real pulse. A pulse right after the reset would stack its charge on
+the charge left on the capacitor, and leg 1 could then draw about 228 uA. A reset itself closes
+leg 1 only, which limits the current out of a charged capacitor (`reset_leg1`).
+
+## Test conditions
+
+Every figure below is simulated at the three corners of the specification, with IREF at 10 uA
+through a 1 GOhm source impedance, a 1 MHz clock, and the electrode (1.7 kOhm in series with
+2 uF) from ANODE to CATH1, unless a row says otherwise. In most testbenches the unused cathodes return to VDDH through
+10 kOhm. Rows with samples run fixed-seed mismatch samples at each listed corner.
+
+| Corner | Process | VDD | VDDH | Temperature | Resistors and capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 5.0 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | 4.5 V | 0 C | high |
+| ff_hot | ff | 1.98 V | 5.5 V | 85 C | low |
+
+## Performance
+
+Every figure in this section comes from one run of both sign-off configurations by `.ci/run` in a
+clean clone of commit f280203. Every testbench that contains the unit array simulates its
+extracted layout (capacitance only) and the schematics of every other block, which the Netlist
+column gives as "extracted array". "Schematic" marks a testbench without the array. No figure
+comes from the model yet. Note that the sign-off report calls every row "met on the schematic",
+because it names the least extracted netlist of a testbench.
+
+A blank cell is a corner at which the row does not run. Stretch rows are printed and gate
+nothing.
+
+### Rows of the specification
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|---|
+| `monotonic` | Smallest step of the 255-code DC ramp, worst of 10 samples | at least 0.01 LSB | 0.949 LSB | 0.953 LSB | 0.941 LSB | extracted array |
+| `dnl` | Largest DNL of the ramp, worst of 10 samples | at most 0.5 LSB | 0.090 LSB | 0.061 LSB | 0.161 LSB | extracted array |
+| `inl` (stretch) | Largest INL of the ramp, endpoint fit, worst of 10 samples | at most 1 LSB | 1.85 LSB, unmet | | | extracted array |
+| `trimmed_full_scale` | Full scale into 1.7 kOhm after trim, error against 1.275 mA | within 2% | -0.06% | -0.68% | -0.02% | extracted array |
+| `untrimmed_full_scale` (stretch) | Full scale before trim, calibration path at TRIM 16, printed | none | -1.06% | -2.27% | -0.08% | extracted array |
+| `calibration_time` (stretch) | EN to READY | at most 30 us | 21.5 us | 21.5 us | 21.5 us | extracted array |
+| `function_typical` | Worst amplitude error over the code walk of the whole channel, share of full scale | at most 2% | 0.29% | | | extracted array |
+| `function` | The same at every corner | at most 2% | 0.29% | 0.68% | 0.71% | extracted array |
+| `fast_edge` | Full scale from idle to 97.5% of its final value, from the release of the DAC lines | at most 1 us | | 0.286 us | | extracted array |
+| `cathode_matching` | I0/2 and I0/2 at full scale, both cathodes at 0.85 V, difference as a share of I0, worst of 10 samples | at most 4% | 0.33% | 0.35% | 0.30% | extracted array |
+| `discharge_step1` | Peak current of the first discharge step after a 1 ms full-scale pulse | at most 127.5 uA | 97.9 uA | 88.9 uA | 107.2 uA | extracted array |
+| `discharge_step2` | Peak current of the second step | at most 127.5 uA | 106.1 uA | 101.5 uA | 109.8 uA | extracted array |
+| `discharge_step3` | Peak current of the third step | at most 127.5 uA | 106.0 uA | 108.5 uA | 102.0 uA | extracted array |
+| `discharge_residue` | Capacitor voltage 20 ms after the pulse | at most 100 mV | 25.5 mV | 28.4 mV | 23.0 mV | extracted array |
+| `idle_power` | Enabled at code zero, both supplies | at most 0.8 mW | 0.395 mW | | | extracted array |
+| `model_full_scale` | Full scale of the real-number model against the transistors at the same trim code | within 1% | pending | pending | pending | model |
+| `controller_bench` | Failed checks of the controller's bench around the model | 0 | pending | | | logic |
+| `controller_reset` | Unknown outputs after reset in Icarus | 0 | pending | | | logic |
+| `controller_routing` | Routing violations of the controller in the OpenROAD flow on sky130_fd_sc_hd | 0 | pending | | | routed layout |
+| `controller_setup_slow`, `controller_hold_slow`, `controller_setup_fast`, `controller_hold_fast` | Worst setup and hold slack at the slow and fast library corners, 5% derate | at least 0 ns | pending | | | routed layout |
+
+The untrimmed row reads the ratio of the drops on R_d and R_ref at the first trial of the search,
+because testbenches share no results and no pulse reaches a cathode before calibration. The
+cathode 1 current at TRIM 16 is the row `untrimmed_cathode` below.
+
+![DNL and INL of the DC ramp, ten mismatch samples at each corner](dac_linearity.png)
+
+The INL rows exceed 1 LSB because of impact ionization in the g5v0d10v5 slice cascodes. At low
+codes the cathode sits near VDDH, the cascode drains see about 4.5 V, and the substrate current
+raises the mirror gain from 8.01 at full scale to 8.41 at code 1, which bows the ramp near code
+64. The DNL stays well within its limit. A second high-voltage device in each slice is the likely fix and is
+not built.
+
+### Rows of the project
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|---|
+| `inl_fast_low_supply` (stretch) | Largest INL of the ramp at VDD 1.62 V, one run | at most 1 LSB | | | 3.09 LSB, unmet | extracted array |
+| `edge_in_band` | Full scale from idle until the current last leaves 2.5% of its final value | at most 1 us | | 0.286 us | | extracted array |
+| `edge_overshoot` | Overshoot of the full-scale step, which stands for the output loop's phase margin | at most 10% | 1.97% | 1.89% | 1.65% | extracted array |
+| `edge_bias_vbp`, `edge_bias_vbpc`, `edge_bias_common` (stretch) | VBP, VBPC and a unit cell's switch node from 1 us after the release, distance from final, printed | none | 2.2, 23.0, 0.69 mV | 2.2, 18.3, 0.74 mV | 2.2, 28.3, 0.71 mV | extracted array |
+| `cal_path_mismatch` | CAL current at the comparator trip against 127.5 x 1.005 IREF, mean and 3 sigma of 30 samples | within 0.9% | -0.63% to +0.48% | | | schematic |
+| `cal_vs_cathode` | Group 1 current into V(CAL) against cathode 1 at VDDH - 2.17 V | within 0.3% | 0.065% | 0.062% | 0.099% | extracted array |
+| `untrimmed_cathode` (stretch) | Cathode 1 current at TRIM 16 into 1.7 kOhm, error against 1.275 mA, printed | none | -1.04% | -2.56% | -0.01% | extracted array |
+| `legs_wake_off` | Peak leg current from 0.65 V over VDDH ramps of 100 us and 10 ms with VDD at 0 | at most 1 uA | 0.076 uA | 0.042 uA | 0.37 uA | schematic |
+| `legs_after_wake` | Leg 2 of four cathodes once VDD is up, from 0.65 V | at least 150 uA | 237 uA | 227 uA | 246 uA | schematic |
+| `reset_leg1` | Leg 1 alone from 0.65 V on 2 uF, as after a reset, peak current | at most 127.5 uA | 100.9 uA | 93.1 uA | 109.4 uA | schematic |
+| `trim_step_max` | Largest trim step, share of the unit current at TRIM 16, mean plus 3 sigma of 30 samples | at most 1.2% | 1.15% | | | schematic |
+| `trim_step_min` | Smallest trim step, mean minus 3 sigma of 30 samples | at least 0.5% | 0.77% | | | schematic |
+| `trim_step_fast_cold` | Smallest trim step at ff, 0 C and 1.62 V | at least 0.5% | | | 0.97% | schematic |
+| `cal_trial_settling` | V(CAL) - V(REF) at the sampling edge of the first two trials against its settled value, share of a trim step | at most 10% | 0.076% | 0.070% | 0.13% | extracted array |
+| `group_match` | Full scale of cathodes 2 to 4 against cathode 1, mean plus 3 sigma of 30 samples | at most 0.9% | 0.83% | | | extracted array |
+
+`inl_fast_low_supply` and `trim_step_fast_cold` run the process, resistors and capacitors of
+ff_hot at a VDD of 1.62 V (and 0 C for the trim step), the crossings of the ranges at which the
+ramp bowed and the trim sweep once failed.
+
+### Drawn unit array
+
+The array configuration (`signoff/hostim_array.toml`) checks the drawn 16 x 16 array alone, in
+the same run.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | 0 errors |
+| LVS against `spice/dac_array.spice` | 3196 devices and 37 ports match |
+| Extracted wiring, capacitance only | 7,414 fF |
+| `array_walk`, smallest step of the extracted array's code walk across row and column boundaries | 0.620, 0.611 and 0.626 uA at tt, ss_cold and ff_hot, pending |
+| Planted fault, row lines 14 and 15 exchanged | caught by `array_walk` |
+
+![Unit array with its dummy ring and line buffers](dac_array.png)
+
+## Supply current
+
+| Condition | Figure | Source |
+|---|---|---|
+| Enabled at code zero, tt, power from both supplies | 0.395 mW | `idle` |
+| Enabled at code zero, current from VDD and from VDDH separately | not measured | |
+| Full scale, current from VDD and from VDDH | not measured | |
+
+The `idle` testbench prints only the sum of the power from both supplies, and no testbench prints
+a supply current during a pulse. During a pulse the cathode current itself (up to 1.275 mA)
+flows from VDDH through the electrode, in addition to the supply currents that are not measured.
+
+## Area
+
+| Block | Device area | Area | Method |
+|---|---|---|---|
+| `dac_array` | 3,829 um2 | 38,565 um2 | drawn |
+| `bias_gen` | 3,564 um2 | 10,693 um2 | estimated |
+| `output_stage` | 6,461 um2 | 19,383 um2 | estimated |
+| `cal_load` | 8,729 um2 | 26,186 um2 | estimated |
+| `comparator` | 739 um2 | 2,218 um2 | estimated |
+| `discharge` | 928 um2 | 2,784 um2 | estimated |
+| Analog channel | | 99,830 um2 | |
+| Controller | | pending | routed flow |
+
+Each block that is not drawn yet is estimated as three times the sum of W x L over its transistors
+and res_high_po resistors, taken from the netlist that the channel testbench simulated at tt. The
+drawn array comes to ten times its own device area, because it is mostly small logic devices and
+has a dummy ring, while the other blocks hold mostly long matched devices and wide resistors. The
+analog channel is therefore about 0.1 mm2, and the estimated blocks are the less certain part of
+it. The controller's area will come from its routed layout.
+
+## Open items
+
+Every row that gates the sign-off is met in the run above, except those listed in
+`signoff/pending`:
+
+| Item | Reason |
+|---|---|
+| `model_full_scale` | The real-number model of the channel is not built yet, so there is no model figure. |
+| `controller_bench`, `controller_reset` | The controller's bench around the model and its reset test in Icarus are not built yet. The controller's own Icarus test runs in CI (12 passed, 0 failed). |
+| `controller_routing` and the four slack rows | The controller has not been through the OpenROAD flow yet. |
+| `array_walk` | The walk's testbench feeds the array from `bias_gen` and loads it with `output_ref`, `cal_load` and the comparator, which are not drawn yet, so the row is judged on their schematics. The extracted array meets it at every corner. |
+| `inl`, `inl_fast_low_supply` (stretch, unmet) | Impact ionization in the slice cascodes bows the ramp, as described under the specification's rows. |
+| Output loop gain | The output reference loop's gain and phase margin come from no AC testbench yet, because breaking the loop needs a probe inside `output_ref`. The step overshoot (`edge_overshoot`) stands for its stability. |
+| Reset within 20 ms of a pulse | The controller cannot tell such a reset from power-up, so the host must wait 20 ms (see Operation). |
+| Planted faults of the model and of the logic | They wait for the model and for the controller's bench around it. |
+| Sign-off time | The whole sign-off took 95 minutes in the run above, against an aim of 30 minutes on 8 cores. |
+
+The plots in this datasheet are written by `doc/plots.py` from the run's own outputs
+(`make plots`), and `make area` prints the area table. Both take the sign-off build folder as
+`SIGNOFF_BUILD`, by default `build/signoff`.
