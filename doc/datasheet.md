@@ -98,9 +98,9 @@ leg 1 only, which limits the current out of a charged capacitor (`reset_leg1`).
 ## Test conditions
 
 Every figure below is simulated at the three corners of the specification, with IREF at 10 uA
-through a 1 GOhm source impedance, a 1 MHz clock, and the electrode (1.7 kOhm in series with
-2 uF) from ANODE to CATH1, unless a row says otherwise. In most testbenches the unused cathodes return to VDDH through
-10 kOhm. Rows with samples run fixed-seed mismatch samples at each listed corner.
+through a 1 GOhm source impedance, a 1 MHz clock, and the electrode (1.7 kOhm in series with 2 uF)
+from ANODE to CATH1, unless a row says otherwise. In most testbenches the unused cathodes return to
+VDDH through 10 kOhm. Rows with samples run fixed-seed mismatch samples at each listed corner.
 
 | Corner | Process | VDD | VDDH | Temperature | Resistors and capacitors |
 |---|---|---|---|---|---|
@@ -145,17 +145,17 @@ nothing.
 | `controller_routing` | Routing violations of the controller in the OpenROAD flow on sky130_fd_sc_hd | 0 | pending | | | routed layout |
 | `controller_setup_slow`, `controller_hold_slow`, `controller_setup_fast`, `controller_hold_fast` | Worst setup and hold slack at the slow and fast library corners, 5% derate | at least 0 ns | pending | | | routed layout |
 
-The untrimmed row reads the ratio of the drops on R_d and R_ref at the first trial of the search,
-because testbenches share no results and no pulse reaches a cathode before calibration. The
-cathode 1 current at TRIM 16 is the row `untrimmed_cathode` below.
+The row `untrimmed_full_scale` reads the ratio of the drops on R_d and R_ref at the first trial of
+the search, because testbenches share no results and no pulse reaches a cathode before calibration.
+The cathode 1 current at TRIM 16 is the row `untrimmed_cathode` below.
 
 ![DNL and INL of the DC ramp, ten mismatch samples at each corner](dac_linearity.png)
 
 The INL rows exceed 1 LSB because of impact ionization in the g5v0d10v5 slice cascodes. At low
 codes the cathode sits near VDDH, the cascode drains see about 4.5 V, and the substrate current
 raises the mirror gain from 8.01 at full scale to 8.41 at code 1, which bows the ramp near code
-64. The DNL stays well within its limit. A second high-voltage device in each slice is the likely fix and is
-not built.
+64. The DNL stays well within its limit. A second high-voltage device in each slice is the likely
+fix and is not built.
 
 ### Rows of the project
 
