@@ -17,15 +17,15 @@ ciref iref 0 1p
 vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 vrst rst_n_src 0 pwl(0 0 2u 0 2.002u {vdd})
 ven en_src 0 pwl(0 0 4u 0 4.002u {vdd})
-vstim stim_src 0 pwl(0 0 34u 0 34.002u {vdd} 84u {vdd} 84.002u 0)
-vcode0 code0_src 0 pwl(0.0000u {vdd} 44.0000u {vdd} 44.0020u 0 49.0000u 0 49.0020u {vdd} 54.0000u {vdd} 54.0020u 0 59.0000u 0 59.0020u {vdd} 69.0000u {vdd} 69.0020u 0 74.0000u 0 74.0020u {vdd})
-vcode1 code1_src 0 pwl(0.0000u {vdd} 44.0000u {vdd} 44.0020u 0 49.0000u 0 49.0020u {vdd} 54.0000u {vdd} 54.0020u 0 59.0000u 0 59.0020u {vdd} 64.0000u {vdd} 64.0020u 0 74.0000u 0 74.0020u {vdd} 79.0000u {vdd} 79.0020u 0)
-vcode2 code2_src 0 pwl(0.0000u {vdd} 44.0000u {vdd} 44.0020u 0 49.0000u 0 49.0020u {vdd} 54.0000u {vdd} 54.0020u 0 59.0000u 0 59.0020u {vdd} 64.0000u {vdd} 64.0020u 0 74.0000u 0 74.0020u {vdd} 79.0000u {vdd} 79.0020u 0)
-vcode3 code3_src 0 pwl(0.0000u {vdd} 44.0000u {vdd} 44.0020u 0 49.0000u 0 49.0020u {vdd} 54.0000u {vdd} 54.0020u 0 59.0000u 0 59.0020u {vdd} 64.0000u {vdd} 64.0020u 0 74.0000u 0 74.0020u {vdd} 79.0000u {vdd} 79.0020u 0)
-vcode4 code4_src 0 pwl(0.0000u {vdd} 49.0000u {vdd} 49.0020u 0 59.0000u 0 59.0020u {vdd} 74.0000u {vdd} 74.0020u 0)
-vcode5 code5_src 0 pwl(0.0000u {vdd} 54.0000u {vdd} 54.0020u 0 59.0000u 0 59.0020u {vdd} 64.0000u {vdd} 64.0020u 0)
-vcode6 code6_src 0 pwl(0.0000u {vdd} 54.0000u {vdd} 54.0020u 0 59.0000u 0 59.0020u {vdd} 64.0000u {vdd} 64.0020u 0)
-vcode7 code7_src 0 pwl(0.0000u {vdd} 59.0000u {vdd} 59.0020u 0)
+vstim stim_src 0 pwl(0 0 36u 0 36.002u {vdd} 86u {vdd} 86.002u 0)
+vcode0 code0_src 0 pwl(0.0000u {vdd} 46.0000u {vdd} 46.0020u 0 51.0000u 0 51.0020u {vdd} 56.0000u {vdd} 56.0020u 0 61.0000u 0 61.0020u {vdd} 71.0000u {vdd} 71.0020u 0 76.0000u 0 76.0020u {vdd})
+vcode1 code1_src 0 pwl(0.0000u {vdd} 46.0000u {vdd} 46.0020u 0 51.0000u 0 51.0020u {vdd} 56.0000u {vdd} 56.0020u 0 61.0000u 0 61.0020u {vdd} 66.0000u {vdd} 66.0020u 0 76.0000u 0 76.0020u {vdd} 81.0000u {vdd} 81.0020u 0)
+vcode2 code2_src 0 pwl(0.0000u {vdd} 46.0000u {vdd} 46.0020u 0 51.0000u 0 51.0020u {vdd} 56.0000u {vdd} 56.0020u 0 61.0000u 0 61.0020u {vdd} 66.0000u {vdd} 66.0020u 0 76.0000u 0 76.0020u {vdd} 81.0000u {vdd} 81.0020u 0)
+vcode3 code3_src 0 pwl(0.0000u {vdd} 46.0000u {vdd} 46.0020u 0 51.0000u 0 51.0020u {vdd} 56.0000u {vdd} 56.0020u 0 61.0000u 0 61.0020u {vdd} 66.0000u {vdd} 66.0020u 0 76.0000u 0 76.0020u {vdd} 81.0000u {vdd} 81.0020u 0)
+vcode4 code4_src 0 pwl(0.0000u {vdd} 51.0000u {vdd} 51.0020u 0 61.0000u 0 61.0020u {vdd} 76.0000u {vdd} 76.0020u 0)
+vcode5 code5_src 0 pwl(0.0000u {vdd} 56.0000u {vdd} 56.0020u 0 61.0000u 0 61.0020u {vdd} 66.0000u {vdd} 66.0020u 0)
+vcode6 code6_src 0 pwl(0.0000u {vdd} 56.0000u {vdd} 56.0020u 0 61.0000u 0 61.0020u {vdd} 66.0000u {vdd} 66.0020u 0)
+vcode7 code7_src 0 pwl(0.0000u {vdd} 61.0000u {vdd} 61.0020u 0)
 vsplit0 split0_src 0 0
 vsplit1 split1_src 0 {vdd}
 vsplit2 split2_src 0 {vdd}
@@ -244,7 +244,7 @@ set wr_singlescale
 set wr_vecnames
 save i(vprobe) v(vdd) v(xchan.vcal) v(xchan.vref) v(en) v(ready) v(err) v(cmp_en) v(grp_en0)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-tran 200n 87u
+tran 200n 89u
 let isink = i(vprobe)
 let vdd = v(vdd)
 let vcal = v(xchan.vcal)

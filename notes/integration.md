@@ -76,9 +76,10 @@
    3,973), nor did VDDH at 4.5 V or 4 V at tt, although the ss_cold ramps take about a third of the
    tt ramps' iterations. The deck is left as it was.
 9. **Shorter records.** The whole-channel run now releases reset at 2 us and EN at 4 us, starts the
-   pulse at 34 us and walks the codes every 5 us, 87 us in all instead of 131 us. At tt that is
-   5,755 accepted time points and 20,649 iterations against 8,170 and 28,134, and the figures
-   moved by at most 0.01% of full scale. `cal_settle` lets its step grow to 100 ns instead of
+   pulse at 36 us and walks the codes every 5 us, 89 us in all instead of 131 us. At tt that is
+   5,755 accepted time points and 20,649 iterations against 8,170 and 28,134 (with the pulse at
+   34 us), and the figures moved by at most 0.01% of full scale. With the synchronisers the
+   calibration takes 28.5 us, so READY rises at 32.5 us, ahead of STIM. `cal_settle` lets its step grow to 100 ns instead of
    10 ns in the holds (143 s against 400 s at tt); its trial residue reads 0.16% of a trim step
    against 0.08% before, both well under the Newton tolerance of about 0.2 mV.
 
