@@ -7,21 +7,8 @@ from measure.waves import read_table
 
 def ramp_currents(folder):
     """Cathode current of every code of a dac_ramp run, with the codes swept again."""
-    table = read_table(os.path.join(folder, "ramp.txt"), ["v-sweep", "isink"])
-    if sorted(round(code) for code in table["v-sweep"]) != list(range(256)):
-        raise figures.MeasureError(f"{folder}: the ramp does not cover codes 0 to 255")
-    currents = {round(code): current for code, current in zip(table["v-sweep"], table["isink"])}
-
-    # Take the codes that the deck swept again without bypass
-    again = os.path.join(folder, "ramp_fix.txt")
-    if os.path.exists(again):
-        fix = read_table(again, ["v-sweep", "isink_fix"])
-        for code, current in zip(fix["v-sweep"], fix["isink_fix"]):
-            if round(code) not in currents or abs(code - round(code)) > 1e-6:
-                raise figures.MeasureError(f"{again}: code {code:g} is not on the ramp")
-            currents[round(code)] = current
-    codes = sorted(currents)
-    return codes, [currents[code] for code in codes]
+    codes, currents, _ = post.ramp_currents(folder)
+    return codes, currents
 
 
 def ramp_profile(folder):

@@ -11,10 +11,11 @@ HALF_STEP_SHARE = 1.005
 IREF = 10e-6
 
 
-def dac_ramp(folder):
+def ramp_currents(folder):
+    """Cathode current of every code of a dac_ramp run, and how many codes were swept again."""
     table = read_table(os.path.join(folder, "ramp.txt"), ["v-sweep", "isink"])
     if sorted(round(code) for code in table["v-sweep"]) != list(range(256)):
-        raise figures.MeasureError("the ramp does not cover codes 0 to 255")
+        raise figures.MeasureError(f"{folder}: the ramp does not cover codes 0 to 255")
 
     # Take the codes that the deck swept again without bypass
     currents = {round(code): current for code, current in zip(table["v-sweep"], table["isink"])}
@@ -24,14 +25,19 @@ def dac_ramp(folder):
         fix = read_table(again, ["v-sweep", "isink_fix"])
         for code, current in zip(fix["v-sweep"], fix["isink_fix"]):
             if round(code) not in currents or abs(code - round(code)) > 1e-6:
-                raise figures.MeasureError(f"ramp_fix.txt holds code {code:g}, which the ramp does not")
+                raise figures.MeasureError(f"{again}: code {code:g} is not on the ramp")
             currents[round(code)] = current
             resolved += 1
 
     codes = sorted(currents)
-    result = figures.ramp_figures(codes, [currents[code] for code in codes])
+    return codes, [currents[code] for code in codes], resolved
+
+
+def dac_ramp(folder):
+    codes, currents, resolved = ramp_currents(folder)
+    result = figures.ramp_figures(codes, currents)
     figures_out = {name: result[name] for name in ("min_step_lsb", "dnl_max_lsb", "inl_max_lsb")}
-    figures_out["full_scale_ma"] = max(currents.values()) * 1e3
+    figures_out["full_scale_ma"] = max(currents) * 1e3
     figures_out["resolved_codes"] = resolved
     return figures_out
 
