@@ -137,7 +137,9 @@ runs aside. `dac_ramp` takes 59% of it.
 | `spice/` | `dac_array` (written by `generators/dac_array.py`, `make array`), `output_stage`, `discharge` and the top `hostim_channel` |
 | `layout/` | Magic Tcl script of the 16 x 16 unit array (`make layout`) and its picture script |
 | `rtl/`, `mk/rtl.mk` | Controller, its d_cosim wrapper and their build |
-| `benches/` | ngspice decks of the sign-off rows |
-| `measure/` | The figures that the decks' post scripts print, with tests in `tests/` |
+| `model/` | Real-number SystemVerilog model of the analog channel |
+| `benches/` | ngspice decks of the sign-off rows, and the model's own decks and SystemVerilog benches |
+| `measure/` | The figures that the decks' post scripts and the model bench print, the curves and area for the datasheet, with tests in `tests/` |
 | `signoff/` | Sign-off configurations (`hostim.toml` for the channel, `hostim_array.toml` for the drawn array), locked limits and the pending list |
-| `doc/`, `notes/` | Design review table, the array picture and the design notes of each block |
+| `doc/` | Datasheet, design review table, and the plots (`make plots`, from a sign-off run's outputs) |
+| `notes/` | Design notes of each block, with the design failures met |
