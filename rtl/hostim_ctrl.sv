@@ -24,7 +24,7 @@ module hostim_ctrl (
   localparam int Leg2Clocks   = 5500;
   localparam int Leg3Clocks   = 9500;
   localparam int WindowClocks = 20000;
-  localparam int SettleClocks = 4;
+  localparam int TrialClocks  = 5;
 
   // Name the states
   typedef enum logic [2:0] {
@@ -35,6 +35,42 @@ module hostim_ctrl (
     PulseOn
   } state_t;
 
+  // Synchronise the reset
+  // It asserts at once and releases on the second rising clk.
+  logic reset_first;
+  logic reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reset_first <= 1'b0;
+      reset_n     <= 1'b0;
+    end else begin
+      reset_first <= 1'b1;
+      reset_n     <= reset_first;
+    end
+  end
+
+  // Synchronise EN, STIM and CMP
+  // STIM's stages reset high like stim_last, so that a STIM held through a
+  // reset is no request.
+  logic [2:0] sync_first;
+  logic [2:0] sync_second;
+  logic       en_sync;
+  logic       stim_sync;
+  logic       cmp_sync;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      sync_first  <= 3'b010;
+      sync_second <= 3'b010;
+    end else begin
+      sync_first  <= {cmp, stim, en};
+      sync_second <= sync_first;
+    end
+  end
+
+  assign {cmp_sync, stim_sync, en_sync} = sync_second;
+
   // Hold the sequencer state
   state_t      state;
   logic        en_last;
@@ -44,7 +80,8 @@ module hostim_ctrl (
   logic [14:0] discharge_clocks;
   logic        pulse_seen;
   logic [2:0]  trial_bit;
-  logic [1:0]  settle_clocks;
+  logic [2:0]  trial_clocks;
+  logic        range_error;
 
   // Decode the code thermometers
   logic [3:0]  code_row;
@@ -99,6 +136,13 @@ module hostim_ctrl (
         group_lines[12*g + n] = (4'(n) < field_devices(split_held[3*g +: 3]));
   end
 
+  // Flag a search that ends at either end of the trim range
+  logic [4:0] trim_result;
+  logic       trim_at_end;
+
+  assign trim_result = {trim[4:1], cmp_sync};
+  assign trim_at_end = (trim_result == 5'd0) || (trim_result == 5'd31);
+
   // Detect edges and requests
   logic en_rise;
   logic stim_rise;
@@ -108,33 +152,34 @@ module hostim_ctrl (
   logic request;
   logic accept;
 
-  assign en_rise     = en && !en_last;
-  assign stim_rise   = stim && !stim_last;
+  assign en_rise     = en_sync && !en_last;
+  assign stim_rise   = stim_sync && !stim_last;
   assign window_open = pulse_seen && (discharge_clocks < 15'(WindowClocks - 1));
   assign in_pulse    = (state == PulseArm) || (state == PulseOn);
-  assign pulse_stop  = !en || !stim || (state == PulseOn && pulse_clocks == 10'(PulseClocks - 1));
-  assign request     = en && ready && stim_rise && (state == Idle);
+  assign pulse_stop  = !en_sync || !stim_sync || (state == PulseOn && pulse_clocks == 10'(PulseClocks - 1));
+  assign request     = en_sync && ready && stim_rise && (state == Idle);
   assign accept      = request && split_valid && !window_open;
 
-  // Sample the host inputs
+  // Keep the last EN and STIM
   // STIM resets high, so that a STIM held through a reset is no request. EN
   // resets low, so that an EN held high through a reset calibrates again.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       en_last   <= 1'b0;
       stim_last <= 1'b1;
     end else begin
-      en_last   <= en;
-      stim_last <= stim;
+      en_last   <= en_sync;
+      stim_last <= stim_sync;
     end
   end
 
   // Run the discharge timer
-  // It starts at 1 after a reset, so that legs 2 and 3 close on the same
-  // schedule as after the edge that closes leg 1 at the end of a pulse.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      discharge_clocks <= 15'd1;
+  // It starts at 3 after a reset, 1 as after the edge that closes leg 1 at
+  // the end of a pulse and 2 for the reset synchroniser, so that legs 2 and 3
+  // close 5.5 ms and 9.5 ms after RST_N rises.
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      discharge_clocks <= 15'd3;
       pulse_seen       <= 1'b0;
     end else if (in_pulse && pulse_stop) begin
       discharge_clocks <= '0;
@@ -145,8 +190,8 @@ module hostim_ctrl (
   end
 
   // Switch the discharge legs
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       dis <= 3'b001;
     end else if (accept || in_pulse) begin
       dis <= 3'b000;
@@ -156,38 +201,43 @@ module hostim_ctrl (
   end
 
   // Sequence calibration and pulses
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state         <= Idle;
-      rt            <= '0;
-      ct            <= '0;
-      grp_en        <= '0;
-      cal           <= 1'b0;
-      cmp_en        <= 1'b0;
-      trim          <= 5'd16;
-      ready         <= 1'b0;
-      err           <= 1'b0;
-      split_held    <= '0;
-      pulse_clocks  <= '0;
-      trial_bit     <= '0;
-      settle_clocks <= '0;
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state        <= Idle;
+      rt           <= '0;
+      ct           <= '0;
+      grp_en       <= '0;
+      cal          <= 1'b0;
+      cmp_en       <= 1'b0;
+      trim         <= 5'd16;
+      ready        <= 1'b0;
+      err          <= 1'b0;
+      range_error  <= 1'b0;
+      split_held   <= '0;
+      pulse_clocks <= '0;
+      trial_bit    <= '0;
+      trial_clocks <= '0;
     end else begin
       case (state)
 
         // Wait for enable or a request
+        // A range error holds ERR until the next calibration starts, and an
+        // accepted request clears only a refusal.
         Idle: begin
-          if (!en) begin
+          if (!en_sync) begin
             ready <= 1'b0;
           end else if (en_rise && grp_en == '0) begin
-            state  <= CalSetup;
-            cal    <= 1'b1;
-            cmp_en <= 1'b1;
-            trim   <= 5'd16;
-            ready  <= 1'b0;
+            state       <= CalSetup;
+            cal         <= 1'b1;
+            cmp_en      <= 1'b1;
+            trim        <= 5'd16;
+            ready       <= 1'b0;
+            err         <= err && !range_error;
+            range_error <= 1'b0;
           end else if (accept) begin
             state      <= PulseArm;
             split_held <= split;
-            err        <= 1'b0;
+            err        <= range_error;
           end else if (request) begin
             err <= 1'b1;
           end
@@ -195,43 +245,46 @@ module hostim_ctrl (
 
         // Turn on every unit
         CalSetup: begin
-          if (!en) begin
+          if (!en_sync) begin
             state  <= Idle;
             cal    <= 1'b0;
             cmp_en <= 1'b0;
           end else begin
-            state         <= CalSearch;
-            rt            <= '1;
-            ct            <= '1;
-            trial_bit     <= 3'd4;
-            settle_clocks <= '0;
+            state        <= CalSearch;
+            rt           <= '1;
+            ct           <= '1;
+            trial_bit    <= 3'd4;
+            trial_clocks <= '0;
           end
         end
 
         // Search the trim, MSB first
+        // The synchroniser's first stage samples CMP three clocks into each
+        // trial, and the decision follows two clocks later.
         CalSearch: begin
-          if (!en) begin
+          if (!en_sync) begin
             state  <= Idle;
             rt     <= '0;
             ct     <= '0;
             cal    <= 1'b0;
             cmp_en <= 1'b0;
-          end else if (settle_clocks != 2'(SettleClocks - 1)) begin
-            settle_clocks <= settle_clocks + 2'd1;
+          end else if (trial_clocks != 3'(TrialClocks - 1)) begin
+            trial_clocks <= trial_clocks + 3'd1;
           end else if (trial_bit != 3'd0) begin
-            trim[trial_bit]     <= cmp;
+            trim[trial_bit]     <= cmp_sync;
             trim[trial_bit - 1] <= 1'b1;
             trial_bit           <= trial_bit - 3'd1;
-            settle_clocks       <= '0;
+            trial_clocks        <= '0;
           end else begin
-            state   <= Idle;
-            trim[0] <= cmp;
-            rt      <= '0;
-            ct      <= '0;
-            cal     <= 1'b0;
-            cmp_en  <= 1'b0;
-            ready   <= 1'b1;
-            err     <= ({trim[4:1], cmp} == 5'd0) || ({trim[4:1], cmp} == 5'd31);
+            state       <= Idle;
+            trim[0]     <= cmp_sync;
+            rt          <= '0;
+            ct          <= '0;
+            cal         <= 1'b0;
+            cmp_en      <= 1'b0;
+            ready       <= 1'b1;
+            err         <= trim_at_end;
+            range_error <= trim_at_end;
           end
         end
 
@@ -239,7 +292,7 @@ module hostim_ctrl (
         PulseArm: begin
           if (pulse_stop) begin
             state <= Idle;
-            ready <= ready && en;
+            ready <= ready && en_sync;
           end else begin
             state        <= PulseOn;
             grp_en       <= group_lines;
@@ -257,7 +310,7 @@ module hostim_ctrl (
             rt     <= '0;
             ct     <= '0;
             grp_en <= '0;
-            ready  <= ready && en;
+            ready  <= ready && en_sync;
           end else begin
             rt           <= row_lines;
             ct           <= column_lines;

@@ -30,6 +30,11 @@ module hostim_ctrl_tb;
   // Run the 1 MHz clock
   always #500 clk = ~clk;
 
+  // EN, STIM and CMP reach the logic two clocks after an edge samples them,
+  // and the logic leaves reset on the second edge after RST_N rises
+  localparam int SyncClocks  = 2;
+  localparam int ResetClocks = 2;
+
   // Model the comparator
   // The current counts as too low while the trim is below the target, and
   // only while every unit flows into the calibration load.
@@ -104,6 +109,7 @@ module hostim_ctrl_tb;
   int          rt_clear_cycle = -1;
   int          cal_cycle = -1;
   int          ready_cycle = -1;
+  int          err_cycle = -1;
   int          leg_cycle[3] = '{-1, -1, -1};
   int          load_count = 0;
   int          hazard_count = 0;
@@ -113,6 +119,7 @@ module hostim_ctrl_tb;
   logic        last_lines = 1'b0;
   logic        last_cal = 1'b0;
   logic        last_ready = 1'b0;
+  logic        last_err = 1'b0;
 
   // Report a hazard
   function automatic void hazard(input string message);
@@ -139,6 +146,7 @@ module hostim_ctrl_tb;
     if (last_lines && rt == '0 && ct == '0) rt_clear_cycle = cycle;
     if (!last_cal && cal) cal_cycle = cycle;
     if (!last_ready && ready) ready_cycle = cycle;
+    if (!last_err && err) err_cycle = cycle;
 
     // Count hazards
     if (grp_en != '0 && dis != 3'b000) hazard("group enabled with a discharge leg closed");
@@ -153,6 +161,7 @@ module hostim_ctrl_tb;
     last_lines  = (rt != '0 || ct != '0);
     last_cal    = cal;
     last_ready  = ready;
+    last_err    = err;
   end
 
   // Report cases
@@ -194,22 +203,28 @@ module hostim_ctrl_tb;
     while (cycle < edge_number - 1) @(negedge clk);
   endtask
 
-  // Raise and drop STIM
+  // Wait until the next host change acts on a given edge
+  task automatic until_sync_edge(input int edge_number);
+    until_edge(edge_number - SyncClocks);
+  endtask
+
+  // Raise and drop STIM, noting the edges that act on them
   int stim_edge;
   int stim_low_edge;
 
   task automatic raise_stim;
     stim      = 1'b1;
-    stim_edge = cycle + 1;
+    stim_edge = cycle + 1 + SyncClocks;
   endtask
 
   task automatic drop_stim;
     stim          = 1'b0;
-    stim_low_edge = cycle + 1;
+    stim_low_edge = cycle + 1 + SyncClocks;
   endtask
 
   // Calibrate from a falling and rising EN
-  int calibration_clocks;
+  int   calibration_clocks;
+  logic err_at_start;
 
   task automatic calibrate(input int target);
     int start;
@@ -221,11 +236,14 @@ module hostim_ctrl_tb;
     en    = 1'b1;
     start = cycle + 1;
 
-    // Check the first two edges
+    // Check the first two edges after the synchroniser
+    cycles(SyncClocks);
+    check(!cal, "no cal before EN is through the synchroniser");
     cycles(1);
-    check(cal && cmp_en, "cal and cmp_en set on the rising EN");
+    check(cal && cmp_en && cal_cycle == start + SyncClocks, "cal and cmp_en set on the synchronised EN");
     check(rt == '0 && ct == '0, "lines still off with cal");
     check(grp_en == '0, "no group during calibration");
+    err_at_start = err;
     cycles(1);
     check(rt == 16'hFFFF && ct == 15'h7FFF, "all lines on one clock after cal");
     check(trim == 5'd16, "first trial is 16");
@@ -258,7 +276,7 @@ module hostim_ctrl_tb;
     raise_stim();
     cycles(length);
     drop_stim();
-    cycles(2);
+    cycles(2 + SyncClocks);
   endtask
 
   // List invalid splits: a code of 7, more and fewer than 12 devices
@@ -270,6 +288,7 @@ module hostim_ctrl_tb;
     int loads_before;
     int end_edge;
     int release_edge;
+    int first_edge;
 
     $display("hostim_ctrl bench starting");
 
@@ -293,7 +312,36 @@ module hostim_ctrl_tb;
     calibrate(0);
     check(trim == 5'd0 && err, "trim 0 raises err");
     calibrate(40);
+    check(!err_at_start, "err clears when the next calibration starts");
     check(trim == 5'd31 && err, "trim 31 raises err");
+    end_case();
+
+    // Hold a range error through requests
+    begin_case("range_error");
+    calibrate(0);
+    check(err, "trim 0 raises err");
+
+    // Refuse an invalid split
+    split = 12'h007;
+    raise_stim();
+    cycles(1 + SyncClocks);
+    check(err && grp_en == '0 && dis == 3'b001, "split 007 refused");
+    drop_stim();
+    cycles(1 + SyncClocks);
+
+    // Accept a pulse under the range error
+    loads_before = load_count;
+    code = 8'h20;
+    simple_pulse(12'h006, 10);
+    check(load_count == loads_before + 1, "pulse accepted with trim 0");
+    check(err, "an accepted request leaves the range error");
+    end_edge = stim_low_edge;
+
+    // Clear it with the next calibration
+    until_edge(end_edge + 20000);
+    calibrate(19);
+    check(!err_at_start, "err clears when the calibration starts");
+    check(trim == 5'd18 && !err, "no err after a search inside the range");
     end_case();
 
     // Check the calibration result and time
@@ -303,18 +351,33 @@ module hostim_ctrl_tb;
     check(trim == 5'd18, "largest trim below the target");
     check(!err, "no err");
     check(calibration_clocks < 30, "under 30 clocks");
-    check(dis == 3'b001, "leg 1 only, shortly after reset");
+    end_case();
+
+    // Keep a refusal through the next calibration start
+    begin_case("refusal_err");
+    split = 12'h00E;
+    raise_stim();
+    cycles(1 + SyncClocks);
+    check(err, "split 00E refused");
+    drop_stim();
+    cycles(1 + SyncClocks);
+    calibrate(19);
+    check(err_at_start, "a refusal stays through the calibration start");
+    check(!err && trim == 5'd18, "the search result replaces it");
     end_case();
 
     // Run two pulses on different cathodes
     begin_case("two_pulses");
 
     // Start on cathode 1 right after calibration
+    loads_before = load_count;
     code  = 8'hA7;
     split = 12'h006;
     raise_stim();
-    cycles(2);
+    first_edge = cycle + 1;
+    cycles(2 + SyncClocks);
     check_pulse_start(12'h006);
+    check(load_cycle == first_edge + 1 + SyncClocks, "current three edges after the first edge with STIM high");
     check(rt == rows_of(8'hA7) && ct == columns_of(8'hA7), "lines follow code A7");
     check(!err, "accepted right after calibration");
 
@@ -327,17 +390,17 @@ module hostim_ctrl_tb;
     // End the first pulse
     cycles(98);
     drop_stim();
-    cycles(2);
+    cycles(2 + SyncClocks);
     check_pulse_end(stim_low_edge);
     check(grp_en == '0, "cathode 1 group clear after the pulse");
     end_edge = stim_low_edge;
 
     // Start on cathodes 3 and 4
-    until_edge(end_edge + 20000);
+    until_sync_edge(end_edge + 20000);
     code  = 8'hFF;
     split = 12'h500;
     raise_stim();
-    cycles(1);
+    cycles(1 + SyncClocks);
     check(grp_en == '0 && dis == 3'b000, "no group while the legs open");
 
     // Change SPLIT between the check and the load
@@ -350,13 +413,13 @@ module hostim_ctrl_tb;
     // End it and time the legs
     cycles(50);
     drop_stim();
-    cycles(2);
+    cycles(2 + SyncClocks);
     check_pulse_end(stim_low_edge);
     end_edge = stim_low_edge;
     cycles(9600);
     check(leg_cycle[1] == end_edge + 1 + 5500, "leg 2 5500 clocks after leg 1");
     check(leg_cycle[2] == end_edge + 1 + 9500, "leg 3 9500 clocks after leg 1");
-    check(load_count == 2, "two pulses");
+    check(load_count == loads_before + 2, "two pulses");
     end_case();
 
     // Refuse invalid splits
@@ -366,7 +429,7 @@ module hostim_ctrl_tb;
     foreach (invalid_splits[i]) begin
       split = invalid_splits[i];
       raise_stim();
-      cycles(3);
+      cycles(3 + SyncClocks);
       check(err, $sformatf("split %h refused with err", split));
       check(grp_en == '0 && dis == 3'b111, $sformatf("split %h left no group and the legs closed", split));
 
@@ -375,7 +438,7 @@ module hostim_ctrl_tb;
       cycles(5);
       check(load_count == loads_before, "a refused STIM starts nothing later");
       drop_stim();
-      cycles(2);
+      cycles(2 + SyncClocks);
     end
 
     // Clear err with a valid request
@@ -392,10 +455,10 @@ module hostim_ctrl_tb;
       loads_before = load_count;
       split = 12'(value);
       raise_stim();
-      cycles(2);
+      cycles(2 + SyncClocks);
       check(err && load_count == loads_before && dis == 3'b111, $sformatf("split %h refused", split));
       drop_stim();
-      cycles(1);
+      cycles(1 + SyncClocks);
     end
     $display("  every invalid split refused");
 
@@ -417,7 +480,7 @@ module hostim_ctrl_tb;
 
     // Hold STIM for 5 ms and past the window
     begin_case("stim_held");
-    until_edge(end_edge + 20000);
+    until_sync_edge(end_edge + 20000);
     loads_before = load_count;
     code  = 8'hFF;
     split = 12'h006;
@@ -431,7 +494,7 @@ module hostim_ctrl_tb;
     check(load_count == loads_before + 1, "no new pulse while STIM stays high");
     check(!err && grp_en == '0, "held STIM is no request");
     drop_stim();
-    cycles(2);
+    cycles(2 + SyncClocks);
     end_case();
 
     // Refuse STIM inside the 20 ms window
@@ -439,42 +502,45 @@ module hostim_ctrl_tb;
     simple_pulse(12'h006, 20);
     end_edge     = stim_low_edge;
     loads_before = load_count;
-    until_edge(end_edge + 100);
+    until_sync_edge(end_edge + 100);
     raise_stim();
-    cycles(2);
+    cycles(2 + SyncClocks);
     check(err && grp_en == '0 && dis == 3'b001, "refused inside the window");
 
     // Hold STIM past the end of the window
     until_edge(end_edge + 21000);
     check(load_count == loads_before, "no pulse when the window expires under a held STIM");
     drop_stim();
-    cycles(2);
+    cycles(2 + SyncClocks);
 
     // Request at the last refused edge, then right after
+    // STIM stays high for one sample and low for one, so the two requests
+    // reach the logic on consecutive rising edges of the synchronised STIM.
     simple_pulse(12'h006, 20);
     end_edge     = stim_low_edge;
     loads_before = load_count;
-    until_edge(end_edge + 19999);
+    until_sync_edge(end_edge + 19999);
     raise_stim();
     cycles(1);
-    check(err && load_count == loads_before, "refused 19999 clocks after the end");
     drop_stim();
     cycles(1);
     raise_stim();
+    cycles(SyncClocks);
+    check(err && err_cycle == end_edge + 19999 && load_count == loads_before, "refused 19999 clocks after the end");
     cycles(2);
-    check(!err && load_count == loads_before + 1, "accepted 20001 clocks after the end");
+    check(!err && load_count == loads_before + 1 && load_cycle == end_edge + 20002, "accepted 20001 clocks after the end");
     drop_stim();
-    cycles(2);
+    cycles(2 + SyncClocks);
 
     // Request at the first accepted edge
     end_edge     = stim_low_edge;
     loads_before = load_count;
-    until_edge(end_edge + 20000);
+    until_sync_edge(end_edge + 20000);
     raise_stim();
-    cycles(2);
-    check(!err && load_count == loads_before + 1, "accepted 20000 clocks after the end");
+    cycles(2 + SyncClocks);
+    check(!err && load_count == loads_before + 1 && load_cycle == end_edge + 20001, "accepted 20000 clocks after the end");
     drop_stim();
-    cycles(2);
+    cycles(2 + SyncClocks);
     end_edge = stim_low_edge;
     end_case();
 
@@ -503,6 +569,7 @@ module hostim_ctrl_tb;
     check(leg_cycle[2] == release_edge + 9500, $sformatf("leg 3 9500 clocks after release, got %0d", leg_cycle[2] - release_edge));
     check(load_count == loads_before + 1, "no pulse starts under a held STIM");
     check(ready, "EN held through the reset calibrates at release");
+    check(cal_cycle == release_edge + ResetClocks + SyncClocks + 1, $sformatf("calibration starts %0d clocks after release", cal_cycle - release_edge));
 
     // Calibrate and pulse at once
     drop_stim();
@@ -519,17 +586,17 @@ module hostim_ctrl_tb;
     raise_stim();
     cycles(100);
     en = 1'b0;
-    end_edge = cycle + 1;
-    cycles(2);
+    end_edge = cycle + 1 + SyncClocks;
+    cycles(2 + SyncClocks);
     check_pulse_end(end_edge);
     check(!ready, "ready cleared");
 
     // Raise EN again under the held STIM
     cycles(5);
     en = 1'b1;
-    release_edge = cycle + 1;
-    cycles(1);
-    check(cal && cmp_en && cal_cycle == release_edge, "calibration starts on the rising EN");
+    release_edge = cycle + 1 + SyncClocks;
+    cycles(1 + SyncClocks);
+    check(cal && cmp_en && cal_cycle == release_edge, "calibration starts on the synchronised EN");
     check(grp_en == '0, "no group while calibrating");
     for (int i = 0; i < 40 && !ready; i++) begin
       check(grp_en == '0 && dis != 3'b000, "no current on a cathode");
@@ -539,7 +606,7 @@ module hostim_ctrl_tb;
     cycles(10);
     check(load_count == loads_before + 1, "held STIM starts nothing after calibration");
     drop_stim();
-    cycles(2);
+    cycles(2 + SyncClocks);
     end_case();
 
     // Drop EN during calibration
@@ -550,9 +617,9 @@ module hostim_ctrl_tb;
     cycles(8);
     check(cal && rt == 16'hFFFF, "calibration running");
     en = 1'b0;
-    end_edge = cycle + 1;
-    cycles(1);
-    check(!cal && !cmp_en && rt == '0 && ct == '0, "aborted on the falling EN");
+    end_edge = cycle + 1 + SyncClocks;
+    cycles(1 + SyncClocks);
+    check(!cal && !cmp_en && rt == '0 && ct == '0, "aborted on the synchronised falling EN");
     check(rt_clear_cycle == end_edge, "lines clear on that edge");
     cycles(40);
     check(!ready && !cal, "no ready and no restart");
