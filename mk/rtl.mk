@@ -10,7 +10,7 @@ RTL_BENCH := $(RTL_BUILD)/hostim_ctrl_tb.vvp
 # Keep the including file's default goal
 RTL_SAVED_GOAL := $(.DEFAULT_GOAL)
 
-.PHONY: cosim cosim-smoke ctrl-test rtl-lint
+.PHONY: cosim cosim-smoke ctrl-test ctrl-reset rtl-lint
 
 # Build the d_cosim library
 cosim: $(RTL_COSIM)
@@ -47,6 +47,18 @@ ctrl-test: $(RTL_BENCH)
 $(RTL_BENCH): $(RTL_ROOT)/rtl/hostim_ctrl.sv $(RTL_ROOT)/tests/ctrl/hostim_ctrl_tb.sv
 	mkdir -p $(RTL_BUILD)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+# Count unknown outputs around resets
+# RESET_RTL names another copy of the controller, as the reset test's own test does.
+RESET_RTL ?= $(RTL_ROOT)/rtl/hostim_ctrl.sv
+RESET_BUILD ?= $(RTL_BUILD)/reset
+
+ctrl-reset:
+	@echo "ctrl-reset: $(RESET_RTL)"
+	@mkdir -p $(RESET_BUILD)
+	@iverilog -g2012 -Wall -Wno-timescale -o $(RESET_BUILD)/hostim_ctrl_reset_tb.vvp \
+	  $(RESET_RTL) $(RTL_ROOT)/tests/ctrl/hostim_ctrl_reset_tb.sv
+	@vvp -n $(RESET_BUILD)/hostim_ctrl_reset_tb.vvp
 
 # Lint the logic
 rtl-lint:
