@@ -14,7 +14,8 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
 # Repair at the slow and the fast corner
-# The chip runs at 1.62 to 1.98 V and 0 to 85 C; these are the kit's libraries that enclose it.
+# The core runs at 1.62 to 1.98 V and 0 to 85 C. The slow library encloses that range, and the
+# fast one is the kit's fastest, 30 mV short of the highest supply.
 SKY130_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib

@@ -9,8 +9,8 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.figures import MeasureError  # noqa: E402
-from measure.flow import flow_figures  # noqa: E402
+from measure.figures import MeasureError
+from measure.flow import flow_figures
 
 WORK = os.path.join(ROOT, "build", "flow")
 RESULTS = os.path.join(WORK, "results", "sky130hd", "hostim_ctrl", "base")
@@ -23,6 +23,20 @@ def pdk_file(*parts):
     if not os.path.exists(path):
         raise MeasureError(f"the PDK has no {path}")
     return path
+
+
+def flow_settings(make, names):
+    """Ask the flow for its own value of each variable."""
+    result = subprocess.run(make + [f"print-{name}" for name in names], capture_output=True, text=True, cwd=ROOT)
+    settings = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(": ")
+        if name in names:
+            settings[name] = value.strip()
+    for name in names:
+        if result.returncode != 0 or not os.path.isfile(settings.get(name, "")):
+            raise MeasureError(f"the flow gives no file for {name}: {result.stderr.strip()[-300:]}")
+    return settings
 
 
 def run(command, log_name, env=None):
@@ -47,16 +61,20 @@ def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not os.path.isfile(os.path.join(flow_home, "Makefile")):
         raise MeasureError("FLOW_HOME does not name the OpenROAD flow scripts")
-    library = ("libs.ref", "sky130_fd_sc_hd", "lib")
+    make = ["make", "-s", "-C", flow_home, f"DESIGN_CONFIG={os.path.join(ROOT, 'flow', 'config.mk')}",
+            f"WORK_HOME={WORK}", "NUM_CORES=1"]
+
+    # Time the corners that the flow repaired
+    settings = flow_settings(make, ["SLOW_LIB_FILES", "FAST_LIB_FILES", "SDC_FILE"])
     environment = dict(
         os.environ,
-        SLOW_LIB=pdk_file(*library, "sky130_fd_sc_hd__ss_100C_1v60.lib"),
-        FAST_LIB=pdk_file(*library, "sky130_fd_sc_hd__ff_n40C_1v95.lib"),
+        SLOW_LIB=settings["SLOW_LIB_FILES"],
+        FAST_LIB=settings["FAST_LIB_FILES"],
+        SDC=settings["SDC_FILE"],
         RCX_MAX=pdk_file("libs.tech", "openlane", "rules.openrcx.sky130A.max.calibre"),
         RCX_MIN=pdk_file("libs.tech", "openlane", "rules.openrcx.sky130A.min.calibre"),
         RESULTS=RESULTS,
         CHECK_DIR=CHECK,
-        SDC=os.path.join(ROOT, "flow", "hostim_ctrl.sdc"),
     )
 
     # Start from an empty work folder
@@ -65,8 +83,7 @@ def main():
 
     # Run the flow to the final layout on one core
     print("ctrl_flow: running the flow, log in build/flow/flow.log", flush=True)
-    run(["make", "-C", flow_home, f"DESIGN_CONFIG={os.path.join(ROOT, 'flow', 'config.mk')}",
-         f"WORK_HOME={WORK}", "NUM_CORES=1", "finish"], "flow.log")
+    run(make + ["finish"], "flow.log")
 
     # Extract, time both corners and count what routing left
     print("ctrl_flow: extracting and timing the slow and fast corners", flush=True)

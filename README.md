@@ -31,8 +31,9 @@ core (1.62 to 1.98 V) and a 4.5 to 5.5 V electrode supply on g5v0d10v5 devices, 
 
 The leaf cells are xschem schematics in `xschem/`, the levels above them hand-written SPICE in
 `spice/`, and the controller is synthesisable SystemVerilog in `rtl/`. In the whole-channel bench the
-controller runs in ngspice through d_cosim and Verilator. The 16 x 16 unit array is drawn by a
-Magic Tcl script, and every bench that contains it simulates its extracted netlist.
+controller runs in ngspice through d_cosim and Verilator, and it goes through the stock OpenROAD
+flow on sky130_fd_sc_hd by `flow/ctrl_flow.py`. The 16 x 16 unit array is drawn by a Magic Tcl
+script, and every bench that contains it simulates its extracted netlist.
 
 ![Unit array with its dummy ring and line buffers](doc/dac_array.png)
 
@@ -59,7 +60,7 @@ row says so.
 | Residue 20 ms after the pulse | at most 100 mV | 25.5 mV | 28.4 mV | 23.0 mV |
 | Idle power, enabled at code zero | at most 0.8 mW | 0.395 mW | | |
 | Model against transistors | within 1% | not built | | |
-| Controller rows (bench, reset test, flow) | | not built | | |
+| Controller bench around the model | | not built | | |
 
 The project's own rows, in the same run:
 
@@ -91,6 +92,23 @@ The drawn array, from `signoff/hostim_array.toml` in the same run:
 | Extracted code walk across row and column boundaries, smallest step | 0.620 / 0.611 / 0.626 uA at tt / ss_cold / ff_hot, so every step is positive; the row stays pending while its bias generator and mirror reference are schematics |
 | Planted fault, row lines 14 and 15 exchanged | caught by the walk (358 s for the faults check) |
 
+The controller's reset test and flow come from `signoff sim signoff/hostim.toml ctrl_reset
+ctrl_flow` on the commit that brought them, outside a whole run. The flow took 6.0 to 6.3 minutes on
+one core alone and 6.9 minutes beside a channel run.
+
+| Row | Limit | Result |
+|---|---|---|
+| Output bits unknown after a reset, Icarus | 0 | 0 |
+| Routing violations (DRC, unrouted nets, antennas), stock OpenROAD flow on sky130_fd_sc_hd | 0 | 0 |
+| Worst setup slack, ss 100 C 1.60 V, maximum RC, 5% derate | at least 0 | 19.36 ns |
+| Worst hold slack, ss 100 C 1.60 V, maximum RC, 5% derate | at least 0 | 0.519 ns |
+| Worst setup slack, ff -40 C 1.95 V, minimum RC, 5% derate | at least 0 | 19.80 ns |
+| Worst hold slack, ff -40 C 1.95 V, minimum RC, 5% derate | at least 0 | 0.112 ns |
+
+The synchronisers on EN, STIM and CMP lengthen calibration. With them, `channel` at tt alone gave
+28.5 us of calibration time, -0.063% full scale after trim and a worst amplitude error of 0.29%
+of full scale. The other corners have not been run again.
+
 The locked untrimmed row reads the calibration path's ratio of the drops on R_d and R_ref at the
 first trial, because no pulse reaches a cathode before calibration and benches share no results.
 The cathode 1 current at TRIM 16 is the row above it in the second table, from `cal_gain`. The INL
@@ -112,13 +130,20 @@ scale down, and a 20 ns step limit in `fast_edge` and 500 ns in `idle`.
 ## Running it
 
 You need the tools of the `chip` machine (ngspice 45 with d_cosim, xschem, Verilator, Icarus
-Verilog, the sky130A PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a
+Verilog, Yosys with `read_slang`, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, the
+sky130A PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a
 run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on
 the items listed in `signoff/pending`.
 
 Run the whole channel at typical (power-up, calibration and one pulse on cathode 1):
 
     make channel
+
+Run the controller's bench, its reset test and its flow (about 6 minutes on one core, outputs
+in `build/flow/`):
+
+    make ctrl-test ctrl-reset
+    python3 flow/ctrl_flow.py
 
 Run every test and the whole sign-off of both configurations, as CI does:
 
@@ -136,21 +161,29 @@ Run every test and the whole sign-off of both configurations, as CI does:
 | ANODE | inout | Electrode anode, tied to VDDH outside |
 | CATH1 to CATH4 | out | Cathode sinks through 2 uF safety capacitors |
 | CLK | in | 1 MHz clock |
-| RST_N | in | Asynchronous reset, active low |
+| RST_N | in | Reset, active low, asserted at once and released on the second rising CLK |
 | EN | in | Channel enable; a rising EN, or EN high at reset release, starts calibration |
 | STIM | in | A rising STIM requests a pulse, which lasts while STIM is high, at most 1000 clocks |
 | CODE[7:0] | in | Amplitude, 5 uA x CODE, followed during the pulse one clock late |
 | SPLIT[11:0] | in | 3 bits per cathode: 0, I0/4, I0/3, I0/2, 2I0/3, 3I0/4, I0 (codes 0 to 6) |
 | READY | out | Calibration done |
-| ERR | out | The last request was refused, or the trim search ended at 0 or 31 |
+| ERR | out | The last request was refused, or the last trim search ended at 0 or 31 |
+
+Hold RST_N low until both supplies are up, because the flops power up in an unknown state. EN,
+STIM and the comparator output each pass a two-flop synchroniser. A rising EN starts calibration
+two to three clocks later, and READY rises 28 to 29 clocks after EN. A search that ends at TRIM 0
+or 31 raises ERR, which then stays high until the next calibration starts, whatever requests come
+in between.
 
 A pulse request is taken once per rising STIM with READY high. It is refused, with ERR, when a
 SPLIT field is 7, when the fields do not add up to I0, or when it comes within 20 ms of the end of
-the last pulse. The current starts one to two clocks after STIM rises. When a pulse ends, the
-discharge legs close 1 clock, 5.5 ms and 9.5 ms later. Dropping EN ends a pulse in the same way and
-aborts a calibration. After a reset that comes less than 20 ms after a pulse's end, you must wait
-20 ms before the next STIM, because the controller cannot tell such a reset from the one at
-power-up.
+the last pulse. An accepted request clears the ERR of a refusal. The current starts three to four
+clocks after STIM rises and stops two to three clocks after STIM falls. SPLIT and CODE are not
+synchronised, so hold SPLIT steady from the rise of STIM until the current starts. When a pulse
+ends, the discharge legs close 1 clock, 5.5 ms and 9.5 ms later. Dropping EN ends a pulse in the
+same way and aborts a calibration. After a reset that comes less than 20 ms after a pulse's end,
+you must wait 20 ms before the next STIM, because the controller cannot tell such a reset from the
+one at power-up.
 
 ## Bench times
 
@@ -185,6 +218,7 @@ runs aside. `dac_ramp` takes 59% of it.
 | `spice/` | `dac_array` (written by `generators/dac_array.py`, `make array`), `output_stage`, `discharge` and the top `hostim_channel` |
 | `layout/` | Magic Tcl script of the 16 x 16 unit array (`make layout`) and its picture script |
 | `rtl/`, `mk/rtl.mk` | Controller, its d_cosim wrapper and their build |
+| `flow/` | Flow script, ORFS configuration and constraints of the controller, and its checks after routing |
 | `benches/` | ngspice decks of the sign-off rows |
 | `measure/` | The figures that the decks' post scripts print, with tests in `tests/` |
 | `signoff/` | Sign-off configurations (`hostim.toml` for the channel, `hostim_array.toml` for the drawn array), locked limits and the pending list |
