@@ -31,8 +31,9 @@ core (1.62 to 1.98 V) and a 4.5 to 5.5 V electrode supply on g5v0d10v5 devices, 
 
 The leaf cells are xschem schematics in `xschem/`, the levels above them hand-written SPICE in
 `spice/`, and the controller is synthesisable SystemVerilog in `rtl/`. In the whole-channel bench the
-controller runs in ngspice through d_cosim and Verilator. The 16 x 16 unit array is drawn by a
-Magic Tcl script, and every bench that contains it simulates its extracted netlist.
+controller runs in ngspice through d_cosim and Verilator, and it goes through the stock OpenROAD
+flow on sky130_fd_sc_hd by `flow/ctrl_flow.py`. The 16 x 16 unit array is drawn by a Magic Tcl
+script, and every bench that contains it simulates its extracted netlist.
 
 ![Unit array with its dummy ring and line buffers](doc/dac_array.png)
 
@@ -64,13 +65,20 @@ scale down, and a 20 ns step limit in `fast_edge` and 500 ns in `idle`.
 ## Running it
 
 You need the tools of the `chip` machine (ngspice 45 with d_cosim, xschem, Verilator, Icarus
-Verilog, the sky130A PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a
+Verilog, Yosys with `read_slang`, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME`, the
+sky130A PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a
 run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on
 the items listed in `signoff/pending`.
 
 Run the whole channel at typical (power-up, calibration and one pulse on cathode 1):
 
     make channel
+
+Run the controller's bench, its reset test and its flow (about 6 minutes on one core, outputs
+in `build/flow/`):
+
+    make ctrl-test ctrl-reset
+    python3 flow/ctrl_flow.py
 
 Run every test and the whole sign-off of both configurations, as CI does:
 
@@ -88,21 +96,29 @@ Run every test and the whole sign-off of both configurations, as CI does:
 | ANODE | inout | Electrode anode, tied to VDDH outside |
 | CATH1 to CATH4 | out | Cathode sinks through 2 uF safety capacitors |
 | CLK | in | 1 MHz clock |
-| RST_N | in | Asynchronous reset, active low |
+| RST_N | in | Reset, active low, asserted at once and released on the second rising CLK |
 | EN | in | Channel enable; a rising EN, or EN high at reset release, starts calibration |
 | STIM | in | A rising STIM requests a pulse, which lasts while STIM is high, at most 1000 clocks |
 | CODE[7:0] | in | Amplitude, 5 uA x CODE, followed during the pulse one clock late |
 | SPLIT[11:0] | in | 3 bits per cathode: 0, I0/4, I0/3, I0/2, 2I0/3, 3I0/4, I0 (codes 0 to 6) |
 | READY | out | Calibration done |
-| ERR | out | The last request was refused, or the trim search ended at 0 or 31 |
+| ERR | out | The last request was refused, or the last trim search ended at 0 or 31 |
+
+Hold RST_N low until both supplies are up, because the flops power up in an unknown state. EN,
+STIM and the comparator output each pass a two-flop synchroniser. A rising EN starts calibration
+two to three clocks later, and READY rises 28 to 29 clocks after EN. A search that ends at TRIM 0
+or 31 raises ERR, which then stays high until the next calibration starts, whatever requests come
+in between.
 
 A pulse request is taken once per rising STIM with READY high. It is refused, with ERR, when a
 SPLIT field is 7, when the fields do not add up to I0, or when it comes within 20 ms of the end of
-the last pulse. The current starts one to two clocks after STIM rises. When a pulse ends, the
-discharge legs close 1 clock, 5.5 ms and 9.5 ms later. Dropping EN ends a pulse in the same way and
-aborts a calibration. After a reset that comes less than 20 ms after a pulse's end, you must wait
-20 ms before the next STIM, because the controller cannot tell such a reset from the one at
-power-up.
+the last pulse. An accepted request clears the ERR of a refusal. The current starts three to four
+clocks after STIM rises and stops two to three clocks after STIM falls. SPLIT and CODE are not
+synchronised, so hold SPLIT steady from the rise of STIM until the current starts. When a pulse
+ends, the discharge legs close 1 clock, 5.5 ms and 9.5 ms later. Dropping EN ends a pulse in the
+same way and aborts a calibration. After a reset that comes less than 20 ms after a pulse's end,
+you must wait 20 ms before the next STIM, because the controller cannot tell such a reset from the
+one at power-up.
 
 ## Bench times
 
