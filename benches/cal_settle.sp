@@ -13,8 +13,9 @@ riref iref 0 1g
 ciref iref 0 1p
 
 * Calibration lines in the controller's order, clock edges at 0.5 us and every 1 us
-* CAL and CMP_EN rise on the first edge, every RT and CT line on the next, and CMP is
-* sampled 4 clocks later, at 5.5 us (TRIM 16) and 9.5 us (TRIM 24). TRIM 24 is then
+* CAL and CMP_EN rise on the first edge, every RT and CT line on the next, and the
+* synchroniser samples CMP 3 clocks later, at 4.5 us (TRIM 16). The decision loads
+* TRIM 24 two clocks later, at 6.5 us, and CMP is sampled again at 9.5 us. TRIM 24 is then
 * held to 19.5 us and TRIM 16 to 29.5 us, which gives both codes' settled levels.
 * A DC sweep of the settled codes fell back to a transient operating point at every
 * code (about 90 s each).
@@ -56,7 +57,7 @@ rct14 units_drv ct14 1k
 
 * Trim lines, TRIM3 set by the first decision and cleared again at 19.5 us
 vtrim4 trim4_drv 0 {vdd}
-vtrim3 trim3_drv 0 pwl(0 0 5.5u 0 5.501u {vdd} 19.5u {vdd} 19.501u 0)
+vtrim3 trim3_drv 0 pwl(0 0 6.5u 0 6.501u {vdd} 19.5u {vdd} 19.501u 0)
 rtrim0 0 trim0 1k
 rtrim1 0 trim1 1k
 rtrim2 0 trim2 1k

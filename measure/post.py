@@ -234,7 +234,7 @@ def cal_settle(folder):
     result = {"step_mv": step * 1e3}
 
     # Residue at each sampling edge against the settled level of its code
-    for number, (edge, code) in enumerate(((5.5e-6, 16), (9.5e-6, 24)), start=1):
+    for number, (edge, code) in enumerate(((4.5e-6, 16), (9.5e-6, 24)), start=1):
         result[f"trial{number}_residue_pct_step"] = abs(level(edge) - settled[code]) / step * 100
     result["residue_pct_step"] = max(result["trial1_residue_pct_step"], result["trial2_residue_pct_step"])
 

@@ -521,7 +521,7 @@ def write_settle(path, first, second, stop=29.6e-6):
 
     # TRIM 16 settles at 1 mV, TRIM 24 at -39 mV, a step of 5 mV
     def vdiff(time):
-        if time < 5.505e-6:
+        if time < 6.505e-6:
             return 1e-3 + first
         if time < 9.505e-6:
             return -39e-3 + second
