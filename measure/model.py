@@ -149,7 +149,8 @@ def run_model(folder, parameters):
     return printed_value(log, "cathode_current")
 
 
-def measure(folder, header, netlist):
+def block_figures(folder, header, netlist):
+    """Unit current, trim step, mirror gain and settling from the unit row and output stage decks."""
     run_deck("unit", folder, header, netlist, ["unit.txt"])
     result = unit_figures(folder)
     unit_current = result["unit_current_ua"] * 1e-6
@@ -157,17 +158,26 @@ def measure(folder, header, netlist):
     # Feed the mirror the full-scale current that the row gives
     run_deck("output", folder, header, netlist, ["gain.txt", "settle.txt"], {"iin": FULL_SCALE_UNITS * unit_current})
     result.update(output_figures(folder))
+    return result
 
-    run_deck("reference", folder, header, netlist, ["reference.txt"])
-    result.update(reference_figures(folder))
 
-    parameters = {
-        "UnitCurrent": unit_current,
+def model_parameters(result):
+    """The model's measured parameters, in SI units, from the block figures."""
+    return {
+        "UnitCurrent": result["unit_current_ua"] * 1e-6,
         "TrimStep": result["trim_step_pct"] / 100,
         "MirrorGain": result["mirror_gain"],
         "SettleTime": result["settle_time_ns"] * 1e-9,
     }
-    model = run_model(folder, parameters)
+
+
+def measure(folder, header, netlist):
+    result = block_figures(folder, header, netlist)
+
+    run_deck("reference", folder, header, netlist, ["reference.txt"])
+    result.update(reference_figures(folder))
+
+    model = run_model(folder, model_parameters(result))
     result["model_fs_ma"] = model * 1e3
     result["fs_agreement_pct"] = agreement_pct(result["model_fs_ma"], result["transistor_fs_ma"])
     return result

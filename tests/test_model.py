@@ -181,3 +181,8 @@ def test_model_lints_in_verilator():
     command = ["verilator", "--lint-only", "-Wall", "--timing", "--top-module", "hostim_model"] + parameters
     result = subprocess.run(command + [str(model.ROOT / "model" / "hostim_model.sv")], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+def test_model_parameters_in_si_units():
+    parameters = model.model_parameters({"unit_current_ua": 0.62, "trim_step_pct": 0.99, "mirror_gain": 7.98, "settle_time_ns": 15.7})
+    assert parameters == pytest.approx({"UnitCurrent": 0.62e-6, "TrimStep": 0.0099, "MirrorGain": 7.98, "SettleTime": 15.7e-9})

@@ -1,0 +1,143 @@
+# Controller bench around the model
+
+`ctrl_bench` runs `hostim_ctrl` in Verilator around the real-number model of the channel and
+judges what reaches the electrodes: the model's cathode currents, the discharge legs as the
+electrode sees them and the electrode voltage, as well as the controller's own outputs. It is a
+command bench of `signoff/hostim.toml` (`python3 -m measure.ctrl_bench`) and feeds the locked row
+`controller_bench`, which allows no failed check.
+
+The model takes its unit current, trim step, mirror gain and settling time from the model bench's
+block decks (`benches/model_unit.sp` and `benches/model_output.sp`), which the driver runs at the
+corner that signoff gives it, so the bench's currents are those of the transistors at typical. The
+driver then builds two tops with these values and runs them:
+
+| Top | Contents | Simulated time |
+|---|---|---|
+| `ctrl_bench` | One controller and model, every case below in turn | 1.27 s |
+| `ctrl_bench_trim` | Five controllers and models, each with the unit current scaled to an untrimmed error of -20, -2.5, 0, +2.5 or +20% | 61 us |
+
+Run it alone with
+
+    signoff sim signoff/hostim.toml ctrl_bench --corner tt -j 1
+
+Each failed check prints one line, `FAIL case: what`, and the driver prints these lines again
+ahead of its figures. A deck, build or run that fails, or a log whose summary disagrees with its
+lines, makes the driver exit non-zero, so the row fails rather than reading zero. The log parser
+is tested in `tests/test_ctrl_bench.py`.
+
+| Figure | Meaning |
+|---|---|
+| `ctrl_bench.failures` | Failed checks, known misses aside |
+| `ctrl_bench.known_misses` | Failed checks of the cases on the list of known misses |
+| `ctrl_bench.checks` | Checks run in both tops |
+| `ctrl_bench.unit_current_ua`, `trim_step_pct`, `mirror_gain`, `settle_time_ns` | The model's parameters as the block decks gave them |
+
+## Cases
+
+The host changes its inputs on falling clock edges, so a change reaches the logic through the
+synchroniser on the third rising edge after it.
+
+| Case | Checks |
+|---|---|
+| `power_up` | Leg 1 alone and no current in reset. EN held through the release calibrates, with current in the load and none on a cathode, in at most 30 clocks |
+| `split_refused` | Every invalid SPLIT (4045 values) before any pulse: ERR, no cathode current, no closed leg opens |
+| `linearity` | One pulse on cathode 1 walks codes 0 to 255 through the row and column lines: every step positive, every code at code x I0/255 within 1 ppm of full scale, and the trimmed full scale within half a trim step of 1.275 mA |
+| `split_accepted` | Every valid SPLIT (51 values) at code 255, each on the first edge after the window: each cathode carries its share of I0 and the four add up to I0 within 1 ppm, no ERR, the current starts one edge after the accepting edge and stops with STIM |
+| `stim_window` | STIM 5 clocks, 10 ms and 19.999 ms after a pulse's end: ERR, no current, no closed leg opens |
+| `two_pulses` | Cathode 1 at code A7, then 2I0/3 and I0/3 on cathodes 3 and 4 on the first edge after the window, with nothing on cathodes 1 and 2 |
+| `stim_held` | STIM held for 5 ms: one pulse of exactly 1000 clocks, its charge on the electrode within 1%, then leg 1 one clock after the end and legs 2 and 3 5.5 ms and 9.5 ms after leg 1 |
+| `discharge` | A 1 ms full-scale pulse on cathode 4, then 20 ms: the same leg times, each step's peak current at most 127.5 uA, under 100 mV left at 20 ms |
+| `en_drop_pulse` | EN dropped in a pulse ends it on the synchronised edge, leg 1 closes a clock later, READY falls. EN raised under the held STIM calibrates and starts no pulse |
+| `en_drop_calibration` | EN dropped in calibration stops the load current, no restart. The next calibration ends at the same TRIM |
+| `reset_in_pulse` | The cathode current stops within 300 ns of RST_N falling, leg 1 alone, legs 2 and 3 5.5 ms and 9.5 ms after RST_N rises, every step under 127.5 uA, no pulse under a STIM held through the reset |
+| `reset_in_window` | A reset 7 ms after a 1 ms pulse opens leg 2 and keeps leg 1, and the schedule restarts from the release |
+| `reset_window_after_pulse` | Known miss, see below |
+| `search_-20.0%` to `search_+20.0%` | The search ends within half a trim step of 1.275 mA at -2.5, 0 and +2.5%, and at TRIM 31 or 0 with ERR at -20 and +20% |
+
+Three monitors run through every case and fail it once, with the first occurrence, if they see:
+
+- current through a closed leg while a cathode sinks,
+- cathode current while CAL is high,
+- a cathode current that starts before DIS has held the legs open for a clock.
+
+The model is sampled 20 ns and 200 ns after every rising clock. The first sample sees a leg that
+closes while the sink is still falling, the second sees settled currents. A cathode counts as
+sinking above 1 uA. The legs carry the sink current less the electrode current across the
+capacitor and the electrode resistance, so the bench reads their resistance as
+(V_C + I_e x 1.7 kOhm) / (I_sink - I_e), which is 4.9, 2.26 and 0.69 kOhm for one, two and three
+legs. The reading needs at least 1 mV across the legs.
+
+## Results
+
+From `signoff run signoff/dev_bench.toml --only spec,faults -j 1 -v`, a configuration that holds
+this bench, the locked limits and the planted fault, on one core. The bench's own prints give the
+rest.
+
+| Figure | Value |
+|---|---|
+| `ctrl_bench.failures` | 0 |
+| `ctrl_bench.known_misses` | 2 |
+| `ctrl_bench.checks` | 13228 |
+| Model parameters | 0.620477 uA, 0.9916%, 7.98142, 15.65 ns |
+| Untrimmed full scale of the model, TRIM after the search | -0.954%, TRIM 17 |
+| Trimmed full scale at code 255 | +0.028% |
+| Smallest step of the code walk | 1.000000 LSB |
+| Discharge steps 1, 2, 3 | 96.6, 106.1, 106.0 uA |
+| Electrode after the 1 ms pulse, and at 20 ms | 0.6377 V, 28.3 mV |
+| Searches at -20, -2.5, 0, +2.5, +20% | TRIM 31 with ERR, 19, 16, 14, 0 with ERR |
+| Trimmed full scale of the three searches inside the range | +0.401%, +0.000%, +0.467% |
+
+The discharge steps agree with the transistor-level `discharge` bench at typical (97.9, 106.1 and
+106.0 uA), whose residue is 25.5 mV. The model's leg resistances are nominal, so this bench does
+not replace that row at the other corners.
+
+| Step | Time on one core |
+|---|---|
+| Block decks | 19 s |
+| Build and run of `ctrl_bench` | 34 s and 50 s |
+| Build and run of `ctrl_bench_trim` | 18 s and under 0.1 s |
+| Whole bench through signoff | 121 s (170 s in an earlier run on a busier machine) |
+
+## Known miss
+
+`reset_window_after_pulse` ends a 100-clock pulse, resets 5 ms later with EN held, and raises
+STIM 6 ms after the pulse's end. The controller cannot tell this reset from power-up, so it
+accepts the pulse, and its two checks (ERR, no current within 20 ms of the end) fail. They print
+as `MISS` and count in `ctrl_bench.known_misses`. The item is `reset_window_after_pulse` in
+`signoff/pending`, and the host must wait 20 ms after such a reset. A power-on input would close
+it.
+
+## Planted fault
+
+`tests/faults/early_leg1.patch` switches the legs from the pulse state of the edge that ends the
+pulse, so leg 1 closes on the edge that clears the lines and groups, and after a full window
+legs 2 and 3 close with it for one clock. The `[[fault]]` entry runs `spec:controller_bench`,
+whose driver builds from the patched source. It was caught with `ctrl_bench.failures` at 13
+(128 s): the leg-current monitor in eight cases and in the trim searches, the first leg on the end
+edge itself in `stim_held` and `discharge`, and step 3 peaking at 266 and 270 uA in `discharge`
+and `reset_in_window`.
+
+Other slips were run once by hand, each a patch to a copy of the controller, through both tops
+with the parameters above typed in. Each was caught. The runs came before the trim top's monitors
+had a case of their own (`searches`), so the counts leave those out.
+
+| Slip | Failed checks | First caught in |
+|---|---|---|
+| Window counter one bit short (14 bits) | 346 | `split_refused` |
+| SPLIT code 5 decoded as 8 devices | 592 | `split_refused` |
+| Pulse limit of 1001 clocks | 1 | `stim_held` |
+| Leg 2 after 5000 clocks | 4 | `stim_held` |
+| GRP_EN kept at the end of a pulse | 8 | `en_drop_pulse` |
+| Window left out of the accept | 9 | `stim_window` |
+| DIS opened a clock late | 8 | `split_accepted` |
+| Search decision inverted | 6 | `linearity` |
+| Row lines one row short | 449 | `linearity` |
+
+## Failures met
+
+**Verilator evaluates the logic's combinational blocks at every step of the model.** The
+model steps every 10 ns by a delay, and Verilator cannot tell which signals a resumed process
+changes, so it evaluates every combinational block of the controller and the model again at each
+step. With loops rolled, `ctrl_bench` ran for 102 s. Fix: loops of up to 16 passes are unrolled
+for `ctrl_bench`, which then ran for 64 s on the same machine and load. The five-channel
+`ctrl_bench_trim` stays rolled, because it runs for 61 us and builds in 25 s instead of 41 s.
