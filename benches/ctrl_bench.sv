@@ -17,7 +17,6 @@ module ctrl_bench #(
   localparam real StepLimit = 127.5e-6;
   localparam real ResidueLimit = 0.1;
   localparam real ElectrodeCapacitance = 2.0e-6;
-  localparam real SinkFloor = 1.0e-6;
   localparam real CurrentTolerance = 1.0e-6;
   localparam int  WindowClocks = 20000;
   localparam int  PulseClocks = 1000;

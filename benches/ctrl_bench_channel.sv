@@ -19,16 +19,13 @@ module ctrl_bench_channel #(
 
   import ctrl_bench_report::*;
 
-  // A cathode sinks above a fifth of its 5 uA step
-  localparam real SinkFloor = 1.0e-6;
-
   // The closed legs are read from the electrode only while it holds some charge
   localparam real ChargeFloor = 1.0e-3;
 
-  // Leg totals of the model in parallel, split at their geometric means
-  localparam real OneLeg = 3.33e3;
-  localparam real TwoLegs = 1.25e3;
-  localparam real NoLeg = 20.0e3;
+  // Split the model's leg totals (4.9, 2.26 and 0.69 kOhm) at their geometric means
+  localparam real OpenFloor = 20.0e3;
+  localparam real OneLegFloor = 3.33e3;
+  localparam real TwoLegsFloor = 1.25e3;
 
   // Place the controller and the model
   logic        cmp;
@@ -82,14 +79,14 @@ module ctrl_bench_channel #(
       if (magnitude(electrode_voltage[k]) > magnitude(electrode_voltage[fullest])) fullest = k;
     across  = electrode_voltage[fullest] + electrode_current[fullest] * model.ElectrodeResistance;
     through = cathode_current[fullest] - electrode_current[fullest];
-    if (magnitude(through) * NoLeg < magnitude(across) || magnitude(through) < 1.0e-12) begin
+    if (magnitude(through) * OpenFloor < magnitude(across) || magnitude(through) < 1.0e-12) begin
       if (magnitude(across) < ChargeFloor && cathode_current[fullest] < SinkFloor) return -1;
       return 0;
     end
     if (magnitude(across) < ChargeFloor) return -1;
     resistance = across / through;
-    if (resistance > OneLeg) return 1;
-    if (resistance > TwoLegs) return 2;
+    if (resistance > OneLegFloor) return 1;
+    if (resistance > TwoLegsFloor) return 2;
     return 3;
   endfunction
 

@@ -5,6 +5,9 @@ package ctrl_bench_report;
   timeunit 1ns;
   timeprecision 1ps;
 
+  // A cathode sinks above a fifth of its 5 uA step
+  localparam real SinkFloor = 1.0e-6;
+
   string case_name = "start";
   bit    case_known = 1'b0;
   int    case_failures = 0;

@@ -91,12 +91,14 @@ The discharge steps agree with the transistor-level `discharge` bench at typical
 106.0 uA), whose residue is 25.5 mV. The model's leg resistances are nominal, so this bench does
 not replace that row at the other corners.
 
+Times on one core vary with the load that other jobs put on the machine. Over three runs:
+
 | Step | Time on one core |
 |---|---|
-| Block decks | 19 s |
-| Build and run of `ctrl_bench` | 34 s and 50 s |
-| Build and run of `ctrl_bench_trim` | 18 s and under 0.1 s |
-| Whole bench through signoff | 121 s (170 s in an earlier run on a busier machine) |
+| Block decks | 19 to 29 s |
+| Build and run of `ctrl_bench` | 34 to 40 s and 50 to 64 s |
+| Build and run of `ctrl_bench_trim` | 18 to 29 s and under 0.1 s |
+| Whole bench through signoff | 121 to 170 s |
 
 ## Known miss
 
@@ -113,7 +115,7 @@ it.
 pulse, so leg 1 closes on the edge that clears the lines and groups, and after a full window
 legs 2 and 3 close with it for one clock. The `[[fault]]` entry runs `spec:controller_bench`,
 whose driver builds from the patched source. It was caught with `ctrl_bench.failures` at 13
-(128 s): the leg-current monitor in eight cases and in the trim searches, the first leg on the end
+(128 to 180 s): the leg-current monitor in eight cases and in the trim searches, the first leg on the end
 edge itself in `stim_held` and `discharge`, and step 3 peaking at 266 and 270 uA in `discharge`
 and `reset_in_window`.
 
