@@ -112,12 +112,12 @@ it.
 ## Planted fault
 
 `tests/faults/early_leg1.patch` switches the legs from the pulse state of the edge that ends the
-pulse, so leg 1 closes on the edge that clears the lines and groups, and after a full window
-legs 2 and 3 close with it for one clock. The `[[fault]]` entry runs `spec:controller_bench`,
-whose driver builds from the patched source. It was caught with `ctrl_bench.failures` at 13
-(128 to 180 s): the leg-current monitor in eight cases and in the trim searches, the first leg on the end
-edge itself in `stim_held` and `discharge`, and step 3 peaking at 266 and 270 uA in `discharge`
-and `reset_in_window`.
+pulse, so leg 1 closes on the edge that clears the lines and groups, and after a full window legs 2
+and 3 close with it for one clock. The `[[fault]]` entry runs `spec:controller_bench`, whose driver
+builds from the patched source. It was caught with `ctrl_bench.failures` at 13 (128 to 180 s): the
+leg-current monitor in eight cases and in the trim searches, the first leg on the end edge itself
+in `stim_held` and `discharge`, and step 3 peaking at 266 and 270 uA in `discharge` and
+`reset_in_window`.
 
 Other slips were run once by hand, each a patch to a copy of the controller, through both tops
 with the parameters above typed in. Each was caught. The runs came before the trim top's monitors
