@@ -43,19 +43,22 @@ from `cal_gain`.
 ## Trial settling
 
 `cal_settle` runs the first two trials of the search on the whole channel, with CAL, CMP_EN,
-RT, CT and TRIM driven through 1 kOhm in the controller's order and timing (CMP sampled 4
-clocks after RT and CT rise, then 4 clocks after TRIM changes from 16 to 24). It then holds
-TRIM 24 and TRIM 16 for 10 us each to give their settled levels. The residue is V(CAL) - V(REF)
-1 ns before each sampling edge against the settled level of its code.
+RT, CT and TRIM driven through 1 kOhm in the controller's order and timing. The synchroniser
+samples CMP 3 clocks after RT and CT rise, the decision loads TRIM 24 two clocks later, and CMP
+is sampled again 3 clocks after that. The deck then holds TRIM 24 and TRIM 16 for 10 us each to
+give their settled levels. The residue is V(CAL) - V(REF) 1 ns before each sampling edge against
+the settled level of its code. The figures below come from `signoff sim signoff/hostim.toml
+cal_settle` at each corner, on the commit that moved the sampling to 3 clocks.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| One trim step at the comparator input | 5.13 mV | 5.51 mV | 4.64 mV |
-| Residue of trial 1 (TRIM 16), share of a step | 0.014% | 0.051% | 0.0034% |
-| Residue of trial 2 (TRIM 24), share of a step | 0.0002% | 0.0005% | 0.0001% |
+| One trim step at the comparator input | 5.09 mV | 5.47 mV | 4.61 mV |
+| Residue of trial 1 (TRIM 16), share of a step | 0.92% | 0.86% | 1.16% |
+| Residue of trial 2 (TRIM 24), share of a step | 0.013% | 0.011% | 0.020% |
 
 V(CAL) settles within about 1.5 us of RT and CT rising, and the R_ref copy within about 2.5 us
-of CMP_EN rising, so the four clocks of each trial are enough and the controller is unchanged.
+of CMP_EN rising, so three clocks before each sample keep the residue near a hundredth of a step.
+Two clocks would leave about a tenth (notes/controller.md).
 
 ## Trim budget
 

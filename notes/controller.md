@@ -27,7 +27,7 @@ after EN. The whole-channel bench raises STIM 30 us after EN, so its pulse would
 and the stretch row for calibration time (30 us) would be missed. The first trial now samples
 3 us after the lines rise and 4 us after CMP_EN, and each later trial 3 us after its code changes.
 
-`cal_settle` still samples 4 clocks after each change. Its own waveforms, read 1 ns before the
+Before `cal_settle` moved to the new timing, its own waveforms, read 1 ns before the
 edges 3 and 2 clocks after each change by the formula of its post script, give the residue below
 as a share of one trim step. The runs were `signoff sim signoff/hostim.toml cal_settle` at each
 corner. Two clocks would miss the 10% row, and three keep more than eight times under it.
