@@ -4,7 +4,7 @@ Design review
 The plan of hostim was reviewed before any circuit was drawn, from the requirements and the plan
 alone. Each finding below is a failing case that the reviewers worked through by hand, with the fix
 now in the design and the test or sign-off row that covers it. A second review of the plan added
-cases R1 to R5, and a review of the first cut added cases C1 to C11 in the second table.
+cases R1 to R5, and a review of the first cut added cases C1 to C14 in the second table.
 Rows named here are rows of ``signoff/hostim.toml`` or of the locked limits, and
 each figure comes from the schematic unless it says otherwise.
 
@@ -221,6 +221,27 @@ in the README.
      - At ff_hot, V(CAL) and V(REF) still drifted 1.7 us after CAL rose, and CMP changed twice
        within the first trial.
      - moderate
-     - None needed in the controller. A whole-channel run of the first two trials in the
-       controller's order and timing leaves well under 1% of a trim step at each sampling edge.
+     - None needed in the analog path. The synchronised controller samples CMP 3 clocks after
+       each change, and a whole-channel run of the first two trials in that timing leaves at most
+       1.2% of a trim step at each sampling edge.
      - ``cal_trial_settling`` at every corner
+   * - C12
+     - STIM, EN and CMP entered the logic unsynchronised, so a change close to a clock edge could
+       reach part of the state machine one clock before the rest.
+     - serious
+     - Two flops on each of them. The current starts 3 to 4 clocks after STIM rises, and a trial
+       takes 5 clocks, so calibration takes 28.5 us.
+     - ``controller_bench``; the controller's Icarus test; ``calibration_time`` (stretch)
+   * - C13
+     - The reset released asynchronously, so flops could leave reset on different clock edges.
+     - moderate
+     - Reset asserts at once and releases on the second rising clock edge after RST_N rises. The
+       host holds RST_N low until both supplies are up.
+     - ``controller_reset``, which starts from unknown flops and counts unknown outputs
+   * - C14
+     - A trim search that ended at TRIM 0 or 31 gave no lasting sign, because the next accepted
+       request cleared ERR.
+     - moderate
+     - A search that ends at 0 or 31 raises ERR, and it stays high until the next calibration
+       starts. An accepted request clears only a refusal.
+     - ``controller_bench`` (searches at -20% and +20% untrimmed error)
