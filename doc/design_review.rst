@@ -244,4 +244,5 @@ in the README.
      - moderate
      - A search that ends at 0 or 31 raises ERR, and it stays high until the next calibration
        starts. An accepted request clears only a refusal.
-     - ``controller_bench`` (searches at -20% and +20% untrimmed error)
+     - ``controller_bench`` (searches at -20% and +20% untrimmed error) and the case
+       ``range_error`` of the controller's Icarus test
