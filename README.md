@@ -54,13 +54,17 @@ cascodes bows the ramp.
 ## Sign-off time
 
 The whole sign-off of both configurations does not yet fit the 30 minutes on 8 cores and the
-3 core-hours of CPU that it aims at, and it stands in `signoff/pending` as `ci_time`. The run named
-under Results took 95 minutes from a clean clone, with six simulations at a time, because
-each deck that holds the extracted array takes 3.8 GB in ngspice. The 30 runs of `dac_ramp` take
-about two thirds of it: the low codes of the sweep still need gmin stepping. The measures that
-are in place are device bypass in the transient decks and in the ramp, whose false points are
-swept again without it, ngspice's event-driven DC path for the sweeps, a ramp swept from full
-scale down, and a 20 ns step limit in `fast_edge` and 500 ns in `idle`.
+3 core-hours of CPU that it aims at, and it stands in `signoff/pending` as `ci_time`. The run
+named under Results took 93 minutes from a clean clone (476 CPU minutes). The checks of
+`signoff/hostim.toml` took 78 minutes of it with six simulations at a time, and its runs add up to
+about 7.7 hours. Each deck that holds the extracted array takes
+3.8 GB in ngspice, so six fit in the machine's 24 GB. The 30 runs of `dac_ramp` take 60% of it:
+in the code sweep ngspice's Newton iteration from the last code almost never converges on this
+circuit, so every code is solved afresh (notes/integration.md, items 4, 6 to 9). The measures in
+place are device bypass in the transient decks and in the ramp, whose false points are swept
+again without it, ngspice's event-driven DC path for the sweeps, a ramp swept from full scale
+down, step limits of 20 ns in `fast_edge` and 500 ns in `idle`, a whole-channel record of 89 us,
+and calibration trials whose step may grow to 100 ns in the holds.
 
 ## Running it
 
@@ -122,28 +126,33 @@ one at power-up.
 
 ## Bench times
 
-Time of one run of each deck, one thread, from the same run, with six runs at a time on the
-machine (mean over the mismatch samples where a row has them). For `channel`, `dac_ramp`,
-`fast_edge` and `idle` it is ngspice's own elapsed time (`rusage`); for the rest it is the time
-from the run's deck to its log, which includes loading the netlist.
+Time of one run of each deck, one thread, from the run named under Results, with six runs at a
+time on the machine (mean over the mismatch samples where a row has them). For `channel`,
+`dac_ramp`, `fast_edge` and `idle` it is ngspice's own elapsed time (`rusage`); for the rest it is
+the time from the run's folder to its last file, which includes loading the netlist (about 45 s
+for a deck with the whole channel).
 
 | Deck | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `dac_ramp` (10 samples) | 687 s (up to 1047 s) | 181 s | 763 s (385 s at 1.62 V) |
-| `channel` | 1193 s | 1183 s | 1139 s |
-| `group_match` (30 samples) | 88 s | | |
-| `cal_settle` | 400 s | 404 s | 402 s |
-| `discharge` | 264 s | 272 s | 262 s |
-| `fast_edge` | 90 s | 82 s | 84 s |
-| `steering` (10 samples) | 41 s | 47 s | 43 s |
-| `cal_gain` | 57 s | 79 s | 43 s |
-| `trim_step` (30 samples) | 34 s | | 17 s at 0 C and 1.62 V |
-| `cal_path` (30 samples) | 16 s | | |
-| `idle` | 38 s | | |
-| `shifter_wake` | 7 s | 7 s | 5 s |
+| `dac_ramp` (10 samples) | 723 s (up to 1132 s) | 174 s | 751 s (321 s at 1.62 V) |
+| `channel` | 944 s | 930 s | 916 s |
+| `group_match` (30 samples) | 94 s | | |
+| `discharge` | 275 s | 264 s | 264 s |
+| `cal_settle` | 150 s | 138 s | 171 s |
+| `fast_edge` | 77 s | 104 s | 75 s |
+| `model` | 69 s | 75 s | 53 s |
+| `cal_gain` | 58 s | 72 s | 48 s |
+| `steering` (10 samples) | 49 s | 47 s | 36 s |
+| `trim_step` (30 samples) | 31 s | | |
+| `cal_path` (30 samples) | 13 s | | |
+| `idle` | 35 s | | |
+| `shifter_wake` | 9 s | 7 s | 7 s |
+| `ctrl_flow` (no corner) | 472 s | | |
+| `ctrl_bench` (no corner) | 210 s | | |
+| `ctrl_reset` (no corner) | 10 s | | |
 
-The runs of `signoff/hostim.toml` add up to about 7.8 hours, the planted fault's three `fast_edge`
-runs aside. `dac_ramp` takes 59% of it.
+The runs of `signoff/hostim.toml` add up to about 7.7 hours, the planted faults aside (169 s for
+the four faults' check). `dac_ramp` takes 60% of it.
 
 ## Repository
 
