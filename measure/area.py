@@ -1,6 +1,7 @@
-# Channel area from a simulated netlist and the drawn cells
+# Channel area from a simulated netlist, the drawn cells and the routed controller
 import json
 import os
+import re
 import sys
 
 from measure.figures import MeasureError
@@ -9,6 +10,11 @@ DEVICE_PREFIX = "sky130_fd_pr__"
 
 # Allow three times the device area for diffusion, wells, guard rings and wiring
 LAYOUT_FACTOR = 3.0
+
+CONTROLLER_DEF = os.path.join("results", "sky130hd", "hostim_ctrl", "base", "6_final.def")
+DEF_UNITS = re.compile(r"^\s*UNITS\s+DISTANCE\s+MICRONS\s+(\S+)\s*;", re.MULTILINE)
+DEF_DIE = re.compile(r"^\s*DIEAREA\s+(.*?);", re.MULTILINE | re.DOTALL)
+DEF_POINT = re.compile(r"\(\s*(-?\d+)\s+(-?\d+)\s*\)")
 
 
 def _logical_lines(path):
@@ -117,6 +123,39 @@ def drawn_areas(report_path):
     return drawn
 
 
+def die_area(def_path):
+    """Die area of a routed DEF in um2, from its DIEAREA rectangle or polygon."""
+    try:
+        with open(def_path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"{def_path}: {error.strerror}") from error
+    units = DEF_UNITS.findall(text)
+    dies = DEF_DIE.findall(text)
+    if len(units) != 1 or len(dies) != 1:
+        raise MeasureError(f"{def_path}: expected one UNITS DISTANCE and one DIEAREA")
+    try:
+        scale = float(units[0])
+    except ValueError as error:
+        raise MeasureError(f"{def_path}: UNITS DISTANCE {units[0]} is not a number") from error
+    if scale <= 0:
+        raise MeasureError(f"{def_path}: UNITS DISTANCE is {units[0]}")
+
+    # Take two points as opposite corners, more as a polygon
+    points = [(int(x), int(y)) for x, y in DEF_POINT.findall(dies[0])]
+    if DEF_POINT.sub("", dies[0]).strip():
+        raise MeasureError(f"{def_path}: unreadable DIEAREA {dies[0].strip()!r}")
+    if len(points) == 2:
+        (x0, y0), (x1, y1) = points
+        points = [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+    if len(points) < 4:
+        raise MeasureError(f"{def_path}: DIEAREA has {len(points)} points")
+    twice = sum(x0 * y1 - x1 * y0 for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]))
+    if twice == 0:
+        raise MeasureError(f"{def_path}: DIEAREA is empty")
+    return abs(twice) / 2 / scale**2
+
+
 def channel_area(blocks, drawn):
     """Rows (block, device area, area, drawn) and the total, drawn cells at their drawn area."""
     rows = []
@@ -129,15 +168,18 @@ def channel_area(blocks, drawn):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m measure.area BUILD_SIGNOFF_DIR", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m measure.area BUILD_SIGNOFF_DIR [FLOW_DIR]", file=sys.stderr)
         return 2
     run = os.path.join(argv[1], "hostim", "spec", "channel", "tt")
     report = os.path.join(argv[1], "hostim_array", "report.json")
-    print(f"area from {run} and {report}")
+    flow = argv[2] if len(argv) == 3 else os.path.join(os.path.dirname(os.path.normpath(argv[1])), "flow")
+    layout = os.path.join(flow, CONTROLLER_DEF)
+    print(f"area from {run}, {report} and {layout}")
     try:
         subckts = read_netlist([os.path.join(run, "cells.spice"), os.path.join(run, "run.sp")])
         rows, total = channel_area(block_areas(subckts, "hostim_channel"), drawn_areas(report))
+        controller = die_area(layout)
     except MeasureError as error:
         print(f"area failed: {error}", file=sys.stderr)
         return 1
@@ -147,7 +189,9 @@ def main(argv):
     for block, devices, area, drawn in rows:
         source = "drawn" if drawn else f"{LAYOUT_FACTOR:g} x device area"
         print(f"{block:<16}{devices:>14,.0f}{area:>12,.0f}  {source}")
-    print(f"{'total':<16}{'':>14}{total:>12,.0f}")
+    print(f"{'analog channel':<16}{'':>14}{total:>12,.0f}")
+    print(f"{'hostim_ctrl':<16}{'':>14}{controller:>12,.0f}  routed die")
+    print(f"{'total':<16}{'':>14}{total + controller:>12,.0f}")
     return 0
 
 

@@ -273,3 +273,69 @@ def test_plots_need_the_limit_rows(tmp_path):
     (tmp_path / "limits.toml").write_text("[[corner]\n")
     with pytest.raises(figures.MeasureError):
         plots.read_limits(str(tmp_path / "limits.toml"))
+
+
+# Controller die area
+DEF_TEXT = """VERSION 5.8 ;
+DESIGN hostim_ctrl ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 131920 131920 ) ;
+COMPONENTS 0 ;
+END COMPONENTS
+END DESIGN
+"""
+
+
+def test_die_area_known_answer(tmp_path):
+    layout = tmp_path / "6_final.def"
+    layout.write_text(DEF_TEXT)
+    assert area.die_area(str(layout)) == pytest.approx(131.92 * 131.92)
+    layout.write_text(DEF_TEXT.replace("MICRONS 1000", "MICRONS 2000"))
+    assert area.die_area(str(layout)) == pytest.approx(131.92 * 131.92 / 4)
+
+    # An L-shaped die, its corners given either way round
+    shape = "( 0 0 ) ( 40000 0 ) ( 40000 10000 ) ( 10000 10000 ) ( 10000 30000 ) ( 0 30000 )"
+    layout.write_text(DEF_TEXT.replace("( 0 0 ) ( 131920 131920 )", shape))
+    assert area.die_area(str(layout)) == pytest.approx(40 * 10 + 10 * 20)
+    reversed_shape = " ".join(reversed(shape.replace(") (", ")|(").split("|")))
+    layout.write_text(DEF_TEXT.replace("( 0 0 ) ( 131920 131920 )", reversed_shape))
+    assert area.die_area(str(layout)) == pytest.approx(600.0)
+
+
+def test_die_area_fails_on_missing_or_garbled_def(tmp_path):
+    layout = tmp_path / "6_final.def"
+    with pytest.raises(area.MeasureError):
+        area.die_area(str(layout))
+    for broken in (
+        DEF_TEXT.replace("DIEAREA ( 0 0 ) ( 131920 131920 ) ;\n", ""),
+        DEF_TEXT.replace("UNITS DISTANCE MICRONS 1000 ;\n", ""),
+        DEF_TEXT + "DIEAREA ( 0 0 ) ( 10 10 ) ;\n",
+        DEF_TEXT.replace("( 131920 131920 )", "( 131.9 131920 )"),
+        DEF_TEXT.replace(" ( 131920 131920 )", ""),
+        DEF_TEXT.replace("( 131920 131920 )", "( 0 131920 )"),
+        DEF_TEXT.replace("MICRONS 1000", "MICRONS thousand"),
+    ):
+        layout.write_text(broken)
+        with pytest.raises(area.MeasureError):
+            area.die_area(str(layout))
+
+
+def test_area_fails_without_the_controller_layout(tmp_path, capsys):
+    run = tmp_path / "signoff" / "hostim" / "spec" / "channel" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(NETLIST.replace(".subckt top", ".subckt hostim_channel"))
+    (run / "run.sp").write_text("* deck\n")
+    drawn = tmp_path / "signoff" / "hostim_array"
+    drawn.mkdir()
+    (drawn / "report.json").write_text(json.dumps({"figures": {"twice.area_um2": 500.0}}))
+    assert area.main(["area", str(tmp_path / "signoff")]) == 1
+    assert "6_final.def" in capsys.readouterr().err
+
+    # Give the flow its routed layout beside the sign-off folder
+    layout = tmp_path / "flow" / area.CONTROLLER_DEF
+    layout.parent.mkdir(parents=True)
+    layout.write_text(DEF_TEXT)
+    assert area.main(["area", str(tmp_path / "signoff")]) == 0
+    printed = capsys.readouterr().out
+    assert "17,403  routed die" in printed
+    assert f"{500.0 + 106.0 * area.LAYOUT_FACTOR + 131.92 * 131.92:>12,.0f}" in printed

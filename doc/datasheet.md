@@ -23,13 +23,13 @@ over 0 to 85 C. A synthesisable controller sequences calibration, pulses and dis
 | ANODE | analog | inout | VDDH | Electrode anode, tied to VDDH outside the channel |
 | CATH1 to CATH4 | analog | out | 0.85 V to VDDH while sinking | Cathode sinks, each through a 2 uF safety capacitor |
 | CLK | digital | in | 0 to VDD | 1 MHz clock |
-| RST_N | digital | in | 0 to VDD | Asynchronous reset, active low |
-| EN | digital | in | 0 to VDD | Channel enable, a rising EN starts calibration |
-| STIM | digital | in | 0 to VDD | Pulse request on the rising edge, the pulse lasts while STIM is high |
-| CODE[7:0] | digital | in | 0 to VDD | Amplitude, 5 uA x CODE |
+| RST_N | digital | in | 0 to VDD | Reset, active low, asserted at once and released on the second rising CLK |
+| EN | digital | in | 0 to VDD | Channel enable, synchronised. A rising EN, or EN high when the reset releases, starts calibration |
+| STIM | digital | in | 0 to VDD | Pulse request on the rising edge, synchronised. The pulse lasts while STIM is high, at most 1000 clocks |
+| CODE[7:0] | digital | in | 0 to VDD | Amplitude, 5 uA x CODE, followed during the pulse one clock late |
 | SPLIT[11:0] | digital | in | 0 to VDD | Share of the current for each cathode, 3 bits a cathode, SPLIT[2:0] for CATH1 |
 | READY | digital | out | 0 to VDD | Calibration done |
-| ERR | digital | out | 0 to VDD | The last request was refused, or the trim search ended at TRIM 0 or 31 |
+| ERR | digital | out | 0 to VDD | The last request was refused, or the last trim search ended at TRIM 0 or 31 |
 
 The lowest cathode voltage at which the current has been checked is 0.85 V (`cathode_matching`).
 Each SPLIT field takes one of the codes below, and the fields must add up to I0.
@@ -41,32 +41,60 @@ Each SPLIT field takes one of the codes below, and the fields must add up to I0.
 
 ## Operation
 
+EN, STIM and the comparator output each pass a two-flop synchroniser before the controller reads
+them, so a delay from an edge of EN or STIM spans one clock. CODE and SPLIT are not synchronised.
+Change them near the falling CLK edge, as every testbench does, and hold SPLIT steady from the
+rise of STIM until the current starts.
+
+| From | To | Delay at 1 MHz |
+|---|---|---|
+| RST_N falls | DAC lines, group enables and CAL low, leg 1 alone closed | at once, without a clock |
+| RST_N rises | First rising CLK that acts | the third |
+| EN rises | CAL and CMP_EN rise | 2 to 3 clocks |
+| EN rises | READY rises | 28 to 29 clocks |
+| Trim code or DAC lines change | Comparator sampled | 3 clocks |
+| STIM rises | Current starts | 3 to 4 clocks |
+| STIM falls | Current stops | 2 to 3 clocks |
+| Current starts | Current stops while STIM stays high | 1000 clocks |
+| Current stops | Legs 1, 2 and 3 close | 1 clock, 5.5 ms and 9.5 ms |
+| RST_N rises | Legs 2 and 3 close | 5.5 ms and 9.5 ms |
+| Current stops | Next request accepted | 20 ms |
+
 ### Power-up and calibration
 
-Hold RST_N low until VDD and VDDH are both up. While RST_N is low every DAC line, group enable and
-calibration line is low, so no current can reach a cathode, and only the first discharge leg is
-closed. VDDH may come up before VDD, because the level shifters of legs 2 and 3 hold their
-switches off while VDD is absent (`legs_wake_off`).
+Hold RST_N low until VDD and VDDH are both up, because the controller's flops power up in an
+unknown state. A falling RST_N clears every flop at once. While RST_N is low every DAC line, group
+enable and calibration line is low, so no current can reach a cathode, and only the first discharge
+leg is closed. VDDH may come up before VDD, because the level shifters of legs 2 and 3 hold their
+switches off while VDD is absent (`legs_wake_off`). The logic leaves reset on the second rising CLK
+after RST_N rises.
 
-After RST_N is released, a rising EN, or EN already high at the release, starts calibration. The
-controller turns on every unit and steers group 1 through its own calibration cascodes into the
-dummy load, never into a cathode. It searches TRIM MSB first with four clocks a decision, then
-releases the lines and raises READY 21.5 us after EN at a 1 MHz clock. If the search ends at
-TRIM 0 or 31, ERR is raised with READY, because the untrimmed current then lies at or beyond the
-end of the trim range and full scale may miss its 2%. Every rising EN calibrates again. Dropping
-EN aborts a calibration, ends a pulse through its normal end sequence and clears READY, so you
-must wait for READY after each rising EN before you request a pulse.
+A rising EN, or EN already high when the reset releases, starts calibration. The controller turns
+on every unit and steers group 1 through its own calibration cascodes into the dummy load, never
+into a cathode. It then searches TRIM MSB first, starting from 16. Each of the five trials takes
+5 clocks, because the synchroniser samples the comparator 3 clocks after the trim code or the lines
+change and the decision follows 2 clocks later. The controller then releases the lines and raises
+READY 28 to 29 clocks after EN (28.5 us in the channel testbench, where EN rises midway between two
+clock edges).
+
+If the search ends at TRIM 0 or 31, ERR rises with READY, because the untrimmed current then lies
+at or beyond the end of the trim range and full scale may miss its 2%. Every rising EN calibrates
+again. Dropping EN aborts a calibration, ends a pulse through its normal end sequence and clears
+READY, so you must wait for READY after each rising EN before you request a pulse. An EN held high
+through a reset calibrates again once the reset releases.
 
 ![Trim search in the channel testbench at each corner](trim_search.png)
 
 ### Pulses
 
-A rising STIM with READY high requests a pulse. The controller checks SPLIT on the accepting clock
-edge, opens the discharge legs, and releases the DAC lines and the group enables together one
-clock later, so the current starts one to two clocks after STIM rises. During the pulse the
-current follows CODE one clock late, which lets you shape a pulse. The pulse ends when STIM falls
-or after 1000 clocks (1 ms at 1 MHz), whichever comes first. STIM must be seen low before the next
-rising STIM counts as a request.
+A rising STIM with READY high requests a pulse. The controller checks SPLIT on the edge that
+accepts the request, opens the discharge legs, and loads the DAC lines and the group enables one
+clock later, so the current starts 3 to 4 clocks after STIM rises. The checked SPLIT is held for
+the pulse. During the pulse the current follows CODE one clock late, which lets you shape a pulse.
+The pulse ends 2 to 3 clocks after STIM falls, or after 1000 clocks (1 ms at 1 MHz), whichever
+comes first. Both edges of STIM pass the same synchroniser, so the pulse lasts as long as STIM is
+high, to within a clock. STIM must be seen low before the next rising STIM counts as a request, and
+a STIM held high through a reset is no request.
 
 When a pulse ends, the DAC lines and group enables clear on the same edge and the discharge legs
 close 1 clock, 5.5 ms and 9.5 ms later. All three stay closed until the next pulse.
@@ -81,19 +109,29 @@ allows a longer pulse, which leaves more charge on the capacitor and a larger fi
 
 ### Refused requests and ERR
 
-A request is refused, and ERR is raised, when a SPLIT field is 7, when the fields do not add up
-to I0, or when the request comes within 20 ms (20,000 clocks) of the end of the last pulse. The
-20 ms window lets the discharge bring the capacitor below 100 mV before the next pulse. ERR also
-reports a trim search that ended at TRIM 0 or 31. It stays high until the next accepted pulse or
-the end of the next calibration.
+A request is refused when a SPLIT field is 7, when the fields do not add up to I0, or when the
+request comes within 20 ms (20,000 clocks) of the end of the last pulse. The 20 ms window lets the
+discharge bring the capacitor below 100 mV before the next pulse. ERR reports refusals and a trim
+search that ended at either end of the range, as below.
 
-### Reset during the discharge
+| Event | ERR afterwards |
+|---|---|
+| Calibration ends at TRIM 1 to 30 | Low |
+| Calibration ends at TRIM 0 or 31 | High until the next calibration starts, whatever requests come in between |
+| Request refused | High |
+| Request accepted | Low, unless the last calibration ended at TRIM 0 or 31 |
+| Calibration starts | Unchanged after a refusal, low after a search that ended at TRIM 0 or 31 |
+
+### Reset during a pulse or the discharge
+
+A falling RST_N stops the cathode current at once and closes leg 1 alone, which limits the current
+out of a charged capacitor (`reset_leg1`). Legs 2 and 3 then close 5.5 ms and 9.5 ms after RST_N
+rises, as after the end of a pulse.
 
 After a reset that comes less than 20 ms after a pulse's end, you must wait 20 ms before the next
 STIM. The controller cannot tell such a reset from the one at power-up, so it starts the 20 ms
 window only at the end of a real pulse. A pulse right after the reset would stack its charge on
-the charge left on the capacitor, and leg 1 could then draw about 228 uA. A reset itself closes
-leg 1 only, which limits the current out of a charged capacitor (`reset_leg1`).
+the charge left on the capacitor, and leg 1 could then draw about 228 uA.
 
 ## Test conditions
 
@@ -112,17 +150,18 @@ VDDH through 10 kOhm. Rows with samples run fixed-seed mismatch samples at each 
 
 Every figure in this section comes from one run of both sign-off configurations by `.ci/run` in a
 clean clone of commit f280203. Every testbench that contains the unit array simulates its
-extracted layout (capacitance only) and the schematics of every other block, which the Netlist
-column gives as "extracted array". "Schematic" marks a testbench without the array. No figure
-comes from the model yet. Note that the sign-off report calls every row "met on the schematic",
-because it names the least extracted netlist of a testbench.
+extracted layout (capacitance only) and the schematics of every other block, which the Source
+column gives as "extracted array". "Schematic" marks a testbench without the array, "model" a
+figure of the real-number model, "logic" the controller's RTL in simulation, and "routed layout"
+the controller after the OpenROAD flow. Note that the sign-off report calls every row "met on the
+schematic", because it names the least extracted netlist of a testbench.
 
 A blank cell is a corner at which the row does not run. Stretch rows are printed and gate
 nothing.
 
 ### Rows of the specification
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | `monotonic` | Smallest step of the 255-code DC ramp, worst of 10 samples | at least 0.01 LSB | 0.949 LSB | 0.953 LSB | 0.941 LSB | extracted array |
 | `dnl` | Largest DNL of the ramp, worst of 10 samples | at most 0.5 LSB | 0.090 LSB | 0.061 LSB | 0.161 LSB | extracted array |
@@ -139,8 +178,8 @@ nothing.
 | `discharge_step3` | Peak current of the third step | at most 127.5 uA | 106.0 uA | 108.5 uA | 102.0 uA | extracted array |
 | `discharge_residue` | Capacitor voltage 20 ms after the pulse | at most 100 mV | 25.5 mV | 28.4 mV | 23.0 mV | extracted array |
 | `idle_power` | Enabled at code zero, both supplies | at most 0.8 mW | 0.395 mW | | | extracted array |
-| `model_full_scale` | Full scale of the real-number model against the transistors at the same trim code | within 1% | pending | pending | pending | model |
-| `controller_bench` | Failed checks of the controller's bench around the model | 0 | pending | | | logic |
+| `model_full_scale` | Full scale of the real-number model against the transistors at the same trim code | within 1% | pending | pending | pending | model against extracted array |
+| `controller_bench` | Failed checks of the controller's bench around the model | 0 | pending | | | logic around the model |
 | `controller_reset` | Unknown outputs after reset in Icarus | 0 | pending | | | logic |
 | `controller_routing` | Routing violations of the controller in the OpenROAD flow on sky130_fd_sc_hd | 0 | pending | | | routed layout |
 | `controller_setup_slow`, `controller_hold_slow`, `controller_setup_fast`, `controller_hold_fast` | Worst setup and hold slack at the slow and fast library corners, 5% derate | at least 0 ns | pending | | | routed layout |
@@ -159,7 +198,7 @@ fix and is not built.
 
 ### Rows of the project
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | `inl_fast_low_supply` (stretch) | Largest INL of the ramp at VDD 1.62 V, one run | at most 1 LSB | | | 3.09 LSB, unmet | extracted array |
 | `edge_in_band` | Full scale from idle until the current last leaves 2.5% of its final value | at most 1 us | | 0.286 us | | extracted array |
@@ -181,6 +220,99 @@ fix and is not built.
 ff_hot at a VDD of 1.62 V (and 0 C for the trim step), the crossings of the ranges at which the
 ramp bowed and the trim sweep once failed.
 
+### Real-number model
+
+`model/hostim_model.sv` models the analog channel between the controller's outputs and the
+cathodes, for records too long for transistors (every code, every split, the whole 20 ms
+discharge). Its unit current, trim step, mirror gain and settling time constant are not typed in.
+The command bench `model` (`python3 -m measure.model`) measures them at each corner from block
+testbenches, runs the model with them in Icarus, and holds the model's full scale against the
+transistors' at the same corner, code and trim (`model_full_scale`).
+
+| Figure | Testbench | Netlist |
+|---|---|---|
+| Unit current | `bias_gen` and one row of 16 unit cells into `output_ref` at TRIM 16, divided by 16 | schematic |
+| Trim step | The same row swept over the 32 trim codes, mean step as a share of the current at TRIM 16 | schematic |
+| Mirror gain | `output_stage` with 255 unit currents at its input, group 1 on, cathode 1 through 1.7 kOhm to VDDH | schematic |
+| Settling time constant | The same output stage stepped from zero, time to 97.5% divided by ln 40 | schematic |
+| Transistors' full scale | Whole channel at code 255 and TRIM 16, group 1 on, legs open, cathode 1 through 1.7 kOhm to VDDH | extracted array |
+| Model's full scale | The model with the four figures above, code 255 and TRIM 16 on cathode 1 | model |
+
+The results are in the table below. The project row `model_trim_step` holds the model's trim step
+to 0.5 to 1.2%, the range in which the trim budget holds and the search keeps its range.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Unit current | | pending | pending | pending |
+| Trim step (`model_trim_step`) | 0.5 to 1.2% | pending | pending | pending |
+| Mirror gain | | pending | pending | pending |
+| Output stage edge to 97.5% | | pending | pending | pending |
+| Settling time constant | | pending | pending | pending |
+| Transistors' full scale | | pending | pending | pending |
+| Model's full scale | | pending | pending | pending |
+| Agreement (`model_full_scale`) | within 1% | pending | pending | pending |
+
+The model has one time constant and an ideal sink, and its discharge legs keep their nominal
+resistances at every corner. It therefore shows neither the channel's edge, which is set by the
+recovery of VBPC, nor the bow of the ramp at low codes, nor the resistor corners of the discharge.
+Those figures come from transistors only, and no row of this datasheet other than those of the
+model and of `controller_bench` comes from the model.
+
+### Controller
+
+The controller is checked by three command benches, each at one corner because no analog corner
+bears on it. Its own test in Icarus (`make ctrl-test`, 14 cases) also runs in CI ahead of the
+sign-off.
+
+| Testbench | Tool | What it checks | Rows |
+|---|---|---|---|
+| `ctrl_bench` | Verilator, the controller around the model with the model's figures from the block testbenches at tt | The cases below, judged on the cathode and electrode currents, the legs and the controller's outputs | `controller_bench` |
+| `ctrl_reset` | Icarus, on the RTL | Starts with every flop and input unknown, and asserts RST_N at power-up, in a calibration, in a pulse and between legs 2 and 3. Counts the output bits that are ever X or Z after reset | `controller_reset` |
+| `ctrl_flow` | The stock OpenROAD flow on sky130_fd_sc_hd, one core | Routes the controller, extracts it with the kit's maximum and minimum RC rules and times it at both library corners | `controller_routing` and the four slack rows |
+
+`ctrl_bench` runs every case below in turn on one controller and model, and the trim searches on
+five more, each with the untrimmed unit current set off by -20, -2.5, 0, +2.5 or +20%. Three
+monitors run through every case. They fail it on current through a closed leg while a cathode
+sinks, on cathode current while CAL is high, and on a cathode current that starts before the legs
+have been open for a clock.
+
+| Case | Checks |
+|---|---|
+| `power_up` | Leg 1 alone and no current in reset, and a calibration of at most 30 clocks into the load with EN held through the release |
+| `split_refused` | Every invalid SPLIT (4045 values) is refused with ERR, with no current and no closed leg opened |
+| `linearity` | Codes 0 to 255 in one pulse, every step positive, each code within 1 ppm of code x I0/255, trimmed full scale within half a trim step of 1.275 mA |
+| `split_accepted` | Every valid SPLIT (51 values) at code 255, each cathode at its share of I0 |
+| `stim_window` | Requests 5 clocks, 10 ms and 19.999 ms after a pulse's end are refused |
+| `two_pulses` | A second pulse on other cathodes on the first edge after the window |
+| `stim_held` | STIM held 5 ms gives one pulse of exactly 1000 clocks, then the legs on schedule |
+| `discharge` | A 1 ms full-scale pulse, each step at most 127.5 uA, under 100 mV at 20 ms |
+| `en_drop_pulse`, `en_drop_calibration` | Dropping EN ends a pulse or aborts a calibration |
+| `reset_in_pulse`, `reset_in_window` | A reset stops the current within 300 ns, keeps leg 1 and restarts the leg schedule from the release |
+| Searches | TRIM within half a step of 1.275 mA at -2.5, 0 and +2.5%, TRIM 31 or 0 with ERR at -20 and +20% |
+
+The case `reset_window_after_pulse` runs a reset 5 ms after a pulse and a request 6 ms after the
+pulse. Its two checks fail, as described under Operation, and are counted apart as known misses.
+
+The flow repairs and times the controller at two library corners. The slow one (ss, 100 C,
+1.60 V) encloses the core's range, and the fast one (ff, -40 C, 1.95 V) is the kit's fastest.
+
+| Constraint | Value |
+|---|---|
+| Clock | 1000 ns, 0.1 ns uncertainty |
+| Derate | 5% early and late, cells and nets |
+| CODE and SPLIT | 200 ns after CLK, driven by buf_2 |
+| EN, STIM, CMP, RST_N | at most 20 ns to the first flop, no hold check |
+| Outputs | 200 ns before CLK, 50 fF each |
+
+| Figure | Limit | Result |
+|---|---|---|
+| `ctrl_bench`: failed checks (`controller_bench`) | 0 | pending |
+| `ctrl_bench`: known misses, checks run | | pending |
+| `ctrl_reset`: unknown output bits (`controller_reset`) | 0 | pending |
+| `ctrl_flow`: routing violations (`controller_routing`) | 0 | pending |
+| `ctrl_flow`: worst setup and hold slack, slow corner | at least 0 ns | pending |
+| `ctrl_flow`: worst setup and hold slack, fast corner | at least 0 ns | pending |
+
 ### Drawn unit array
 
 The array configuration (`signoff/hostim_array.toml`) checks the drawn 16 x 16 array alone, in
@@ -192,9 +324,21 @@ the same run.
 | LVS against `spice/dac_array.spice` | 3196 devices and 37 ports match |
 | Extracted wiring, capacitance only | 7,414 fF |
 | `array_walk`, smallest step of the extracted array's code walk across row and column boundaries | 0.620, 0.611 and 0.626 uA at tt, ss_cold and ff_hot, pending |
-| Planted fault, row lines 14 and 15 exchanged | caught by `array_walk` |
 
 ![Unit array with its dummy ring and line buffers](dac_array.png)
+
+### Planted faults
+
+Each planted fault is a patch that signoff applies to a copy of the project, and the named row
+must fail on it.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `slow_cascode_gate` | The switch that passes VCN to each output cascode gate drawn at L = 20 um instead of 0.35 um | `fast_edge` |
+| `short_trim_bit4` | Trim bit 4 drawn at half its length, so it carries 31% of IREF instead of 16% | `model_trim_step` |
+| `unreset_trim` | The trim register left out of the reset | `controller_reset` |
+| `early_leg1` | The legs switched from the pulse state of the edge that ends the pulse, so leg 1 closes while the current still flows | `controller_bench` |
+| `swapped_row_lines` | Row lines 14 and 15 of the drawn array exchanged | `array_walk` |
 
 ## Supply current
 
