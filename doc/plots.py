@@ -13,7 +13,7 @@ from measure.waves import TableError
 
 LIMITS = os.path.join(ROOT, "signoff", "hostim.limits.toml")
 COLOURS = ["tab:green", "tab:blue", "tab:red"]
-SETTLED = 2e-6
+TRIAL_VIEW = 2e-6
 SIZE = (8.0, 5.0)
 DPI = 100
 
@@ -170,9 +170,12 @@ def plot_trim(pyplot, data, corners, path):
         lower.axvline(search["ready"] * 1e6, color=colour, linestyle=":", linewidth=0.8)
         stop = max(stop, search["ready"] * 1e6)
 
-        # Scale to the trials, past the swing when CAL first rises
+        # Scale to the trials, from 2 us before the first decision to READY
+        # CAL and the lines rise 2 to 4 clocks after EN and swing by hundreds of mV, which would
+        # hide the trials' few mV.
+        view = search["first_decision"] - TRIAL_VIEW
         trials = [value * 1e3 for time, value in zip(search["time"], search["difference"])
-                  if SETTLED <= time <= search["ready"]]
+                  if view <= time < search["ready"]]
         low, high = min([low] + trials), max([high] + trials)
     upper.axhline(0.0, color="0.3", linewidth=0.6)
     upper.set_ylim(1.3 * low - 1.0, 1.3 * high + 1.0)

@@ -65,10 +65,14 @@ def trim_curve(folder):
 
     # Read the trim word over the whole run, the last one is kept
     segments = figures.code_segments(times, [table[name] for name in trims], table["vdd"], level, 0.0)
+    decisions = [start for start, _, _ in segments if start > enable]
+    if not decisions:
+        raise figures.MeasureError(f"{folder}: the trim code never changes after EN")
     return {
         "time": [time - enable for time in times],
         "difference": [cal - ref for cal, ref in zip(table["vcal"], table["vref"])],
         "trim": [(start - enable, stop - enable, code) for start, stop, code in segments],
+        "first_decision": decisions[0] - enable,
         "ready": ready - enable,
         "final_trim": segments[-1][2],
     }

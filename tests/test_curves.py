@@ -162,12 +162,29 @@ def test_trim_curve_follows_the_search(tmp_path):
     assert search["ready"] == pytest.approx(20e-6, abs=1e-9)
     assert [code for _, _, code in search["trim"]] == [16, 24, 20, 18, 17]
     assert search["trim"][1][0] == pytest.approx(4.05e-6, abs=1e-9)
+    assert search["first_decision"] == pytest.approx(4.05e-6, abs=1e-9)
     assert search["final_trim"] == 17
     assert search["difference"][-1] == pytest.approx(-0.005, rel=1e-6)
     write_table(tmp_path / "channel.txt", channel_waves([16, 8, 12, 14, 15]))
     search = curves.trim_curve(str(tmp_path))
     assert search["final_trim"] == 15
     assert search["difference"][-1] == pytest.approx(0.005, rel=1e-6)
+
+
+def test_trim_curve_skips_the_code_before_en(tmp_path):
+    table = channel_waves([16, 24, 20])
+    for bit in range(5):
+        table[f"trim{bit}"][:20] = [0.0] * 20
+    write_table(tmp_path / "channel.txt", table)
+    search = curves.trim_curve(str(tmp_path))
+    assert [code for _, _, code in search["trim"]] == [0, 16, 24, 20]
+    assert search["first_decision"] == pytest.approx(4.05e-6, abs=1e-9)
+
+
+def test_trim_curve_fails_without_a_decision(tmp_path):
+    write_table(tmp_path / "channel.txt", channel_waves([16]))
+    with pytest.raises(figures.MeasureError, match="never changes"):
+        curves.trim_curve(str(tmp_path))
 
 
 def test_trim_curve_fails_without_ready_or_file(tmp_path):

@@ -40,16 +40,18 @@ script, and every bench that contains it simulates its extracted netlist.
 ## Results
 
 The [datasheet](doc/datasheet.md) gives every figure of the specification and of the project's own
-rows at each corner, with the netlist that it comes from, the pending rows with their reasons, the
-area and the plots. Its figures come from one run of `make test` by `.ci/run` in a clean clone of
-commit f280203 on 2026-12-21. The unit array is its extracted layout in every bench that holds it,
-and every other block is its schematic. No figure comes from a model.
+rows at each corner, with the netlist or model that it comes from, the pending rows with their
+reasons, the area and the plots. Its figures come from one run of `make test`, a clean-clone
+`.ci/run` of commit cf6589c on 2026-12-21. The unit array is its extracted layout in every bench
+that holds it, and every other block is its schematic. Only `model_full_scale` and the
+controller's bench use the real-number model.
 
-In that run every row that gates the sign-off is met, except the items of `signoff/pending`: the
-model's row, the controller's bench, reset test and flow, and the drawn array's walk, whose bench
-still holds schematic blocks. Two stretch rows are unmet: the largest INL reads 1.85 LSB at tt
-and 3.09 LSB at ff_hot with VDD at 1.62 V, against 1 LSB, because impact ionization in the slice
-cascodes bows the ramp.
+In that run the channel's configuration ends SIGNOFF PASS. Every row that gates it is met, the
+model's and the controller's included, and every planted fault is caught. The drawn array's
+configuration ends SIGNOFF OPEN on its walk, whose bench still holds schematic blocks
+(`signoff/pending`). Two stretch rows are unmet: the largest INL reads 1.85 LSB at tt and 3.09 LSB
+at ff_hot with VDD at 1.62 V, against 1 LSB, because impact ionization in the slice cascodes bows
+the ramp.
 
 ## Sign-off time
 

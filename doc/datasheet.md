@@ -10,7 +10,9 @@ g5v0d10v5 cascodes carries the array current to the cathodes. At power-up a succ
 search sets a 5-bit trim of the bias generator, comparing the current in a res_high_po dummy load
 with the reference current across a matched resistor, so full scale rests on a resistor ratio and
 is within 2% of 1.275 mA. The channel runs from a 1.8 V core and a 4.5 to 5.5 V electrode supply
-over 0 to 85 C. A synthesisable controller sequences calibration, pulses and discharge.
+over 0 to 85 C. A synthesisable controller, placed and routed on sky130_fd_sc_hd, sequences
+calibration, pulses and discharge, and a real-number model of the analog channel carries its
+longest tests.
 
 ## Pins
 
@@ -74,8 +76,7 @@ on every unit and steers group 1 through its own calibration cascodes into the d
 into a cathode. It then searches TRIM MSB first, starting from 16. Each of the five trials takes
 5 clocks, because the synchroniser samples the comparator 3 clocks after the trim code or the lines
 change and the decision follows 2 clocks later. The controller then releases the lines and raises
-READY 28 to 29 clocks after EN (28.5 us in the channel testbench, where EN rises midway between two
-clock edges).
+READY 28 to 29 clocks after EN (`calibration_time`, where EN rises midway between two clock edges).
 
 If the search ends at TRIM 0 or 31, ERR rises with READY, because the untrimmed current then lies
 at or beyond the end of the trim range and full scale may miss its 2%. Every rising EN calibrates
@@ -148,12 +149,12 @@ VDDH through 10 kOhm. Rows with samples run fixed-seed mismatch samples at each 
 
 ## Performance
 
-Every figure in this section comes from one run of both sign-off configurations by `.ci/run` in a
-clean clone of commit f280203. Every testbench that contains the unit array simulates its
-extracted layout (capacitance only) and the schematics of every other block, which the Source
-column gives as "extracted array". "Schematic" marks a testbench without the array, "model" a
-figure of the real-number model, "logic" the controller's RTL in simulation, and "routed layout"
-the controller after the OpenROAD flow. Note that the sign-off report calls every row "met on the
+Every figure in this section comes from one run of both sign-off configurations, a clean-clone
+`.ci/run` of commit cf6589c on 2026-12-21. Every testbench that contains the unit array simulates
+its extracted layout (capacitance only) and the schematics of every other block, which the Source
+column gives as "extracted array". "Schematic" marks a testbench without the array, "model" a figure
+of the real-number model, "logic" the controller's RTL in simulation, and "routed layout" the
+controller after the OpenROAD flow. Note that the sign-off report calls every row "met on the
 schematic", because it names the least extracted netlist of a testbench.
 
 A blank cell is a corner at which the row does not run. Stretch rows are printed and gate
@@ -166,11 +167,11 @@ nothing.
 | `monotonic` | Smallest step of the 255-code DC ramp, worst of 10 samples | at least 0.01 LSB | 0.949 LSB | 0.953 LSB | 0.941 LSB | extracted array |
 | `dnl` | Largest DNL of the ramp, worst of 10 samples | at most 0.5 LSB | 0.090 LSB | 0.061 LSB | 0.161 LSB | extracted array |
 | `inl` (stretch) | Largest INL of the ramp, endpoint fit, worst of 10 samples | at most 1 LSB | 1.85 LSB, unmet | | | extracted array |
-| `trimmed_full_scale` | Full scale into 1.7 kOhm after trim, error against 1.275 mA | within 2% | -0.06% | -0.68% | -0.02% | extracted array |
+| `trimmed_full_scale` | Full scale into 1.7 kOhm after trim, error against 1.275 mA | within 2% | -0.06% | -0.67% | -0.01% | extracted array |
 | `untrimmed_full_scale` (stretch) | Full scale before trim, calibration path at TRIM 16, printed | none | -1.06% | -2.27% | -0.08% | extracted array |
-| `calibration_time` (stretch) | EN to READY | at most 30 us | 21.5 us | 21.5 us | 21.5 us | extracted array |
-| `function_typical` | Worst amplitude error over the code walk of the whole channel, share of full scale | at most 2% | 0.29% | | | extracted array |
-| `function` | The same at every corner | at most 2% | 0.29% | 0.68% | 0.71% | extracted array |
+| `calibration_time` (stretch) | EN to READY | at most 30 us | 28.5 us | 28.5 us | 28.5 us | extracted array |
+| `function_typical` | Worst amplitude error over the code walk of the whole channel, share of full scale | at most 2% | 0.30% | | | extracted array |
+| `function` | The same at every corner | at most 2% | 0.30% | 0.67% | 0.74% | extracted array |
 | `fast_edge` | Full scale from idle to 97.5% of its final value, from the release of the DAC lines | at most 1 us | | 0.286 us | | extracted array |
 | `cathode_matching` | I0/2 and I0/2 at full scale, both cathodes at 0.85 V, difference as a share of I0, worst of 10 samples | at most 4% | 0.33% | 0.35% | 0.30% | extracted array |
 | `discharge_step1` | Peak current of the first discharge step after a 1 ms full-scale pulse | at most 127.5 uA | 97.9 uA | 88.9 uA | 107.2 uA | extracted array |
@@ -178,15 +179,18 @@ nothing.
 | `discharge_step3` | Peak current of the third step | at most 127.5 uA | 106.0 uA | 108.5 uA | 102.0 uA | extracted array |
 | `discharge_residue` | Capacitor voltage 20 ms after the pulse | at most 100 mV | 25.5 mV | 28.4 mV | 23.0 mV | extracted array |
 | `idle_power` | Enabled at code zero, both supplies | at most 0.8 mW | 0.395 mW | | | extracted array |
-| `model_full_scale` | Full scale of the real-number model against the transistors at the same trim code | within 1% | pending | pending | pending | model against extracted array |
-| `controller_bench` | Failed checks of the controller's bench around the model | 0 | pending | | | logic around the model |
-| `controller_reset` | Unknown outputs after reset in Icarus | 0 | pending | | | logic |
-| `controller_routing` | Routing violations of the controller in the OpenROAD flow on sky130_fd_sc_hd | 0 | pending | | | routed layout |
-| `controller_setup_slow`, `controller_hold_slow`, `controller_setup_fast`, `controller_hold_fast` | Worst setup and hold slack at the slow and fast library corners, 5% derate | at least 0 ns | pending | | | routed layout |
+| `model_full_scale` | Full scale of the real-number model against the transistors at the same trim code | within 1% | +0.089% | +0.092% | +0.082% | model against extracted array |
+| `controller_bench` | Failed checks of the controller's bench around the model | 0 | 0 | | | logic around the model |
+| `controller_reset` | Output bits unknown after reset in Icarus | 0 | 0 | | | logic |
+| `controller_routing` | Routing violations of the controller in the OpenROAD flow on sky130_fd_sc_hd | 0 | 0 | | | routed layout |
+| `controller_setup_slow`, `controller_hold_slow` | Worst setup and hold slack at the slow library corner, 5% derate | at least 0 ns | 19.36 ns, 0.519 ns | | | routed layout |
+| `controller_setup_fast`, `controller_hold_fast` | Worst setup and hold slack at the fast library corner, 5% derate | at least 0 ns | 19.80 ns, 0.112 ns | | | routed layout |
 
-The row `untrimmed_full_scale` reads the ratio of the drops on R_d and R_ref at the first trial of
-the search, because testbenches share no results and no pulse reaches a cathode before calibration.
-The cathode 1 current at TRIM 16 is the row `untrimmed_cathode` below.
+The controller's rows sit in the tt column because signoff runs them once, and the flow sets its
+own library corners (see Controller). The row `untrimmed_full_scale` reads the ratio of the drops
+on R_d and R_ref at the first trial of the search, because testbenches share no results and no
+pulse reaches a cathode before calibration. The cathode 1 current at TRIM 16 is the row
+`untrimmed_cathode` below.
 
 ![DNL and INL of the DC ramp, ten mismatch samples at each corner](dac_linearity.png)
 
@@ -213,12 +217,14 @@ fix and is not built.
 | `trim_step_max` | Largest trim step, share of the unit current at TRIM 16, mean plus 3 sigma of 30 samples | at most 1.2% | 1.15% | | | schematic |
 | `trim_step_min` | Smallest trim step, mean minus 3 sigma of 30 samples | at least 0.5% | 0.77% | | | schematic |
 | `trim_step_fast_cold` | Smallest trim step at ff, 0 C and 1.62 V | at least 0.5% | | | 0.97% | schematic |
-| `cal_trial_settling` | V(CAL) - V(REF) at the sampling edge of the first two trials against its settled value, share of a trim step | at most 10% | 0.076% | 0.070% | 0.13% | extracted array |
+| `cal_trial_settling` | V(CAL) - V(REF) at the sampling edge of the first two trials against its settled value, share of a trim step | at most 10% | 0.92% | 0.86% | 1.16% | extracted array |
 | `group_match` | Full scale of cathodes 2 to 4 against cathode 1, mean plus 3 sigma of 30 samples | at most 0.9% | 0.83% | | | extracted array |
+| `model_trim_step` | Mean trim step from TRIM 0 to 31 as the model takes it, share of the unit current at TRIM 16 | 0.5 to 1.2% | 0.99% | 0.97% | 1.01% | schematic |
 
 `inl_fast_low_supply` and `trim_step_fast_cold` run the process, resistors and capacitors of
 ff_hot at a VDD of 1.62 V (and 0 C for the trim step), the crossings of the ranges at which the
-ramp bowed and the trim sweep once failed.
+ramp bowed and the trim sweep once failed. The trial residue of `cal_trial_settling` is taken
+3 clocks after each change, where the synchronised controller samples the comparator.
 
 ### Real-number model
 
@@ -229,7 +235,7 @@ The command bench `model` (`python3 -m measure.model`) measures them at each cor
 testbenches, runs the model with them in Icarus, and holds the model's full scale against the
 transistors' at the same corner, code and trim (`model_full_scale`).
 
-| Figure | Testbench | Netlist |
+| Figure | Testbench | Source |
 |---|---|---|
 | Unit current | `bias_gen` and one row of 16 unit cells into `output_ref` at TRIM 16, divided by 16 | schematic |
 | Trim step | The same row swept over the 32 trim codes, mean step as a share of the current at TRIM 16 | schematic |
@@ -238,19 +244,22 @@ transistors' at the same corner, code and trim (`model_full_scale`).
 | Transistors' full scale | Whole channel at code 255 and TRIM 16, group 1 on, legs open, cathode 1 through 1.7 kOhm to VDDH | extracted array |
 | Model's full scale | The model with the four figures above, code 255 and TRIM 16 on cathode 1 | model |
 
-The results are in the table below. The project row `model_trim_step` holds the model's trim step
-to 0.5 to 1.2%, the range in which the trim budget holds and the search keeps its range.
+The project row `model_trim_step` holds the model's trim step to 0.5 to 1.2%, the range in which
+the trim budget holds and the search keeps its range.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Unit current | | pending | pending | pending |
-| Trim step (`model_trim_step`) | 0.5 to 1.2% | pending | pending | pending |
-| Mirror gain | | pending | pending | pending |
-| Output stage edge to 97.5% | | pending | pending | pending |
-| Settling time constant | | pending | pending | pending |
-| Transistors' full scale | | pending | pending | pending |
-| Model's full scale | | pending | pending | pending |
-| Agreement (`model_full_scale`) | within 1% | pending | pending | pending |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Unit current | 0.6205 uA | 0.6112 uA | 0.6263 uA |
+| Trim step | 0.992% | 0.967% | 1.006% |
+| Mirror gain | 7.981 | 7.978 | 7.988 |
+| Output stage edge to 97.5% | 57.7 ns | 59.7 ns | 56.0 ns |
+| Settling time constant | 15.7 ns | 16.2 ns | 15.2 ns |
+| Transistors' full scale | 1.2617 mA | 1.2424 mA | 1.2749 mA |
+| Model's full scale | 1.2628 mA | 1.2435 mA | 1.2759 mA |
+
+The model reads 0.08 to 0.09% high at every corner. The whole difference lies in the unit current,
+because the extracted unit cells of the channel carry other junction areas than the schematic row
+of the block testbench and source 0.08% less.
 
 The model has one time constant and an ideal sink, and its discharge legs keep their nominal
 resistances at every corner. It therefore shows neither the channel's edge, which is set by the
@@ -304,14 +313,24 @@ The flow repairs and times the controller at two library corners. The slow one (
 | EN, STIM, CMP, RST_N | at most 20 ns to the first flop, no hold check |
 | Outputs | 200 ns before CLK, 50 fF each |
 
-| Figure | Limit | Result |
-|---|---|---|
-| `ctrl_bench`: failed checks (`controller_bench`) | 0 | pending |
-| `ctrl_bench`: known misses, checks run | | pending |
-| `ctrl_reset`: unknown output bits (`controller_reset`) | 0 | pending |
-| `ctrl_flow`: routing violations (`controller_routing`) | 0 | pending |
-| `ctrl_flow`: worst setup and hold slack, slow corner | at least 0 ns | pending |
-| `ctrl_flow`: worst setup and hold slack, fast corner | at least 0 ns | pending |
+The rows of the three testbenches are in the specification's table above. Their other figures in
+the run are these:
+
+| Testbench | Figure | Result | Source |
+|---|---|---|---|
+| `ctrl_bench` | Checks run, known misses | 13,228, 2 | logic around the model |
+| `ctrl_bench` | Untrimmed full scale of the model, TRIM after the search | -0.95%, TRIM 17 | logic around the model |
+| `ctrl_bench` | Trimmed full scale at code 255, smallest step of the code walk | +0.028%, 1.000000 LSB | logic around the model |
+| `ctrl_bench` | Discharge steps, electrode at 20 ms | 96.6, 106.1 and 106.0 uA, 28.3 mV | logic around the model |
+| `ctrl_bench` | Searches at -20, -2.5, 0, +2.5 and +20% | TRIM 31 with ERR, 19, 16, 14, 0 with ERR | logic around the model |
+| `ctrl_reset` | Output bits sampled, samples | 91, 16,235 | logic |
+| `ctrl_flow` | Router DRC, unrouted nets, antenna nets | 0, 0, 0 | routed layout |
+
+The worst setup slack is the 20 ns bound on the asynchronous inputs, and the worst hold slack is
+the reset synchroniser's second flop, whose D pin is wired straight to the first. The discharge
+steps of `ctrl_bench` agree with the transistor-level `discharge` testbench at tt, but the model's
+legs keep their nominal resistances, so the row `discharge_step1` and its neighbours still come
+from transistors at every corner.
 
 ### Drawn unit array
 
@@ -330,15 +349,15 @@ the same run.
 ### Planted faults
 
 Each planted fault is a patch that signoff applies to a copy of the project, and the named row
-must fail on it.
+must fail on it. Every fault was caught in the run.
 
-| Fault | Slip | Caught by |
-|---|---|---|
-| `slow_cascode_gate` | The switch that passes VCN to each output cascode gate drawn at L = 20 um instead of 0.35 um | `fast_edge` |
-| `short_trim_bit4` | Trim bit 4 drawn at half its length, so it carries 31% of IREF instead of 16% | `model_trim_step` |
-| `unreset_trim` | The trim register left out of the reset | `controller_reset` |
-| `early_leg1` | The legs switched from the pulse state of the edge that ends the pulse, so leg 1 closes while the current still flows | `controller_bench` |
-| `swapped_row_lines` | Row lines 14 and 15 of the drawn array exchanged | `array_walk` |
+| Fault | Slip | Caught by | Figure under the fault |
+|---|---|---|---|
+| `slow_cascode_gate` | The switch that passes VCN to each output cascode gate drawn at L = 20 um instead of 0.35 um | `fast_edge` | 1.53 us at ss_cold |
+| `short_trim_bit4` | Trim bit 4 drawn at half its length, so it carries 31% of IREF instead of 16% | `model_trim_step` | 1.254 to 1.307%, above 1.2% at every corner |
+| `unreset_trim` | The trim register left out of the reset | `controller_reset` | 5 bits unknown |
+| `early_leg1` | The legs switched from the pulse state of the edge that ends the pulse, so leg 1 closes while the current still flows | `controller_bench` | 13 failed checks |
+| `swapped_row_lines` | Row lines 14 and 15 of the drawn array exchanged | `array_walk` | -8.76 to -8.55 uA, a falling step at every corner |
 
 ## Supply current
 
@@ -363,32 +382,34 @@ flows from VDDH through the electrode, in addition to the supply currents that a
 | `comparator` | 739 um2 | 2,218 um2 | estimated |
 | `discharge` | 928 um2 | 2,784 um2 | estimated |
 | Analog channel | | 99,830 um2 | |
-| Controller | | pending | routed flow |
+| `hostim_ctrl` | | 17,403 um2 | routed die |
+| Channel | | 117,233 um2 | |
 
-Each block that is not drawn yet is estimated as three times the sum of W x L over its transistors
-and res_high_po resistors, taken from the netlist that the channel testbench simulated at tt. The
-drawn array comes to ten times its own device area, because it is mostly small logic devices and
-has a dummy ring, while the other blocks hold mostly long matched devices and wide resistors. The
-analog channel is therefore about 0.1 mm2, and the estimated blocks are the less certain part of
-it. The controller's area will come from its routed layout.
+Each analog block that is not drawn yet is estimated as three times the sum of W x L over its
+transistors and res_high_po resistors, taken from the netlist that the channel testbench simulated
+at tt. The drawn array comes to ten times its own device area, because it is mostly small logic
+devices and has a dummy ring, while the other blocks hold mostly long matched devices and wide
+resistors. The controller's area is the die of its routed layout, 131.92 um square. Its 1009
+instances (126 flops, tap cells included, fill aside) cover 8,596 um2, 52% of the core, by the
+flow's final report.
+The channel is therefore about 0.12 mm2, and the estimated blocks are the less certain part of it.
 
 ## Open items
 
-Every row that gates the sign-off is met in the run above, except those listed in
-`signoff/pending`:
+Every row that gates the sign-off is met in the run above. The channel's configuration ends
+SIGNOFF PASS, and the array's ends SIGNOFF OPEN on `array_walk` alone. The items of
+`signoff/pending` are these:
 
 | Item | Reason |
 |---|---|
-| `model_full_scale` | The real-number model of the channel is not built yet, so there is no model figure. |
-| `controller_bench`, `controller_reset` | The controller's bench around the model and its reset test in Icarus are not built yet. The controller's own Icarus test runs in CI (12 passed, 0 failed). |
-| `controller_routing` and the four slack rows | The controller has not been through the OpenROAD flow yet. |
 | `array_walk` | The walk's testbench feeds the array from `bias_gen` and loads it with `output_ref`, `cal_load` and the comparator, which are not drawn yet, so the row is judged on their schematics. The extracted array meets it at every corner. |
-| `inl`, `inl_fast_low_supply` (stretch, unmet) | Impact ionization in the slice cascodes bows the ramp, as described under the specification's rows. |
-| Output loop gain | The output reference loop's gain and phase margin come from no AC testbench yet, because breaking the loop needs a probe inside `output_ref`. The step overshoot (`edge_overshoot`) stands for its stability. |
-| Reset within 20 ms of a pulse | The controller cannot tell such a reset from power-up, so the host must wait 20 ms (see Operation). |
-| Planted faults of the model and of the logic | They wait for the model and for the controller's bench around it. |
-| Sign-off time | The whole sign-off took 95 minutes in the run above, against an aim of 30 minutes on 8 cores. |
+| `reset_window_after_pulse` | The controller cannot tell a reset within 20 ms of a pulse's end from power-up, so the host must wait 20 ms (see Operation). `ctrl_bench` counts the case's two failed checks as known misses. |
+| `untrimmed_row_figure` | The locked row `untrimmed_full_scale` reads the drops at the first trial, and the cathode current at TRIM 16 is the row `untrimmed_cathode`. |
+| `slice_cascode_ionization` | Impact ionization in the slice cascodes bows the ramp, so the stretch rows `inl` and `inl_fast_low_supply` are unmet (see the specification's rows). |
+| `loop_gain_ac` | The output reference loop's gain and phase margin come from no AC testbench yet, because breaking the loop needs a probe inside `output_ref`. The step overshoot (`edge_overshoot`) stands for its stability. |
+| `ci_time` | The whole `.ci/run` took 93 minutes in the run above, with six simulations at a time, against an aim of 30 minutes on 8 cores. |
 
 The plots in this datasheet are written by `doc/plots.py` from the run's own outputs
 (`make plots`), and `make area` prints the area table. Both take the sign-off build folder as
-`SIGNOFF_BUILD`, by default `build/signoff`.
+`SIGNOFF_BUILD`, by default `build/signoff`, and the area reads the controller's routed layout
+from `build/flow` beside it.
