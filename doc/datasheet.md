@@ -391,8 +391,8 @@ at tt. The drawn array comes to ten times its own device area, because it is mos
 devices and has a dummy ring, while the other blocks hold mostly long matched devices and wide
 resistors. The controller's area is the die of its routed layout, 131.92 um square. Its 1009
 instances (126 flops, tap cells included, fill aside) cover 8,596 um2, 52% of the core, by the
-flow's final report.
-The channel is therefore about 0.12 mm2, and the estimated blocks are the less certain part of it.
+flow's final report. The channel is therefore about 0.12 mm2, and the estimated blocks are the less
+certain part of it.
 
 ## Open items
 
