@@ -162,12 +162,29 @@ def test_trim_curve_follows_the_search(tmp_path):
     assert search["ready"] == pytest.approx(20e-6, abs=1e-9)
     assert [code for _, _, code in search["trim"]] == [16, 24, 20, 18, 17]
     assert search["trim"][1][0] == pytest.approx(4.05e-6, abs=1e-9)
+    assert search["first_decision"] == pytest.approx(4.05e-6, abs=1e-9)
     assert search["final_trim"] == 17
     assert search["difference"][-1] == pytest.approx(-0.005, rel=1e-6)
     write_table(tmp_path / "channel.txt", channel_waves([16, 8, 12, 14, 15]))
     search = curves.trim_curve(str(tmp_path))
     assert search["final_trim"] == 15
     assert search["difference"][-1] == pytest.approx(0.005, rel=1e-6)
+
+
+def test_trim_curve_skips_the_code_before_en(tmp_path):
+    table = channel_waves([16, 24, 20])
+    for bit in range(5):
+        table[f"trim{bit}"][:20] = [0.0] * 20
+    write_table(tmp_path / "channel.txt", table)
+    search = curves.trim_curve(str(tmp_path))
+    assert [code for _, _, code in search["trim"]] == [0, 16, 24, 20]
+    assert search["first_decision"] == pytest.approx(4.05e-6, abs=1e-9)
+
+
+def test_trim_curve_fails_without_a_decision(tmp_path):
+    write_table(tmp_path / "channel.txt", channel_waves([16]))
+    with pytest.raises(figures.MeasureError, match="never changes"):
+        curves.trim_curve(str(tmp_path))
 
 
 def test_trim_curve_fails_without_ready_or_file(tmp_path):
@@ -273,3 +290,69 @@ def test_plots_need_the_limit_rows(tmp_path):
     (tmp_path / "limits.toml").write_text("[[corner]\n")
     with pytest.raises(figures.MeasureError):
         plots.read_limits(str(tmp_path / "limits.toml"))
+
+
+# Controller die area
+DEF_TEXT = """VERSION 5.8 ;
+DESIGN hostim_ctrl ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 131920 131920 ) ;
+COMPONENTS 0 ;
+END COMPONENTS
+END DESIGN
+"""
+
+
+def test_die_area_known_answer(tmp_path):
+    layout = tmp_path / "6_final.def"
+    layout.write_text(DEF_TEXT)
+    assert area.die_area(str(layout)) == pytest.approx(131.92 * 131.92)
+    layout.write_text(DEF_TEXT.replace("MICRONS 1000", "MICRONS 2000"))
+    assert area.die_area(str(layout)) == pytest.approx(131.92 * 131.92 / 4)
+
+    # An L-shaped die, its corners given either way round
+    shape = "( 0 0 ) ( 40000 0 ) ( 40000 10000 ) ( 10000 10000 ) ( 10000 30000 ) ( 0 30000 )"
+    layout.write_text(DEF_TEXT.replace("( 0 0 ) ( 131920 131920 )", shape))
+    assert area.die_area(str(layout)) == pytest.approx(40 * 10 + 10 * 20)
+    reversed_shape = " ".join(reversed(shape.replace(") (", ")|(").split("|")))
+    layout.write_text(DEF_TEXT.replace("( 0 0 ) ( 131920 131920 )", reversed_shape))
+    assert area.die_area(str(layout)) == pytest.approx(600.0)
+
+
+def test_die_area_fails_on_missing_or_garbled_def(tmp_path):
+    layout = tmp_path / "6_final.def"
+    with pytest.raises(area.MeasureError):
+        area.die_area(str(layout))
+    for broken in (
+        DEF_TEXT.replace("DIEAREA ( 0 0 ) ( 131920 131920 ) ;\n", ""),
+        DEF_TEXT.replace("UNITS DISTANCE MICRONS 1000 ;\n", ""),
+        DEF_TEXT + "DIEAREA ( 0 0 ) ( 10 10 ) ;\n",
+        DEF_TEXT.replace("( 131920 131920 )", "( 131.9 131920 )"),
+        DEF_TEXT.replace(" ( 131920 131920 )", ""),
+        DEF_TEXT.replace("( 131920 131920 )", "( 0 131920 )"),
+        DEF_TEXT.replace("MICRONS 1000", "MICRONS thousand"),
+    ):
+        layout.write_text(broken)
+        with pytest.raises(area.MeasureError):
+            area.die_area(str(layout))
+
+
+def test_area_fails_without_the_controller_layout(tmp_path, capsys):
+    run = tmp_path / "signoff" / "hostim" / "spec" / "channel" / "tt"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text(NETLIST.replace(".subckt top", ".subckt hostim_channel"))
+    (run / "run.sp").write_text("* deck\n")
+    drawn = tmp_path / "signoff" / "hostim_array"
+    drawn.mkdir()
+    (drawn / "report.json").write_text(json.dumps({"figures": {"twice.area_um2": 500.0}}))
+    assert area.main(["area", str(tmp_path / "signoff")]) == 1
+    assert "6_final.def" in capsys.readouterr().err
+
+    # Give the flow its routed layout beside the sign-off folder
+    layout = tmp_path / "flow" / area.CONTROLLER_DEF
+    layout.parent.mkdir(parents=True)
+    layout.write_text(DEF_TEXT)
+    assert area.main(["area", str(tmp_path / "signoff")]) == 0
+    printed = capsys.readouterr().out
+    assert "17,403  routed die" in printed
+    assert f"{500.0 + 106.0 * area.LAYOUT_FACTOR + 131.92 * 131.92:>12,.0f}" in printed
