@@ -80,7 +80,7 @@ Run the whole channel at typical (power-up, calibration and one pulse on cathode
 
     make channel
 
-Run the controller's bench, its reset test and its flow (about 6 minutes on one core, outputs
+Run the controller's bench, its reset test and its flow (6 to 8 minutes on one core, outputs
 in `build/flow/`):
 
     make ctrl-test ctrl-reset

@@ -80,8 +80,10 @@
    5,755 accepted time points and 20,649 iterations against 8,170 and 28,134 (with the pulse at
    34 us), and the figures moved by at most 0.01% of full scale. With the synchronisers the
    calibration takes 28.5 us, so READY rises at 32.5 us, ahead of STIM. `cal_settle` lets its step grow to 100 ns instead of
-   10 ns in the holds (143 s against 400 s at tt); its trial residue reads 0.16% of a trim step
-   against 0.08% before, both well under the Newton tolerance of about 0.2 mV.
+   10 ns in the holds (143 s against 400 s at tt); with the first cut's sampling 4 clocks after
+   each change its trial residue read 0.16% of a trim step against 0.08% before, both well under
+   the Newton tolerance of about 0.2 mV. The synchronised controller samples after 3 clocks, where
+   the residue is 0.86 to 1.16% of a step (notes/calibration.md).
 
 ## Crossings
 
