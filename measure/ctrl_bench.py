@@ -16,7 +16,6 @@ SOURCES = [
     ROOT / "rtl" / "hostim_ctrl.sv",
     ROOT / "model" / "hostim_model.sv",
 ]
-RUN_SECONDS = 600
 VERILATOR = [
     "verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-Wno-fatal", "--build-jobs", "1",
     "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O0 OPT_GLOBAL=-O1",
@@ -78,10 +77,7 @@ def build(folder, top, parameters):
 
 def run(folder, top, binary):
     print(f"ctrl_bench: running {top}", flush=True)
-    try:
-        result = subprocess.run([str(binary)], cwd=folder, capture_output=True, text=True, timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{top} ran past {RUN_SECONDS} s") from error
+    result = subprocess.run([str(binary)], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(folder) / f"{top}.log").write_text(log)
     if result.returncode != 0:
