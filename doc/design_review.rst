@@ -6,7 +6,9 @@ alone. Each finding below is a failing case that the reviewers worked through by
 now in the design and the test or sign-off row that covers it. A second review of the plan added
 cases R1 to R5, and a review of the first cut added cases C1 to C14 in the second table.
 Rows named here are rows of ``signoff/hostim.toml`` or of the locked limits, and
-each figure comes from the schematic unless it says otherwise.
+each figure comes from the schematic unless it says otherwise. Every covering row ran in the
+clean-clone ``.ci/run`` of commit cf6589c on 2026-12-21, the run that the README and the datasheet
+name, and every one of them was met there except the stretch INL rows.
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +133,8 @@ Review of the first cut
 -----------------------
 
 The first cut was reviewed as built, from its schematics, benches and sign-off report. Each case
-below was shown on a run of the first cut. The figures in the last column come from the runs named
-in the README.
+below was shown on a run of the first cut. The figures given for a fix come from the run of
+commit cf6589c named above, unless the case names another run.
 
 .. list-table::
    :header-rows: 1
