@@ -187,8 +187,11 @@ commit cf6589c named above, unless the case names another run.
      - The edge is judged until the current last leaves a 2.5% band, and the step overshoot
        stands for the loop's stability: under 10% on a second-order step means a phase margin
        of about 60 degrees or more. The ringing of the first cut did not recur once VSW was tied
-       to VSS. No AC loop-gain bench exists yet, which is listed.
-     - ``edge_in_band`` (ss_cold), ``edge_overshoot`` (every corner)
+       to VSS. The loop cannot be broken without a probe inside ``output_ref``, so
+       ``output_loop`` puts a small signal on IREF at full scale and divides the mirror input's
+       response by V(VBP). A peak under 2.3 dB above its low-frequency value means a phase
+       margin of about 45 degrees or more for a two-pole loop.
+     - ``edge_in_band`` (ss_cold), ``edge_overshoot`` and ``loop_peaking`` (every corner)
    * - C7
      - VSW jumped to 0.235 V at the release and left the cascode 53 mV for about 150 ns.
      - moderate

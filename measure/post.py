@@ -1,4 +1,5 @@
 # hostim bench figures from the tables that the decks write
+import math
 import os
 import sys
 
@@ -243,6 +244,29 @@ def cal_settle(folder):
     result["hold_drift_pct_step"] = drift / step * 100
     return result
 
+def output_loop(folder):
+    table = read_table(os.path.join(folder, "loop.txt"), ["frequency", "gain", "node"])
+    frequencies, gains, nodes = table["frequency"], table["gain"], table["node"]
+    if len(frequencies) < 3 or any(low >= high for low, high in zip(frequencies, frequencies[1:])):
+        raise figures.MeasureError(f"{folder}: the frequencies do not rise")
+    if min(gains) <= 0 or min(nodes) <= 0:
+        raise figures.MeasureError(f"{folder}: a response is zero or negative")
+
+    # Take the mirror input's peak over its low-frequency value
+    result = {"peaking_db": 20 * math.log10(max(nodes) / nodes[0])}
+
+    # Find the cathode current's -3 dB frequency on a log scale
+    corner = gains[0] / math.sqrt(2)
+    for index in range(1, len(gains)):
+        if gains[index] < corner:
+            low, high = math.log(gains[index - 1]), math.log(gains[index])
+            share = (low - math.log(corner)) / (low - high)
+            step = math.log(frequencies[index] / frequencies[index - 1])
+            result["bandwidth_mhz"] = frequencies[index - 1] * math.exp(share * step) / 1e6
+            return result
+    raise figures.MeasureError(f"{folder}: the cathode current does not fall by 3 dB")
+
+
 BENCHES = {
     "cal_settle": cal_settle,
     "trim_step": trim_step,
@@ -255,6 +279,7 @@ BENCHES = {
     "discharge": discharge,
     "idle": idle,
     "channel": channel,
+    "output_loop": output_loop,
 }
 
 

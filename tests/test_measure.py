@@ -558,3 +558,71 @@ def test_cal_settle_fails_on_short_run_or_no_step(tmp_path):
     (tmp_path / "trials.txt").write_text("time vdiff\n0 0\n")
     with pytest.raises(TableError):
         post.cal_settle(str(tmp_path))
+
+
+# Output reference loop
+def write_loop(path, gain, node, frequencies=None):
+    frequencies = frequencies or [1e4 * 10 ** (step / 20) for step in range(101)]
+    write_table(path / "loop.txt", {
+        "frequency": frequencies,
+        "gain": [gain(frequency) for frequency in frequencies],
+        "node": [node(frequency) for frequency in frequencies],
+    })
+
+
+def second_order(damping, natural):
+    def response(frequency):
+        ratio = frequency / natural
+        return 1 / math.hypot(1 - ratio ** 2, 2 * damping * ratio)
+    return response
+
+
+def first_order(corner, scale=8e-3):
+    return lambda frequency: scale / math.hypot(1, frequency / corner)
+
+
+def test_output_loop_known_peak_and_bandwidth(tmp_path):
+    write_loop(tmp_path, first_order(30e6), second_order(0.3, 20e6))
+    result = post.output_loop(str(tmp_path))
+    assert result["peaking_db"] == pytest.approx(20 * math.log10(1 / (0.6 * math.sqrt(1 - 0.09))), abs=0.05)
+    assert result["bandwidth_mhz"] == pytest.approx(30, rel=0.02)
+
+
+def test_output_loop_damped_has_no_peak(tmp_path):
+    write_loop(tmp_path, first_order(10e6), second_order(0.9, 20e6))
+    result = post.output_loop(str(tmp_path))
+    assert result["peaking_db"] == pytest.approx(0.0, abs=1e-6)
+    assert result["bandwidth_mhz"] == pytest.approx(10, rel=0.02)
+
+
+def test_output_loop_peak_low_or_high(tmp_path):
+    low = tmp_path / "low"
+    high = tmp_path / "high"
+    low.mkdir()
+    high.mkdir()
+    write_loop(low, first_order(30e6), second_order(0.2, 1e6))
+    write_loop(high, first_order(30e6), second_order(0.2, 100e6))
+    expected = 20 * math.log10(1 / (0.4 * math.sqrt(1 - 0.04)))
+    assert post.output_loop(str(low))["peaking_db"] == pytest.approx(expected, abs=0.3)
+    assert post.output_loop(str(high))["peaking_db"] == pytest.approx(expected, abs=0.3)
+
+
+def test_output_loop_no_corner_fails(tmp_path):
+    write_loop(tmp_path, first_order(10e9), second_order(0.9, 20e6))
+    with pytest.raises(figures.MeasureError):
+        post.output_loop(str(tmp_path))
+
+
+def test_output_loop_falling_frequencies_fail(tmp_path):
+    frequencies = [1e4 * 10 ** (step / 20) for step in range(101)][::-1]
+    write_loop(tmp_path, first_order(30e6), second_order(0.9, 20e6), frequencies)
+    with pytest.raises(figures.MeasureError):
+        post.output_loop(str(tmp_path))
+
+
+def test_output_loop_missing_or_garbled(tmp_path):
+    with pytest.raises(TableError):
+        post.output_loop(str(tmp_path))
+    (tmp_path / "loop.txt").write_text("frequency gain node\n1e4 8e-3 nan\n2e4 8e-3 1\n")
+    with pytest.raises(TableError):
+        post.output_loop(str(tmp_path))

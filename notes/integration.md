@@ -85,6 +85,17 @@
    the Newton tolerance of about 0.2 mV. The synchronised controller samples after 3 clocks, where
    the residue is 0.86 to 1.16% of a step (notes/calibration.md).
 
+10. **No block or condition carries the sweep's cost.** The code sweep was split to find where the
+   iterations go, each split over codes 130 down to 90 from the tt sample 1 deck of the run of commit
+   cf6589c (one thread). The whole channel took 5,168 iterations there. With the comparator's body
+   removed it took 4,920, without the level shifters and discharge legs 4,598, and without the
+   calibration load 4,691, so none of them holds the failed continuations. The corner's conditions
+   do not explain the gap to ss_cold (1,555 iterations over the same codes) one at a time either: tt
+   at 0 C took 9,904, tt at 1.62 V and 4.5 V 4,063, and ss models at 27 C with 1.8 V and 5 V 5,164.
+   Over codes 255 to 216 tt and ss_cold cost about the same (2,682 and 3,073), over codes 40 to 0 tt
+   took 4,222 against 1,718. The cost sits in the array, bias and mirror core and changes with the
+   operating point in no simple way, so it is left as it is, and the sign-off time stays unmet.
+
 ## Crossings
 
 Each block's shortest bench ran once, outside CI, at the crossings of the ranges, through

@@ -67,6 +67,13 @@ includes `spice/dac_array.spice`. Signoff drops that file's own `dac_array` from
 decks need no change. `unit_cell` stays in `library.cells`, because signoff reads it for the
 schematic of `dac_array`.
 
+Moving the walk into `signoff/hostim.toml`, where schematic blocks beside the extraction are
+normal, was tried and undone. The array's own configuration (kind analog) then has no bench that
+holds the drawn cell, and signoff stops its spec group with "no binding row is measured by a
+bench". A bench with the array alone would need its bias and load from fixtures in place of
+`bias_gen` and `output_ref`. The walk therefore stays where it is and stays listed, and the
+extracted array is judged with the real blocks by `dac_ramp` in `signoff/hostim.toml`.
+
 The extracted wiring slows the full-scale edge: `fast_edge` settles in 0.288 us at ss_cold, against
 0.057 us with the estimated loads, and still well within its 1 us limit.
 
