@@ -96,6 +96,19 @@
    took 4,222 against 1,718. The cost sits in the array, bias and mirror core and changes with the
    operating point in no simple way, so it is left as it is, and the sign-off time stays unmet.
 
+11. **The continuation fails on an unchanged circuit.** Sweeping a source that is connected to
+   nothing but its own resistor, with the code held at 130, still solved every point afresh with
+   gmin stepping at tt, also with `itl2` at 500 and with bypass off. So the cost is not in what a
+   code changes. The bias generator with the array into a held IOUT re-converged at once (90
+   iterations for six points, the first operating point included), and so did the bias generator
+   with the output stage, the calibration load and the comparator fed from a current source (143).
+   The bias generator, array and output stage together did not (3,503 iterations for three
+   points), nor with `abstol` at 1e-10, `vntol` at 1e-5 or `gmin` at 1e-10. Two solutions of the same
+   point agree to 1e-14 V except on the cells' decoder nodes between three off PMOS devices
+   (`pull`), which differ by up to 1 uV and are set by leakage alone. Small circuits of each device
+   kind re-converge in two iterations a point with the event path, against five in the
+   HSPICE-compatible mode without it, where every point runs the whole operating-point search.
+
 ## Crossings
 
 Each block's shortest bench ran once, outside CI, at the crossings of the ranges, through
