@@ -21,9 +21,9 @@
 9. **R_d ratio sigma.** Five strings of two units gave about 0.37% at 3 sigma on R_ref/R_d (0.36% sigma per unit). Fix: ten strings of four (40 units): 0.064% sigma, 0.19% at 3 sigma over 10 samples.
 
 10. **Cathode current bows at low codes.** With cathode 1 loaded through 1.7 kOhm to VDDH, as at the start of a pulse, the cathode stays near VDDH at low codes, and each slice cascode (nfet_g5v0d10v5 60/1) then has about 4.5 V from drain to source while it runs in weak inversion. The model's impact-ionization current, which flows from the drain into the substrate, adds to the cathode current. At tt with 5 uA into the mirror it is 5.6% of a slice's drain current at 4.55 V, 0.6% at 4 V and 0.04% at 3 V. At full scale the cathode sits at 2.8 V, so the gain falls from 8.41 at code 1 to 8.01 at code 255, and the one-circuit ramp shows an INL of 1.28 LSB at tt (peak near code 64, DNL 0.06 LSB). At ff_hot with VDD at 1.62 V (VDDH 5.5 V) the ramp gives steps of 5.66 uA at code 1, 5.34 uA at code 16 and 4.96 uA at full scale, code 128 lies 0.73% of full scale above the line, and the INL is 2.95 LSB (DNL 0.14 LSB). This is the bow that the whole channel's code walk showed at that crossing (5.37 uA near code 16, code 128 0.91% high), and the `inl_fast_low_supply` row keeps the case. Cascodes of 120/2 (same current density) only lower the share at 5 V from 5.0% to 4.4%. Not fixed yet: the drop must be shared, for example by a second g5v0d10v5 device in each slice with its gate near VDDH - 2.5 V, which leaves 2.2 V of compliance at full scale.
-   A stacked slice was built and measured on branch `slice` (commit ab7fcc1) and not merged. A
-   nfet_g5v0d10v5 30/1 sits between the cascode and the cathode, its gate at 2/3 VDDH from three
-   res_high_po strips (2.4 uA from 5 V) and a 1.2 pF gate capacitor. Each device then sees at most
+   A stacked slice was built and measured, and is not merged. A nfet_g5v0d10v5 30/1 sits between
+   the cascode and the cathode, its gate at 2/3 VDDH from three res_high_po strips of 0.35 x 714 um
+   (2.4 uA from 5 V) with a 20/20 g5v0d10v5 gate capacitor (1.2 pF). Each device then sees at most
    about 3.1 V at code 1, the gain runs from 8.32 at code 1 to 8.01 at full scale at ff_hot with
    VDDH 5.5 V, and the one-run ramp's INL falls to 0.13 LSB at tt and 0.12 LSB at ff_hot with VDD
    1.62 V. `steering`, `cal_gain`, `fast_edge`, `idle`, `discharge` and `shifter_wake` passed at
