@@ -7,7 +7,7 @@ now in the design and the test or sign-off row that covers it. A second review o
 cases R1 to R5, and a review of the first cut added cases C1 to C14 in the second table.
 Rows named here are rows of ``signoff/hostim.toml`` or of the locked limits, and
 each figure comes from the schematic unless it says otherwise. Every covering row ran in the
-clean-clone ``.ci/run`` of commit cf6589c on 2026-12-21, the run that the README and the datasheet
+clean-clone ``.ci/run`` of commit 98588e2 on 2026-12-21, the run that the README and the datasheet
 name, and every one of them was met there except the stretch INL rows.
 
 .. list-table::
@@ -134,7 +134,7 @@ Review of the first cut
 
 The first cut was reviewed as built, from its schematics, benches and sign-off report. Each case
 below was shown on a run of the first cut. The figures given for a fix come from the run of
-commit cf6589c named above, unless the case names another run.
+commit 98588e2 named above, unless the case names another run.
 
 .. list-table::
    :header-rows: 1

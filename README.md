@@ -42,7 +42,7 @@ script, and every bench that contains it simulates its extracted netlist.
 The [datasheet](doc/datasheet.md) gives every figure of the specification and of the project's own
 rows at each corner, with the netlist or model that it comes from, the pending rows with their
 reasons, the area and the plots. Its figures come from one run of `make test`, a clean-clone
-`.ci/run` of commit cf6589c on 2026-12-21. The unit array is its extracted layout in every bench
+`.ci/run` of commit 98588e2 on 2026-12-21. The unit array is its extracted layout in every bench
 that holds it, and every other block is its schematic. Only `model_full_scale` and the
 controller's bench use the real-number model.
 
@@ -51,15 +51,17 @@ model's and the controller's included, and every planted fault is caught. The dr
 configuration ends SIGNOFF OPEN on its walk, whose bench still holds schematic blocks
 (`signoff/pending`). Two stretch rows are unmet: the largest INL reads 1.85 LSB at tt and 3.09 LSB
 at ff_hot with VDD at 1.62 V, against 1 LSB, because impact ionization in the slice cascodes bows
-the ramp.
+the ramp. A second high-voltage device in each slice removes the bow, but doubles the time of the
+code sweep, so it is not built in (notes/output.md, item 10).
 
 ## Sign-off time
 
 The whole sign-off of both configurations does not yet fit the 30 minutes on 8 cores and the
 3 core-hours of CPU that it aims at, and it stands in `signoff/pending` as `ci_time`. The run
-named under Results took 93 minutes from a clean clone (476 CPU minutes). The checks of
-`signoff/hostim.toml` took 78 minutes of it with six simulations at a time, and its runs add up to
-about 7.7 hours. Each deck that holds the extracted array takes
+named under Results took 122 minutes from a clean clone (528 CPU minutes), over CI's limit of
+120 minutes, on a host that took about a fifth of the CPU time. The run of commit cf6589c took
+93 minutes with the same decks. The checks of `signoff/hostim.toml` took 108 minutes of it with six
+simulations at a time, and its runs add up to about 10.3 hours. Each deck that holds the extracted array takes
 3.8 GB in ngspice, so six fit in the machine's 24 GB. The 30 runs of `dac_ramp` take 60% of it:
 in the code sweep ngspice's Newton iteration from the last code almost never converges on this
 circuit, so every code is solved afresh (notes/integration.md, items 4, 6 to 9). The measures in
@@ -136,25 +138,29 @@ for a deck with the whole channel).
 
 | Deck | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `dac_ramp` (10 samples) | 723 s (up to 1132 s) | 174 s | 751 s (321 s at 1.62 V) |
-| `channel` | 944 s | 930 s | 916 s |
-| `group_match` (30 samples) | 94 s | | |
-| `discharge` | 275 s | 264 s | 264 s |
-| `cal_settle` | 150 s | 138 s | 171 s |
-| `fast_edge` | 77 s | 104 s | 75 s |
-| `model` | 69 s | 75 s | 53 s |
-| `cal_gain` | 58 s | 72 s | 48 s |
-| `steering` (10 samples) | 49 s | 47 s | 36 s |
-| `trim_step` (30 samples) | 31 s | | |
-| `cal_path` (30 samples) | 13 s | | |
-| `idle` | 35 s | | |
-| `shifter_wake` | 9 s | 7 s | 7 s |
-| `ctrl_flow` (no corner) | 472 s | | |
-| `ctrl_bench` (no corner) | 210 s | | |
-| `ctrl_reset` (no corner) | 10 s | | |
+| `dac_ramp` (10 samples) | 877 s (up to 1331 s) | 300 s | 1074 s (405 s at 1.62 V) |
+| `channel` | 1280 s | 1258 s | 1172 s |
+| `group_match` (30 samples) | 108 s | | |
+| `discharge` | 320 s | 325 s | 320 s |
+| `cal_settle` | 183 s | 166 s | 194 s |
+| `fast_edge` | 93 s | 129 s | 91 s |
+| `model` | 109 s | 108 s | 73 s |
+| `cal_gain` | 63 s | 69 s | 44 s |
+| `output_loop` | 59 s | 67 s | 46 s |
+| `steering` (10 samples) | 69 s | 80 s | 59 s |
+| `trim_step` (30 samples) | 39 s | | |
+| `cal_path` (30 samples) | 21 s | | |
+| `idle` | 53 s | | |
+| `shifter_wake` | 8 s | 7 s | 6 s |
+| `ctrl_flow` (no corner) | 526 s | | |
+| `ctrl_bench` (no corner) | 222 s | | |
+| `ctrl_reset` (no corner) | 8 s | | |
 
-The runs of `signoff/hostim.toml` add up to about 7.7 hours, the planted faults aside (169 s for
-the four faults' check). `dac_ramp` takes 60% of it.
+The runs of `signoff/hostim.toml` add up to about 10.3 hours, the planted faults aside (253 s for
+the four faults' check). `dac_ramp` takes 56% of it. The same decks took about 7.7 hours in the
+run of commit cf6589c, with the same iteration counts: in this run the host took about a fifth of
+the machine's CPU time (steal time in /proc/stat, read over ten seconds during the run), and
+each simulation ran at about 73% of a core.
 
 ## Repository
 

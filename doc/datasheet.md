@@ -150,7 +150,7 @@ VDDH through 10 kOhm. Rows with samples run fixed-seed mismatch samples at each 
 ## Performance
 
 Every figure in this section comes from one run of both sign-off configurations, a clean-clone
-`.ci/run` of commit cf6589c on 2026-12-21. Every testbench that contains the unit array simulates
+`.ci/run` of commit 98588e2 on 2026-12-21. Every testbench that contains the unit array simulates
 its extracted layout (capacitance only) and the schematics of every other block, which the Source
 column gives as "extracted array". "Schematic" marks a testbench without the array, "model" a figure
 of the real-number model, "logic" the controller's RTL in simulation, and "routed layout" the
@@ -197,8 +197,11 @@ pulse reaches a cathode before calibration. The cathode 1 current at TRIM 16 is 
 The INL rows exceed 1 LSB because of impact ionization in the g5v0d10v5 slice cascodes. At low
 codes the cathode sits near VDDH, the cascode drains see about 4.5 V, and the substrate current
 raises the mirror gain from 8.01 at full scale to 8.41 at code 1, which bows the ramp near code
-64. The DNL stays well within its limit. A second high-voltage device in each slice is the likely
-fix and is not built.
+64. The DNL stays well within its limit. A second g5v0d10v5 device in each slice, its gate at 2/3
+VDDH, keeps either device under about 3.1 V and brought the INL of a single ramp to 0.13 LSB at tt
+and 0.12 LSB at ff_hot with VDD at 1.62 V. It is not built in, because the node between the two
+devices of an off slice is set by leakage alone and doubled the Newton iterations of the code
+sweep, which the sign-off time cannot carry (notes/output.md).
 
 ### Rows of the project
 
@@ -207,6 +210,8 @@ fix and is not built.
 | `inl_fast_low_supply` (stretch) | Largest INL of the ramp at VDD 1.62 V, one run | at most 1 LSB | | | 3.09 LSB, unmet | extracted array |
 | `edge_in_band` | Full scale from idle until the current last leaves 2.5% of its final value | at most 1 us | | 0.286 us | | extracted array |
 | `edge_overshoot` | Overshoot of the full-scale step, which stands for the output loop's phase margin | at most 10% | 1.97% | 1.89% | 1.65% | extracted array |
+| `loop_peaking` | Peak of the mirror input's small-signal response at full scale over its low-frequency value, the output loop's damping | at most 2.3 dB | 0.073 dB | 0.041 dB | 0.102 dB | extracted array |
+| `loop_bandwidth` (stretch) | Small-signal -3 dB frequency of the cathode current at full scale, printed | none | 29.8 MHz | 30.7 MHz | 28.7 MHz | extracted array |
 | `edge_bias_vbp`, `edge_bias_vbpc`, `edge_bias_common` (stretch) | VBP, VBPC and a unit cell's switch node from 1 us after the release, distance from final, printed | none | 2.2, 23.0, 0.69 mV | 2.2, 18.3, 0.74 mV | 2.2, 28.3, 0.71 mV | extracted array |
 | `cal_path_mismatch` | CAL current at the comparator trip against 127.5 x 1.005 IREF, mean and 3 sigma of 30 samples | within 0.9% | -0.63% to +0.48% | | | schematic |
 | `cal_vs_cathode` | Group 1 current into V(CAL) against cathode 1 at VDDH - 2.17 V | within 0.3% | 0.065% | 0.062% | 0.099% | extracted array |
@@ -225,6 +230,13 @@ fix and is not built.
 ff_hot at a VDD of 1.62 V (and 0 C for the trim step), the crossings of the ranges at which the
 ramp bowed and the trim sweep once failed. The trial residue of `cal_trial_settling` is taken
 3 clocks after each change, where the synchronised controller samples the comparator.
+
+The output reference loop cannot be broken without a probe inside `output_ref`, so `output_loop`
+puts a small signal on IREF with the whole channel at full scale and divides the mirror input's
+response by V(VBP), which takes out the bias generator's decoupling. A two-pole loop with 45
+degrees of phase margin peaks by 2.3 dB. The response peaks by at most 0.10 dB at any corner,
+which for a two-pole loop means a phase margin of about 60 degrees or more, in line with the
+step overshoot of under 2%.
 
 ### Real-number model
 
@@ -405,9 +417,8 @@ SIGNOFF PASS, and the array's ends SIGNOFF OPEN on `array_walk` alone. The items
 | `array_walk` | The walk's testbench feeds the array from `bias_gen` and loads it with `output_ref`, `cal_load` and the comparator, which are not drawn yet, so the row is judged on their schematics. The extracted array meets it at every corner. |
 | `reset_window_after_pulse` | The controller cannot tell a reset within 20 ms of a pulse's end from power-up, so the host must wait 20 ms (see Operation). `ctrl_bench` counts the case's two failed checks as known misses. |
 | `untrimmed_row_figure` | The locked row `untrimmed_full_scale` reads the drops at the first trial, and the cathode current at TRIM 16 is the row `untrimmed_cathode`. |
-| `slice_cascode_ionization` | Impact ionization in the slice cascodes bows the ramp, so the stretch rows `inl` and `inl_fast_low_supply` are unmet (see the specification's rows). |
-| `loop_gain_ac` | The output reference loop's gain and phase margin come from no AC testbench yet, because breaking the loop needs a probe inside `output_ref`. The step overshoot (`edge_overshoot`) stands for its stability. |
-| `ci_time` | The whole `.ci/run` took 93 minutes in the run above, with six simulations at a time, against an aim of 30 minutes on 8 cores. |
+| `slice_cascode_ionization` | Impact ionization in the slice cascodes bows the ramp, so the stretch rows `inl` and `inl_fast_low_supply` are unmet (see the specification's rows). A second high-voltage device in each slice fixes the bow but doubles the code sweep's time, so it is not built in. |
+| `ci_time` | The whole `.ci/run` took 122 minutes in the run above, with six simulations at a time, against an aim of 30 minutes on 8 cores. |
 
 The plots in this datasheet are written by `doc/plots.py` from the run's own outputs
 (`make plots`), and `make area` prints the area table. Both take the sign-off build folder as
