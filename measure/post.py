@@ -244,6 +244,7 @@ def cal_settle(folder):
     result["hold_drift_pct_step"] = drift / step * 100
     return result
 
+
 def output_loop(folder):
     table = read_table(os.path.join(folder, "loop.txt"), ["frequency", "gain", "node"])
     frequencies, gains, nodes = table["frequency"], table["gain"], table["node"]
