@@ -36,6 +36,31 @@
    cheaper code sweep, or a bias that defines that node without a current into the cathode.
 11. **Overshoot at the pulse edge.** Whole-channel runs before the unit cells' switch low level was tied to VSS showed 4.3 to 5.8% of overshoot at the pulse start and ringing for over a microsecond. In `fast_edge` at ss_cold the array's bias nodes now stay within 0.03 mV of their final values from 1 us after the release, and the step overshoots by 1.3% and stays within 2.5% from 58 ns on. The output stage alone, fed by an ideal current step, overshoots by 1.1%: V(VCN) dips by 180 mV when the 12 cascode gates take their charge, and the slice drains X sit 1.5 mV above the reference's XR until VCN recovers. The `edge_in_band` and `edge_overshoot` rows keep this.
 
+## Unit array at the mirror input
+
+At code 255 and TRIM 16 the extracted unit array drives IOUT as a current source of 241 to
+693 MOhm in parallel with about 1.05 pF. `benches/array_out.sp` holds IOUT at its operating point
+with the output stage (group 1 on cathode 1 into 1.7 kOhm to VDDH), feeds the array from the
+real bias generator, injects a small-signal current into IOUT and divides the array's current,
+taken in a 0 V probe at its pin, by the pin's voltage. It takes the gate load of VBP and VBPC
+in the same way, with the small signal in a 0 V probe between the bias generator and the array.
+The deck is no sign-off row. It was run through `signoff sim` with an uncommitted configuration
+that includes `signoff/hostim.toml` and adds it as a bench, so the array is its extraction.
+
+| Corner | I(IOUT) | V(IOUT) | R at 100 Hz | C at 1 kHz | C at 1 MHz | VBP load | VBPC load |
+|---|---|---|---|---|---|---|---|
+| tt | 158.08 uA | 0.745 V | 484 MOhm | 1.054 pF | 0.938 pF | 13.73 pF | 0.779 pF |
+| ss_cold | 155.71 uA | 0.770 V | 241 MOhm | 1.079 pF | 0.976 pF | 14.08 pF | 0.809 pF |
+| ff_hot | 159.59 uA | 0.709 V | 693 MOhm | 1.034 pF | 0.885 pF | 13.25 pF | 0.772 pF |
+
+R and C hold within 1% from 10 Hz to about 3 kHz at tt (R 484.5 MOhm at 25 Hz, 487 MOhm at
+2.5 kHz). Higher up, VBP and VBPC move with IOUT through the array, so the real part of the
+admittance turns negative near 80 kHz and R falls to about 0.3 MOhm above 2 MHz, while C settles
+near 0.65 pF above 10 MHz. The block benches (`steering`, `group_match`, `split`) solve DC points
+only, so they take the low-frequency values at their worst: 241 MOhm and 1.08 pF at IOUT, 14.1 pF
+on VBP and 0.81 pF on VBPC. They feed IOUT with 159.375 uA (255 units of 0.625 uA), the full scale
+that the trim sets at every corner, rather than the 155.7 to 159.6 uA that TRIM 16 gives.
+
 ## Known weaknesses
 
 - VCN at ss_cold is 1.38 V, which leaves 0.24 V for the IB_CN source in bias_gen. V_x follows IB_CN: with 8 to 12 uA it moves between 0.22 and 0.32 V at ss_cold, and the gain changes by under 0.1%.
