@@ -1,8 +1,5 @@
-hostim full scale on each cathode group
-.include spice/dac_array.spice
+hostim full scale on each cathode group, bias generator and output stage
 .include spice/output_stage.spice
-.include spice/discharge.spice
-.include spice/hostim_channel.spice
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -11,6 +8,27 @@ vhi hi 0 {vdd}
 iiref 0 iref 10u
 riref iref 0 1g
 ciref iref 0 1p
+
+* Bias the array and the mirror at TRIM 16, comparator off
+xbias vdd 0 iref 0 0 0 0 hi 0 vbp vbpc ib_cn ib_cmp irc bias_gen
+* Load VBP and VBPC with the unit array's gates, the largest of the three corners on the
+* extracted array (notes/output.md, "Unit array at the mirror input")
+cgate_vbp vbp vdd 14.1p
+cgate_vbpc vbpc vdd 0.81p
+* Return IRC through R_ref of the calibration load, 51 units of about 1 kOhm
+rirc irc vdd 51k
+* Ground IB_CMP as the disabled comparator does through its small switch
+rib_cmp ib_cmp 0 2k
+
+* Feed IOUT as the unit array at full scale, 255 units of 0.625 uA. The trim sets this
+* current (1.275 mA over the mirror's gain of 8) at every corner, whatever TRIM 16 gives.
+* R and C are the extracted array's own at IOUT, the lowest R and the largest C of the
+* three corners (same section). R adds 4 nA (0.003%) at V(IOUT) = 0.75 V.
+iarray vdd iout 159.375u
+rarray vdd iout 241meg
+carray iout vdd 1.08p
+* Add the channel's wire estimate on IOUT
+cwire_iout iout 0 0.2p
 
 * Select one cathode group at a time
 vsel sel 0 0
@@ -63,18 +81,15 @@ bgrp45 grp45 0 v = (v(sel) > 2.5 && v(sel) < 3.5) ? {vdd} : 0
 bgrp46 grp46 0 v = (v(sel) > 2.5 && v(sel) < 3.5) ? {vdd} : 0
 bgrp47 grp47 0 v = (v(sel) > 2.5 && v(sel) < 3.5) ? {vdd} : 0
 
-* Channel at full scale, TRIM 16
-xchan vdd 0 vddh iref vddh cath1 cath2 cath3 cath4
-+ hi hi hi hi hi hi hi hi hi hi hi hi
-+ hi hi hi hi
-+ hi hi hi hi hi hi hi hi hi hi hi hi
-+ hi hi hi
-+ 0 0 0 0 hi 0 0 cmp
+* Output stage, one group at a time
+xout vdd 0 iout ib_cn 0
 + grp0 grp1 grp2 grp3 grp4 grp5 grp6 grp7 grp8 grp9 grp10 grp11
 + grp12 grp13 grp14 grp15 grp16 grp17 grp18 grp19 grp20 grp21 grp22 grp23
 + grp24 grp25 grp26 grp27 grp28 grp29 grp30 grp31 grp32 grp33 grp34 grp35
 + grp36 grp37 grp38 grp39 grp40 grp41 grp42 grp43 grp44 grp45 grp46 grp47
-+ 0 0 0 hostim_channel
++ vcal cath1 cath2 cath3 cath4 output_stage
+* Return VCAL through R_d of the calibration load, 400 Ohm, with the calibration cascodes off
+rvcal vcal vdd 400
 
 * Hold every cathode at 2 V
 vcath1 cath1 0 2
@@ -91,5 +106,6 @@ let isink2 = -i(vcath2)
 let isink3 = -i(vcath3)
 let isink4 = -i(vcath4)
 wrdata groups.txt isink1 isink2 isink3 isink4
+rusage all
 .endc
 .end

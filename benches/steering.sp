@@ -1,8 +1,5 @@
-hostim steering split I0/2 and I0/2
-.include spice/dac_array.spice
+hostim steering split I0/2 and I0/2, bias generator and output stage
 .include spice/output_stage.spice
-.include spice/discharge.spice
-.include spice/hostim_channel.spice
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -12,18 +9,36 @@ iiref 0 iref 10u
 riref iref 0 1g
 ciref iref 0 1p
 
-* Channel at full scale, six slices on each of cathodes 1 and 2
-xchan vdd 0 vddh iref vddh cath1 cath2 cath3 cath4
-+ hi hi hi hi hi hi hi hi hi hi hi hi
-+ hi hi hi hi
-+ hi hi hi hi hi hi hi hi hi hi hi hi
-+ hi hi hi
-+ 0 0 0 0 hi 0 0 cmp
+* Bias the array and the mirror at TRIM 16, comparator off
+xbias vdd 0 iref 0 0 0 0 hi 0 vbp vbpc ib_cn ib_cmp irc bias_gen
+* Load VBP and VBPC with the unit array's gates, the largest of the three corners on the
+* extracted array (notes/output.md, "Unit array at the mirror input")
+cgate_vbp vbp vdd 14.1p
+cgate_vbpc vbpc vdd 0.81p
+* Return IRC through R_ref of the calibration load, 51 units of about 1 kOhm
+rirc irc vdd 51k
+* Ground IB_CMP as the disabled comparator does through its small switch
+rib_cmp ib_cmp 0 2k
+
+* Feed IOUT as the unit array at full scale, 255 units of 0.625 uA. The trim sets this
+* current (1.275 mA over the mirror's gain of 8) at every corner, whatever TRIM 16 gives.
+* R and C are the extracted array's own at IOUT, the lowest R and the largest C of the
+* three corners (same section). R adds 4 nA (0.003%) at V(IOUT) = 0.75 V.
+iarray vdd iout 159.375u
+rarray vdd iout 241meg
+carray iout vdd 1.08p
+* Add the channel's wire estimate on IOUT
+cwire_iout iout 0 0.2p
+
+* Output stage, six slices on each of cathodes 1 and 2
+xout vdd 0 iout ib_cn 0
 + hi hi hi hi hi hi 0 0 0 0 0 0
 + hi hi hi hi hi hi 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 hostim_channel
++ vcal cath1 cath2 cath3 cath4 output_stage
+* Return VCAL through R_d of the calibration load, 400 Ohm, with the calibration cascodes off
+rvcal vcal vdd 400
 
 * Hold cathodes 1 and 2 at 0.85 V
 vcath1 cath1 0 0.85
@@ -38,5 +53,6 @@ op
 let isink1 = -i(vcath1)
 let isink2 = -i(vcath2)
 wrdata steer.txt isink1 isink2
+rusage all
 .endc
 .end

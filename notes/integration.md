@@ -109,6 +109,33 @@
    kind re-converge in two iterations a point with the event path, against five in the
    HSPICE-compatible mode without it, where every point runs the whole operating-point search.
 
+12. **The cathode rows loaded the whole channel.** `steering` and `group_match` instantiated the
+   channel (array, bias generator, output stage, calibration load, comparator and discharge), so
+   each run spent most of its time loading the extracted array. Their 60 runs a sign-off took
+   about 89 minutes of run time in the run of commit 98588e2, although the figures only compare
+   cathodes fed from one mirror input.
+   Fix: both decks now hold the bias generator and the output stage alone. IOUT is fed by
+   159.375 uA in parallel with the array's measured 241 MOhm and 1.08 pF, VBP and VBPC carry
+   the array's measured gate load (notes/output.md, "Unit array at the mirror input"), and the
+   cathodes are held as before. Without mismatch the figures agree with the channel decks' to
+   within 0.0005 points at every corner: `steering` reads 0.00349%, 0.00365% and 0.00320% against
+   0.00347%, 0.00361% and 0.00320% at tt, ss_cold and ff_hot, `group_match` 0.0209%, 0.0221% and
+   0.0192% against 0.0208%, 0.0216% and 0.0192%. The cathode currents now sit at the trimmed full
+   scale instead of TRIM 16's (1.2714 mA against 1.2613 mA on cathode 1 at tt). The mismatch
+   samples draw differently from the channel's, as the netlists differ: `steering` reads at most
+   0.196%, 0.205% and 0.180% over 10 samples (tt, ss_cold, ff_hot; 4% allowed) and `group_match`
+   0.858% at 3 sigma over 30 samples (0.9% allowed). `split` is built the same way.
+
+   | Deck | Channel deck, no mismatch | Block deck, mean of the samples |
+   |---|---|---|
+   | `steering` tt, ss_cold, ff_hot | 26.8 s, 28.4 s, 20.7 s | 1.37 s, 1.46 s, 1.35 s |
+   | `group_match` tt, ss_cold, ff_hot | 46.0 s, 56.0 s, 38.4 s | 1.48 s (tt, 30 samples) |
+   | `split` tt, ss_cold, ff_hot | | 4.9 s, 3.7 s, 5.4 s |
+
+   The times are ngspice's own elapsed time (`rusage`), loading included, with up to three runs
+   at a time. The channel decks were run once at each corner with `rusage` added for this. The
+   README's times (69 s and 108 s at tt) come from a loaded host with six runs at a time.
+
 ## Crossings
 
 Each block's shortest bench ran once, outside CI, at the crossings of the ranges, through
