@@ -1,4 +1,5 @@
 # hostim bench figures from the tables that the decks write
+import itertools
 import math
 import os
 import sys
@@ -10,6 +11,9 @@ FULL_SCALE = 1.275e-3
 STEP = 5e-6
 HALF_STEP_SHARE = 1.005
 IREF = 10e-6
+# Slices that the controller enables for SPLIT field codes 0 to 6 (field_devices in rtl/hostim_ctrl.sv)
+SPLIT_SLICES = (0, 3, 4, 6, 8, 9, 12)
+GROUP_SLICES = 12
 
 
 def ramp_currents(folder):
@@ -198,6 +202,61 @@ def group_match(folder):
     return {"group_mismatch_pct": worst * 100}
 
 
+def valid_splits():
+    """Slice counts of cathodes 1 to 4 for every SPLIT that the controller accepts."""
+    return sorted(counts for counts in itertools.product(SPLIT_SLICES, repeat=4) if sum(counts) == GROUP_SLICES)
+
+
+def split(folder):
+    slices = [f"slices{cathode}" for cathode in range(1, 5)]
+    sinks = [f"isink{cathode}" for cathode in range(1, 5)]
+    table = read_table(os.path.join(folder, "split.txt"), slices + sinks)
+
+    # Gather the cathode currents of each split by its slice counts
+    points = {}
+    for index in range(len(table[sinks[0]])):
+        values = [table[name][index] for name in slices]
+        if any(abs(value - round(value)) > 1e-3 for value in values):
+            raise figures.MeasureError(f"{folder}: point {index} has a slice count that is not whole")
+        counts = tuple(round(value) for value in values)
+        if counts in points:
+            raise figures.MeasureError(f"{folder}: split {counts} appears twice")
+        points[counts] = [table[name][index] for name in sinks]
+    expected = set(valid_splits())
+    if set(points) != expected:
+        missing = sorted(expected - set(points))
+        extra = sorted(set(points) - expected)
+        raise figures.MeasureError(f"{folder}: splits missing {missing}, not valid {extra}")
+
+    # One-cathode full scale of each cathode, all 12 slices of its group
+    full = []
+    for cathode in range(4):
+        counts = tuple(GROUP_SLICES if other == cathode else 0 for other in range(4))
+        full.append(points[counts][cathode])
+    if min(full) <= 0:
+        raise figures.MeasureError(f"{folder}: a cathode does not sink current at full scale")
+
+    # Each active cathode against its share of its own full scale
+    result = {}
+    worst = 0.0
+    inactive = 0.0
+    for counts in valid_splits():
+        currents = points[counts]
+        split_worst = 0.0
+        for cathode, count in enumerate(counts):
+            if count == 0:
+                inactive = max(inactive, abs(currents[cathode]))
+                continue
+            error = (currents[cathode] / (full[cathode] * count / GROUP_SLICES) - 1) * 100
+            if abs(error) > abs(split_worst):
+                split_worst = error
+        worst = max(worst, abs(split_worst))
+        if max(counts) < GROUP_SLICES:
+            codes = "".join(str(SPLIT_SLICES.index(count)) for count in counts)
+            result[f"split_{codes}_pct"] = split_worst
+    return {"error_max_pct": worst, "inactive_max_ua": inactive * 1e6, **result}
+
+
 def trim_step(folder):
     table = read_table(os.path.join(folder, "steps.txt"), ["v-sweep", "irow"])
     codes = [round(value) for value in table["v-sweep"]]
@@ -272,6 +331,7 @@ BENCHES = {
     "cal_settle": cal_settle,
     "trim_step": trim_step,
     "group_match": group_match,
+    "split": split,
     "cal_path": cal_path,
     "cal_gain": cal_gain,
     "dac_ramp": dac_ramp,

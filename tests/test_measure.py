@@ -626,3 +626,101 @@ def test_output_loop_missing_or_garbled(tmp_path):
     (tmp_path / "loop.txt").write_text("frequency gain node\n1e4 8e-3 nan\n2e4 8e-3 1\n")
     with pytest.raises(TableError):
         post.output_loop(str(tmp_path))
+
+
+# Cathode splits
+def split_columns(errors=None, full=(1.275e-3, 1.28e-3, 1.27e-3, 1.285e-3), order=1):
+    """Every valid split at its share of each cathode's full scale, with errors in percent by (split, cathode)."""
+    errors = errors or {}
+    columns = {f"slices{cathode}": [] for cathode in range(1, 5)}
+    columns.update({f"isink{cathode}": [] for cathode in range(1, 5)})
+    for counts in post.valid_splits()[::order]:
+        for cathode, count in enumerate(counts):
+            error = errors.get((counts, cathode), 0.0)
+            columns[f"slices{cathode + 1}"].append(count)
+            columns[f"isink{cathode + 1}"].append(full[cathode] * count / 12 * (1 + error / 100))
+    return columns
+
+
+def test_split_enumerates_every_valid_word():
+    splits = post.valid_splits()
+    assert len(splits) == 51
+    assert (12, 0, 0, 0) in splits and (6, 6, 0, 0) in splits and (3, 3, 3, 3) in splits
+    assert (4, 0, 8, 0) in splits and (0, 3, 0, 9) in splits and (4, 4, 0, 4) in splits
+    assert all(sum(counts) == 12 for counts in splits)
+
+
+def test_split_known_error_either_sign_and_order(tmp_path):
+    quarter = (3, 3, 3, 3)
+    half = (0, 6, 0, 6)
+    for order in (1, -1):
+        errors = {(quarter, 2): 2.0, (half, 1): -1.5}
+        write_table(tmp_path / "split.txt", split_columns(errors, order=order))
+        result = post.split(str(tmp_path))
+        assert result["error_max_pct"] == pytest.approx(2.0, rel=1e-6)
+        assert result["split_1111_pct"] == pytest.approx(2.0, rel=1e-6)
+        assert result["split_0303_pct"] == pytest.approx(-1.5, rel=1e-6)
+        assert result["split_3300_pct"] == pytest.approx(0.0, abs=1e-9)
+        assert result["inactive_max_ua"] == pytest.approx(0.0, abs=1e-9)
+
+        # The larger magnitude wins whichever sign and split holds it
+        errors = {(quarter, 2): 1.5, (half, 1): -2.5}
+        write_table(tmp_path / "split.txt", split_columns(errors, order=order))
+        result = post.split(str(tmp_path))
+        assert result["error_max_pct"] == pytest.approx(2.5, rel=1e-6)
+        assert result["split_0303_pct"] == pytest.approx(-2.5, rel=1e-6)
+
+
+def test_split_judges_each_cathode_against_its_own_full_scale(tmp_path):
+    # Cathode 4 runs 4% above cathode 1 at full scale; its share follows, so no error
+    write_table(tmp_path / "split.txt", split_columns(full=(1.25e-3, 1.26e-3, 1.27e-3, 1.30e-3)))
+    assert post.split(str(tmp_path))["error_max_pct"] == pytest.approx(0.0, abs=1e-6)
+
+    # A third on cathode 2 at 0.5 of its share, not of I0/3 of cathode 1
+    columns = split_columns()
+    index = post.valid_splits().index((4, 4, 4, 0))
+    columns["isink2"][index] = 1.28e-3 / 3 * 0.5
+    write_table(tmp_path / "split.txt", columns)
+    result = post.split(str(tmp_path))
+    assert result["error_max_pct"] == pytest.approx(50.0, rel=1e-6)
+    assert result["split_2220_pct"] == pytest.approx(-50.0, rel=1e-6)
+
+
+def test_split_reports_inactive_current(tmp_path):
+    columns = split_columns()
+    index = post.valid_splits().index((9, 3, 0, 0))
+    columns["isink4"][index] = -2e-6
+    write_table(tmp_path / "split.txt", columns)
+    assert post.split(str(tmp_path))["inactive_max_ua"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_split_fails_on_missing_or_garbled_input(tmp_path):
+    with pytest.raises(TableError):
+        post.split(str(tmp_path))
+
+    # A split missing, one twice, a count that is not whole, no full scale
+    columns = split_columns()
+    write_table(tmp_path / "split.txt", {name: values[1:] for name, values in columns.items()})
+    with pytest.raises(figures.MeasureError):
+        post.split(str(tmp_path))
+    write_table(tmp_path / "split.txt", {name: values + values[-1:] for name, values in columns.items()})
+    with pytest.raises(figures.MeasureError):
+        post.split(str(tmp_path))
+    bad = {name: list(values) for name, values in columns.items()}
+    bad["slices1"][5] += 0.4
+    write_table(tmp_path / "split.txt", bad)
+    with pytest.raises(figures.MeasureError):
+        post.split(str(tmp_path))
+    bad = {name: list(values) for name, values in columns.items()}
+    bad["isink3"][post.valid_splits().index((0, 0, 12, 0))] = 0.0
+    write_table(tmp_path / "split.txt", bad)
+    with pytest.raises(figures.MeasureError):
+        post.split(str(tmp_path))
+
+    # A column missing, and text where a number belongs
+    write_table(tmp_path / "split.txt", {name: values for name, values in columns.items() if name != "isink2"})
+    with pytest.raises(TableError):
+        post.split(str(tmp_path))
+    (tmp_path / "split.txt").write_text("slices1 slices2 slices3 slices4 isink1 isink2 isink3 isink4\n12 0 0 0 1e-3 nan? 0 0\n")
+    with pytest.raises(TableError):
+        post.split(str(tmp_path))
