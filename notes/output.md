@@ -61,6 +61,32 @@ only, so they take the low-frequency values at their worst: 241 MOhm and 1.08 pF
 on VBP and 0.81 pF on VBPC. They feed IOUT with 159.375 uA (255 units of 0.625 uA), the full scale
 that the trim sets at every corner, rather than the 155.7 to 159.6 uA that TRIM 16 gives.
 
+## Split accuracy
+
+`benches/split.sp` sweeps all 51 SPLIT words that the controller accepts, with exactly the slices
+that it enables for each (the first 0, 3, 4, 6, 8, 9 or 12 slices of a group for field codes 0 to
+6). It holds the bias generator and the output stage, fed as in `steering`, and every cathode
+goes into its own 1.7 kOhm to VDDH, so an inactive cathode sits at VDDH with its slices off. Each
+active cathode is judged against its share of its own one-cathode full scale (all 12 slices on
+that cathode, points 0 to 3 of the sweep). The `split_accuracy` row allows 1% and is not met at
+tt and ff_hot. Every error is positive, and it grows as the share shrinks, because a cathode
+with a small share sits near VDDH (0.54 V below it at I0/4) and its cascodes then carry the
+impact-ionization current of item 10.
+
+| Split | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| I0/2 + I0/2 (6 words) | 0.69 to 0.70% | 0.30 to 0.32% | 1.64 to 1.65% |
+| I0/3 + 2I0/3 (12) | 1.57 to 1.59% | 0.62 to 0.64% | 3.50 to 3.52% |
+| I0/3 x 3 (4) | 1.59 to 1.61% | 0.65 to 0.66% | 3.52 to 3.54% |
+| I0/4 + 3I0/4 (12) | 2.28 to 2.32% | 0.89 to 0.93% | 4.92 to 4.95% |
+| I0/4 + I0/4 + I0/2 (12) | 2.30 to 2.33% | 0.91 to 0.94% | 4.93 to 4.96% |
+| I0/4 x 4 (1) | 2.33% | 0.94% | 4.96% |
+| Worst (`split.error_max_pct`) | 2.33% | 0.94% | 4.96% |
+
+Each figure is the largest error of the split's active cathodes, always on its smallest share.
+Inactive cathodes carry at most 6 nA (ff_hot). The stacked slice of item 10 shares the drop
+between two devices and removes the cause.
+
 ## Known weaknesses
 
 - VCN at ss_cold is 1.38 V, which leaves 0.24 V for the IB_CN source in bias_gen. V_x follows IB_CN: with 8 to 12 uA it moves between 0.22 and 0.32 V at ss_cold, and the gain changes by under 0.1%.
