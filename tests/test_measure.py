@@ -686,12 +686,26 @@ def test_split_judges_each_cathode_against_its_own_full_scale(tmp_path):
     assert result["split_2220_pct"] == pytest.approx(-50.0, rel=1e-6)
 
 
-def test_split_reports_inactive_current(tmp_path):
-    columns = split_columns()
-    index = post.valid_splits().index((9, 3, 0, 0))
-    columns["isink4"][index] = -2e-6
-    write_table(tmp_path / "split.txt", columns)
-    assert post.split(str(tmp_path))["inactive_max_ua"] == pytest.approx(2.0, rel=1e-6)
+def test_split_worst_cathode_of_a_split_either_order(tmp_path):
+    pair = (3, 9, 0, 0)
+    for first, second, worst in ((1.0, -2.0, -2.0), (-2.0, 1.0, -2.0), (3.0, -2.0, 3.0), (-2.0, 3.0, 3.0)):
+        write_table(tmp_path / "split.txt", split_columns({(pair, 0): first, (pair, 1): second}))
+        result = post.split(str(tmp_path))
+        assert result["split_1500_pct"] == pytest.approx(worst, rel=1e-6)
+        assert result["error_max_pct"] == pytest.approx(abs(worst), rel=1e-6)
+
+
+def test_split_reports_inactive_current_either_order(tmp_path):
+    first = post.valid_splits().index((9, 3, 0, 0))
+    second = post.valid_splits().index((0, 0, 6, 6))
+    for low, high in ((first, second), (second, first)):
+        columns = split_columns()
+        columns["isink4"][first] = 0.0
+        columns["isink1"][second] = 0.0
+        columns["isink4" if low == first else "isink1"][low] = -0.5e-6
+        columns["isink4" if high == first else "isink1"][high] = 2e-6
+        write_table(tmp_path / "split.txt", columns)
+        assert post.split(str(tmp_path))["inactive_max_ua"] == pytest.approx(2.0, rel=1e-6)
 
 
 def test_split_fails_on_missing_or_garbled_input(tmp_path):
