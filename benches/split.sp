@@ -30,10 +30,10 @@ carray iout vdd 1.08p
 * Add the channel's wire estimate on IOUT
 cwire_iout iout 0 0.2p
 
-* One point for each of the 51 valid SPLIT words. Each field is the share of cathode N
-* (0, I0/4, I0/3, I0/2, 2I0/3, 3I0/4, I0 as codes 0 to 6), and the fields add up to I0.
-* Point and field codes of cathodes 1 2 3 4: points 0 to 3 are I0 on one cathode, the
-* one-cathode full scale that the others are judged against.
+* Step through the 51 valid SPLIT words, one a point. Each field is the share of its
+* cathode (0, I0/4, I0/3, I0/2, 2I0/3, 3I0/4, I0 as codes 0 to 6), and the fields add up to
+* I0. Below, each point with the field codes of cathodes 1 to 4. Points 0 to 3 put I0 on one
+* cathode, the one-cathode full scale that the others are judged against.
 *  0 6000    1 0600    2 0060    3 0006    4 3300    5 3030
 *  6 3003    7 0330    8 0303    9 0033   10 5100   11 5010
 * 12 5001   13 1500   14 1050   15 1005   16 0510   17 0501
@@ -44,8 +44,8 @@ cwire_iout iout 0 0.2p
 * 42 1301   43 1130   44 1103   45 1031   46 1013   47 0311
 * 48 0131   49 0113   50 1111
 vsel sel 0 0
-* Slices that the controller enables on each cathode (field_devices in rtl/hostim_ctrl.sv:
-* 0, 3, 4, 6, 8, 9, 12 for codes 0 to 6), as a count on a node
+* Count the slices that the controller enables on each cathode (field_devices in
+* rtl/hostim_ctrl.sv, 0, 3, 4, 6, 8, 9 and 12 for codes 0 to 6)
 bcount1 count1 0 v = pwl(v(sel),
 + 0,12, 1,0, 2,0, 3,0, 4,6, 5,6, 6,6, 7,0, 8,0, 9,0, 10,9, 11,9, 12,9,
 + 13,3, 14,3, 15,3, 16,0, 17,0, 18,0, 19,0, 20,0, 21,0, 22,8, 23,8, 24,8, 25,4,
@@ -66,8 +66,8 @@ bcount4 count4 0 v = pwl(v(sel),
 + 13,0, 14,0, 15,9, 16,0, 17,3, 18,0, 19,9, 20,3, 21,9, 22,0, 23,0, 24,4, 25,0,
 + 26,0, 27,8, 28,0, 29,4, 30,0, 31,8, 32,4, 33,8, 34,0, 35,4, 36,4, 37,4, 38,0,
 + 39,3, 40,3, 41,0, 42,3, 43,0, 44,6, 45,3, 46,6, 47,3, 48,3, 49,6, 50,3)
-* GRP_EN[12g + n] is high when cathode g+1 has more than n slices, as group_lines does;
-* compare against half-integers (kit notes)
+* Raise GRP_EN[12g + n] when cathode g+1 has more than n slices, as group_lines does.
+* The tests compare against half-integers, because B-sources misjudge >= on whole values.
 bgrp0 grp0 0 v = v(count1) > 0.5 ? {vdd} : 0
 bgrp1 grp1 0 v = v(count1) > 1.5 ? {vdd} : 0
 bgrp2 grp2 0 v = v(count1) > 2.5 ? {vdd} : 0
@@ -117,7 +117,7 @@ bgrp45 grp45 0 v = v(count4) > 9.5 ? {vdd} : 0
 bgrp46 grp46 0 v = v(count4) > 10.5 ? {vdd} : 0
 bgrp47 grp47 0 v = v(count4) > 11.5 ? {vdd} : 0
 
-* Output stage, the slices of the selected SPLIT
+* Steer the mirror into the selected split
 xout vdd 0 iout ib_cn 0
 + grp0 grp1 grp2 grp3 grp4 grp5 grp6 grp7 grp8 grp9 grp10 grp11
 + grp12 grp13 grp14 grp15 grp16 grp17 grp18 grp19 grp20 grp21 grp22 grp23
@@ -127,9 +127,9 @@ xout vdd 0 iout ib_cn 0
 * Return VCAL through R_d of the calibration load, 400 Ohm, with the calibration cascodes off
 rvcal vcal vdd 400
 
-* Each cathode into its own electrode at the start of a pulse, its capacitor still
-* discharged: 1.7 kOhm to VDDH. An inactive cathode has every slice off and its legs
-* open, so it sits on its electrode at VDDH.
+* Load each cathode with its own electrode at the start of a pulse, 1.7 kOhm to VDDH with
+* the capacitor still discharged. An inactive cathode has every slice off and its legs open,
+* so it sits on its electrode at VDDH.
 vprobe1 vddh el1 0
 rel1 el1 cath1 1.7k
 vprobe2 vddh el2 0
