@@ -85,7 +85,8 @@ impact-ionization current of item 10.
 
 Each figure is the largest error of the split's active cathodes, always on its smallest share.
 Inactive cathodes carry at most 6 nA (ff_hot). The stacked slice of item 10 shares the drop
-between two devices and removes the cause.
+between two devices, which took the ionization out of the code ramp, but it has not been run on
+this bench.
 
 ## Known weaknesses
 
