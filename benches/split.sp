@@ -10,15 +10,16 @@ riref iref 0 1g
 ciref iref 0 1p
 
 * Bias the array and the mirror at TRIM 16, comparator off
-xbias vdd 0 iref 0 0 0 0 hi 0 vbp vbpc ib_cn ib_cmp irc bias_gen
+xbias vdd 0 iref 0 0 0 0 hi 0 vbp vbpc ib_cn ib_cmp vref bias_gen
 * Load VBP and VBPC with the unit array's gates, the largest of the three corners on the
 * extracted array (notes/output.md, "Unit array at the mirror input")
 cgate_vbp vbp vdd 14.1p
 cgate_vbpc vbpc vdd 0.81p
-* Return IRC through R_ref of the calibration load, 51 units of about 1 kOhm
-rirc irc vdd 51k
-* Ground IB_CMP as the disabled comparator does through its small switch
-rib_cmp ib_cmp 0 2k
+* Load the bias generator with the calibration load and the disabled comparator
+xload vdd vcal vref 0 cal_load
+xcmp vdd 0 vcal vref 0 ib_cmp cmp comparator
+cwire_vcal vcal 0 0.1p
+cwire_vref vref 0 0.1p
 
 * Feed IOUT as the unit array at full scale, 255 units of 0.625 uA. The trim sets this
 * current (1.275 mA over the mirror's gain of 8) at every corner, whatever TRIM 16 gives.
@@ -124,8 +125,6 @@ xout vdd 0 iout ib_cn 0
 + grp24 grp25 grp26 grp27 grp28 grp29 grp30 grp31 grp32 grp33 grp34 grp35
 + grp36 grp37 grp38 grp39 grp40 grp41 grp42 grp43 grp44 grp45 grp46 grp47
 + vcal cath1 cath2 cath3 cath4 output_stage
-* Return VCAL through R_d of the calibration load, 400 Ohm, with the calibration cascodes off
-rvcal vcal vdd 400
 
 * Load each cathode with its own electrode at the start of a pulse, 1.7 kOhm to VDDH with
 * the capacitor still discharged. An inactive cathode has every slice off and its legs open,
