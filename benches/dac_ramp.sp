@@ -69,6 +69,13 @@ bct14 ct14 0 v = {vdd} * (v(code) - 16 * floor(v(code) / 16 + 1e-6) > 14.5 ? 1 :
 * Bypass devices whose terminals have not moved
 .option bypass=1
 
+* Keep the state ring short, and skip the plain Newton attempt of a fresh solve
+* In this ngspice build each sweep point limits BSIM4 against the state of maxord + 1
+* points back, so a code whose lines switched still disturbs the next codes. maxord=1
+* makes that two points instead of three, and a code that misses continuation always
+* needs gmin stepping here. Both leave the DC solution as it is.
+.option maxord=1 noopiter
+
 * Keep one static XSPICE instance in the deck
 * With an event-driven instance ngspice runs the sweep on its event path, which starts
 * each code from the last solution. Without it every code is solved from scratch and

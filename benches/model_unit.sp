@@ -48,6 +48,14 @@ xref 0 iout ib_cn output_ref
 * Sweep without device bypass, which gave false points in DC sweeps
 .option bypass=0
 
+* Keep one static XSPICE instance in the deck
+* With an event-driven instance ngspice continues each code from the last solution
+* instead of solving all 32 afresh with gmin stepping. maxord=1 shortens the stale
+* BSIM4 state of the next codes, as in dac_ramp.
+.model hold_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+astatic [hi] [d_static] hold_in
+.option maxord=1 noopiter
+
 .control
 set wr_singlescale
 set wr_vecnames
