@@ -1,8 +1,6 @@
-hostim three-step discharge after a full-scale pulse
-.include spice/dac_array.spice
+hostim three-step discharge after a full-scale pulse, output stage and discharge legs
 .include spice/output_stage.spice
 .include spice/discharge.spice
-.include spice/hostim_channel.spice
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -21,17 +19,38 @@ vdis1 dis1_src 0 pwl(0.000u {vdd} 20.000u {vdd} 20.001u 0 6522.000u 0 6522.001u 
 rdis1 dis1_src dis1 1k
 vdis2 dis2_src 0 pwl(0.000u {vdd} 20.000u {vdd} 20.001u 0 10522.000u 0 10522.001u {vdd})
 rdis2 dis2_src dis2 1k
-xchan vdd 0 vddh iref vddh cath1 cath2 cath3 cath4
-+ rel rel rel rel rel rel rel rel rel rel rel rel
-+ rel rel rel rel
-+ rel rel rel rel rel rel rel rel rel rel rel rel
-+ rel rel rel
-+ 0 0 0 0 hi 0 0 cmp
+
+* Bias the array and the mirror at TRIM 16, comparator off
+xbias vdd 0 iref 0 0 0 0 hi 0 vbp vbpc ib_cn ib_cmp vref bias_gen
+* Load VBP and VBPC with the unit array's gates (notes/output.md, "Unit array at the
+* mirror input")
+cgate_vbp vbp vdd 14.1p
+cgate_vbpc vbpc vdd 0.81p
+* Load the bias generator with the calibration load and the disabled comparator
+xload vdd vcal vref 0 cal_load
+xcmp vdd 0 vcal vref 0 ib_cmp cmp comparator
+cwire_vcal vcal 0 0.1p
+cwire_vref vref 0 0.1p
+
+* Feed IOUT as the unit array at full scale while the lines are released, with the
+* extracted array's own output resistance and capacitance
+iarray vdd iout pwl(0.000u 0 21.000u 0 21.001u 159.375u 1021.000u 159.375u 1021.001u 0)
+rarray vdd iout 241meg
+carray iout vdd 1.08p
+cwire_iout iout 0 0.2p
+
+* Output stage with group 1 on cathode 1, and the legs
+xout vdd 0 iout ib_cn 0
 + rel rel rel rel rel rel rel rel rel rel rel rel
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
-+ dis0 dis1 dis2 hostim_channel
++ vcal cath1 cath2 cath3 cath4 output_stage
+xdis vdd 0 vddh vddh dis0 dis1 dis2 cath1 cath2 cath3 cath4 discharge
+cwire_cath1 cath1 0 0.3p
+cwire_cath2 cath2 0 0.3p
+cwire_cath3 cath3 0 0.3p
+cwire_cath4 cath4 0 0.3p
 
 * Electrode on cathode 1, the others open to the anode
 vprobe vddh el_top 0
@@ -65,5 +84,6 @@ let vdd = v(vdd)
 wrdata discharge.txt ielectrode vcap release dis0 dis1 dis2 vdd
 let ireset = i(vprobe_reset)
 wrdata reset.txt ireset
+rusage all
 .endc
 .end
