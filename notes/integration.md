@@ -114,17 +114,22 @@
    each run spent most of its time loading the extracted array. Their 60 runs a sign-off took
    about 89 minutes of run time in the run of commit 98588e2, although the figures only compare
    cathodes fed from one mirror input.
-   Fix: both decks now hold the bias generator and the output stage alone. IOUT is fed by
-   159.375 uA in parallel with the array's measured 241 MOhm and 1.08 pF, VBP and VBPC carry
-   the array's measured gate load (notes/output.md, "Unit array at the mirror input"), and the
-   cathodes are held as before. Without mismatch the figures agree with the channel decks' to
+   Fix: both decks now hold the bias generator and the output stage, with the calibration load
+   and the disabled comparator as the bias generator's load. IOUT is fed by 159.375 uA in
+   parallel with the array's measured 241 MOhm and 1.08 pF, VBP and VBPC carry the array's
+   measured gate load (notes/output.md, "Unit array at the mirror input"), and the cathodes are
+   held as before. Without mismatch the figures agree with the channel decks' to
    within 0.0005 points at every corner: `steering` reads 0.00349%, 0.00365% and 0.00320% against
    0.00347%, 0.00361% and 0.00320% at tt, ss_cold and ff_hot, `group_match` 0.0209%, 0.0221% and
    0.0192% against 0.0208%, 0.0216% and 0.0192%. The cathode currents now sit at the trimmed full
    scale instead of TRIM 16's (1.2714 mA against 1.2613 mA on cathode 1 at tt). The mismatch
    samples draw differently from the channel's, as the netlists differ: `steering` reads at most
-   0.196%, 0.205% and 0.180% over 10 samples (tt, ss_cold, ff_hot; 4% allowed) and `group_match`
-   0.858% at 3 sigma over 30 samples (0.9% allowed). `split` is built the same way.
+   0.287%, 0.300% and 0.266% over 10 samples (tt, ss_cold, ff_hot; 4% allowed) and `group_match`
+   0.841% at 3 sigma over 30 samples (0.9% allowed), each from one `signoff sim` run. `split` and
+   `discharge` are built the same way. The discharge steps read about 0.8% higher than on the
+   channel deck (98.7, 106.9 and 106.9 uA against 97.9, 106.1 and 106.0 uA at tt), because the
+   pulse is now the trimmed full scale instead of TRIM 16's, and the deck's ngspice time fell from
+   113 s to 6.4 s.
 
    | Deck | Channel deck, no mismatch | Block deck, mean of the samples |
    |---|---|---|
@@ -135,6 +140,39 @@
    The times are ngspice's own elapsed time (`rusage`), loading included, with up to three runs
    at a time. The channel decks were run once at each corner with `rusage` added for this. The
    README's times (69 s and 108 s at tt) come from a loaded host with six runs at a time.
+
+13. **Each code starts from a device state two or three codes old.** In this ngspice build
+   (`--enable-predictor`) a DC sweep rotates the state vectors at every point, so the state that
+   BSIM4 limits its first Newton step against is that of `maxord` + 1 points back, and BSIM4 does
+   not refresh it from the last point. A device whose terminals moved at one code is clipped back
+   towards its old bias at the next two or three codes. This explains item 11: an unchanged point
+   right after a change cost about 26 iterations, and only the third unchanged point fell to 2.
+   The trials, each on the `dac_ramp` deck at tt with one thread:
+
+   | Change | Codes | Newton iterations | Fresh solves |
+   |---|---|---|---|
+   | Deck as committed, no mismatch | 200 to 170 | 3,029 | 3 |
+   | Lines ramped across four points a code | 200 to 170 | 7,716 | 7 |
+   | Lines ramped across ten points a code | 200 to 170 | 7,064 | 5 |
+   | Serpentine order, one line a step | 200 to 170 | 3,763 | 4 |
+   | Each code held for two points | 200 to 170 | 3,917 | 3 |
+   | Each code held for four points | 200 to 170 | 5,390 | 3 |
+   | Transient, 1 ms a code, backward Euler | 255 to 200 | 3,821 (76 points) | 1 |
+   | `maxord=1` | 200 to 170 | 2,265 | 2 |
+   | `maxord=1`, no mismatch | 255 to 0 | 10,395 (11,343 as committed) | 5 (6) |
+   | `maxord=1 noopiter`, mismatch sample 1 | 255 to 0 | 18,251 (20,018 as committed) | 18 (17) |
+   | `maxord=1 noopiter`, mismatch sample 2 | 255 to 0 | 21,768 (26,795 as committed) | 24 |
+
+   Smaller steps and held codes only put more points under a stale state, and the transient costs
+   about as many iterations a code at twice the time an iteration. `maxord=1` (ngspice allows
+   no less) makes the state two points old, and `noopiter` skips the plain Newton attempt before
+   gmin stepping, which never converged here. Fix: `dac_ramp` sets both, 9 to 19% fewer
+   iterations with the currents unchanged to 11 pA. The trim sweeps of `trim_step` and
+   `model_unit` had no XSPICE instance, so all 32 codes were solved afresh: with one, and
+   `maxord=1 noopiter`, `trim_step` takes 1,604 iterations at tt against 11,683, with the same
+   steps at tt and at ff, 0 C and 1.62 V, and steps within 0.004 points at ss_cold. Six runs at a
+   time on this machine slowed each ramp's analysis by about 20% against one to three, and its
+   loading from 15 s to 35 s.
 
 ## Crossings
 
