@@ -22,7 +22,7 @@ xdac vdd 0 vbp vbpc
 + vfull vfull vfull
 + iout 0 dac_array
 vfull vfull 0 {vdd}
-xout vdd 0 iout ib_cn calsel
+xout vdd 0 vddh iout ib_cn calsel
 + hi hi hi hi hi hi hi hi hi hi hi hi
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0

@@ -19,7 +19,7 @@ xbias vdd 0 iref 0 0 0 0 hi hi vbp vbpc ib_cn ib_cmp vref bias_gen
 * The ramp of 0.22 uA/us at CAL leaves the trip within 0.001% of the DC sweep's.
 isweep vdd iout pwl(0 156.8u 200u 162.4u)
 cwire_iout iout 0 0.2p
-xout vdd 0 iout ib_cn hi
+xout vdd 0 vddh iout ib_cn hi
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0

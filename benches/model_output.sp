@@ -22,7 +22,7 @@ cwire_iout iout 0 0.2p
 * Group 1 enabled with the step, 1 ns edge through 1 kOhm
 vgroup group_src 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd})
 rgroup group_src group 1k
-xout vdd 0 iout ib_cn 0
+xout vdd 0 vddh iout ib_cn 0
 + group group group group group group group group group group group group
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0

@@ -23,7 +23,7 @@ xdac VDD VSS VBP VBPC
 + IOUT VSS dac_array
 
 * Output mirror
-xout VDD VSS IOUT IB_CN CAL
+xout VDD VSS VDDH IOUT IB_CN CAL
 + GRP_EN0 GRP_EN1 GRP_EN2 GRP_EN3 GRP_EN4 GRP_EN5 GRP_EN6 GRP_EN7 GRP_EN8 GRP_EN9 GRP_EN10 GRP_EN11
 + GRP_EN12 GRP_EN13 GRP_EN14 GRP_EN15 GRP_EN16 GRP_EN17 GRP_EN18 GRP_EN19 GRP_EN20 GRP_EN21 GRP_EN22 GRP_EN23
 + GRP_EN24 GRP_EN25 GRP_EN26 GRP_EN27 GRP_EN28 GRP_EN29 GRP_EN30 GRP_EN31 GRP_EN32 GRP_EN33 GRP_EN34 GRP_EN35

@@ -12,7 +12,7 @@ C {iopin.sym} -200 -110 0 0 {name=p4 lab=EN}
 C {iopin.sym} -200 -80 0 0 {name=p5 lab=X}
 C {iopin.sym} -200 -50 0 0 {name=p6 lab=OUT}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MC W=60 L=1 nf=1 mult=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=OUT}
+C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=MID}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=CG}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=X}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
@@ -41,3 +41,10 @@ C {lab_pin.sym} 840 120 0 0 {name=l18 lab=ENB}
 C {lab_pin.sym} 880 150 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 880 120 0 0 {name=l20 lab=VSS}
 T {grounds the cascode gate when off} 900 100 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -20 0 0 {name=p7 lab=VSTACK}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -200 0 0 {name=MS W=30 L=1 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 0 {name=l21 lab=OUT}
+C {lab_pin.sym} 180 -200 0 0 {name=l22 lab=VSTACK}
+C {lab_pin.sym} 220 -170 0 0 {name=l23 lab=MID}
+C {lab_pin.sym} 220 -200 0 0 {name=l24 lab=VSS}
+T {same as the slice stack device; in triode under VCAL, which also holds MID when off} 240 -220 0 0 0.2 0.2 {}

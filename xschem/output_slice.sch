@@ -25,7 +25,7 @@ C {lab_pin.sym} 480 230 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 480 200 0 0 {name=l8 lab=VSS}
 T {mirror element, same as the reference element} 500 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MC W=60 L=1 nf=1 mult=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=OUT}
+C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=MID}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=CG}
 C {lab_pin.sym} 220 30 0 0 {name=l11 lab=X}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=VSS}
@@ -54,3 +54,17 @@ C {lab_pin.sym} 840 120 0 0 {name=l26 lab=ENB}
 C {lab_pin.sym} 880 150 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 880 120 0 0 {name=l28 lab=VSS}
 T {grounds the cascode gate when off} 900 100 0 0 0.2 0.2 {}
+C {iopin.sym} -200 10 0 0 {name=p8 lab=VSTACK}
+C {iopin.sym} -200 40 0 0 {name=p9 lab=VHOLD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -200 0 0 {name=MS W=30 L=1 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 0 {name=l29 lab=OUT}
+C {lab_pin.sym} 180 -200 0 0 {name=l30 lab=VSTACK}
+C {lab_pin.sym} 220 -170 0 0 {name=l31 lab=MID}
+C {lab_pin.sym} 220 -200 0 0 {name=l32 lab=VSS}
+T {stack device; 30/1 stays saturated at full scale under VSTACK} 240 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 460 -200 0 0 {name=MH W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 480 -230 0 0 {name=l33 lab=VSTACK}
+C {lab_pin.sym} 440 -200 0 0 {name=l34 lab=VHOLD}
+C {lab_pin.sym} 480 -170 0 0 {name=l35 lab=MID}
+C {lab_pin.sym} 480 -200 0 0 {name=l36 lab=VSTACK}
+T {hold source; 1/238 of the bias diode, holds MID at VSTACK when off} 500 -220 0 0 0.2 0.2 {}
