@@ -14,12 +14,12 @@ C {lab_pin.sym} 200 -130 0 0 {name=l1 lab=VDDH}
 C {lab_pin.sym} 200 -70 0 0 {name=l2 lab=VSTACK}
 C {lab_pin.sym} 180 -100 0 0 {name=l3 lab=VSS}
 T {upper strip; VSTACK near 2/3 VDDH, 2.4 uA from 5 V} 240 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 100 0 0 {name=MD W=50 L=10 nf=1 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 100 0 0 {name=MD W=100 L=10 nf=1 mult=1 ad=29 as=29 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l4 lab=VSTACK}
 C {lab_pin.sym} 180 100 0 0 {name=l5 lab=VHOLD}
 C {lab_pin.sym} 220 130 0 0 {name=l6 lab=VHOLD}
 C {lab_pin.sym} 220 100 0 0 {name=l7 lab=VSTACK}
-T {hold diode; 238 hold devices, same length bin} 240 80 0 0 0.2 0.2 {}
+T {hold diode; 476 hold devices, same length bin} 240 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=RLOW1 W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 270 0 0 {name=l8 lab=VHOLD}
 C {lab_pin.sym} 200 330 0 0 {name=l9 lab=NLOW}
