@@ -3,8 +3,9 @@
 ## Structure
 
 - `output_ref`: three nfet_01v8 15/1 reference elements under one nfet_g5v0d10v5 90/1 cascode. The mirror gate line is the IOUT node itself. VCN comes from IB_CN through a g5v0d10v5 replica diode (5.65/1, the reference cascode's current density at 10 uA) stacked on a long nfet_01v8 in triode (1/4, gate on VCN), which sets V_x. Two nfet_01v8 30/20 gate capacitors (about 10 pF) hold VCN.
-- `output_slice`: two separate 15/1 mirror elements (never one 30/1 device), a g5v0d10v5 60/1 cascode, and a gate switch: a local inverter of EN, then a PMOS from VCN and an NMOS to ground, both driven by the inverted enable.
-- `cal_cascode`: the same cascode and gate switch without mirror elements, on a group 1 slice's drain.
+- `output_slice`: two separate 15/1 mirror elements (never one 30/1 device), a g5v0d10v5 60/1 cascode, a g5v0d10v5 30/1 stack device between the cascode's drain (MID) and the cathode with its gate on VSTACK, a pfet_g5v0d10v5 0.42/20 hold source from VSTACK into MID with its gate on VHOLD, and a gate switch: a local inverter of EN, then a PMOS from VCN and an NMOS to ground, both driven by the inverted enable.
+- `cal_cascode`: the same cascode, stack device and gate switch without mirror elements or hold source, on a group 1 slice's drain.
+- `stack_bias`: one for the output stage. A res_high_po strip of 0.35 x 714 um from VDDH to VSTACK, a pfet_g5v0d10v5 100/10 diode from VSTACK to VHOLD, and two strips of 0.35 x 500 um from VHOLD to ground put VSTACK near 2/3 VDDH (3.04 V at ss_cold, 3.31 V at tt, 3.55 V at ff_hot) with about 2.4 uA from 5 V. The diode's VSG sets the 48 hold sources. A g5v0d10v5 20/20 gate capacitor (1.2 pF) holds VSTACK.
 - `cal_load`: res_high_po units 5.73 x 16.74 um (about 1 kOhm). R_ref is 51 in series, R_d is ten parallel strings of four (0.4 units), so the ratio is exactly 127.5.
 - `comparator`: NMOS pair 40/4 (160 um2) in weak inversion, pfet_01v8_lvt loads 12/12, pfet_01v8_lvt 8/4 second stage over a 10 uA sink, two inverters. EN low grounds the bias gate and the second-stage output and opens a series switch above the second stage.
 
@@ -20,27 +21,38 @@
 8. **Comparator offset too large.** A 20/4 pair with LVT 24/3 loads gave a sigma of 1.28 mV over 10 samples. The LVT loads mismatch by 1.7 mV sigma per pair, and with W/L = 8 their gm was half the pair's. Fix: loads 12/12 (lower gm, 144 um2) and a 40/4 pair: 0.39 mV sigma.
 9. **R_d ratio sigma.** Five strings of two units gave about 0.37% at 3 sigma on R_ref/R_d (0.36% sigma per unit). Fix: ten strings of four (40 units): 0.064% sigma, 0.19% at 3 sigma over 10 samples.
 
-10. **Cathode current bows at low codes.** With cathode 1 loaded through 1.7 kOhm to VDDH, as at the start of a pulse, the cathode stays near VDDH at low codes, and each slice cascode (nfet_g5v0d10v5 60/1) then has about 4.5 V from drain to source while it runs in weak inversion. The model's impact-ionization current, which flows from the drain into the substrate, adds to the cathode current. At tt with 5 uA into the mirror it is 5.6% of a slice's drain current at 4.55 V, 0.6% at 4 V and 0.04% at 3 V. At full scale the cathode sits at 2.8 V, so the gain falls from 8.41 at code 1 to 8.01 at code 255, and the one-circuit ramp shows an INL of 1.28 LSB at tt (peak near code 64, DNL 0.06 LSB). At ff_hot with VDD at 1.62 V (VDDH 5.5 V) the ramp gives steps of 5.66 uA at code 1, 5.34 uA at code 16 and 4.96 uA at full scale, code 128 lies 0.73% of full scale above the line, and the INL is 2.95 LSB (DNL 0.14 LSB). This is the bow that the whole channel's code walk showed at that crossing (5.37 uA near code 16, code 128 0.91% high), and the `inl_fast_low_supply` row keeps the case. Cascodes of 120/2 (same current density) only lower the share at 5 V from 5.0% to 4.4%. Not fixed yet: the drop must be shared, for example by a second g5v0d10v5 device in each slice with its gate near VDDH - 2.5 V, which leaves 2.2 V of compliance at full scale.
-   A stacked slice was built and measured, and is not merged. A nfet_g5v0d10v5 30/1 sits between
-   the cascode and the cathode, its gate at 2/3 VDDH from three res_high_po strips of 0.35 x 714 um
-   (2.4 uA from 5 V) with a 20/20 g5v0d10v5 gate capacitor (1.2 pF). Each device then sees at most
-   about 3.1 V at code 1, the gain runs from 8.32 at code 1 to 8.01 at full scale at ff_hot with
-   VDDH 5.5 V, and the one-run ramp's INL falls to 0.13 LSB at tt and 0.12 LSB at ff_hot with VDD
-   1.62 V. `steering`, `cal_gain`, `fast_edge`, `idle`, `discharge` and `shifter_wake` passed at
-   every corner and `group_match` read 0.861% (30 samples). Two tt mismatch samples of the ramp
-   gave INL 0.11 and 0.53 LSB, but needed 48,271 and 55,798 Newton iterations against 20,018 and
-   26,795 for the same samples of the single cascode (about 1,400 s a run). The node between
-   the two devices of an off slice is set by leakage alone, like the decoder nodes of integration
-   item 11, and 36 off slices carry one each. `dac_ramp` takes 60% of the sign-off's time, so
-   doubling it would take the whole `.ci/run` past its 120-minute limit. The stack waits for a
-   cheaper code sweep, or a bias that defines that node without a current into the cathode.
+10. **Cathode current bows at low codes.** With cathode 1 loaded through 1.7 kOhm to VDDH, as at the start of a pulse, the cathode stays near VDDH at low codes, and each slice cascode (nfet_g5v0d10v5 60/1) then has about 4.5 V from drain to source while it runs in weak inversion. The model's impact-ionization current, which flows from the drain into the substrate, adds to the cathode current. At tt with 5 uA into the mirror it is 5.6% of a slice's drain current at 4.55 V, 0.6% at 4 V and 0.04% at 3 V. At full scale the cathode sits at 2.8 V, so the gain falls from 8.41 at code 1 to 8.01 at code 255, and the one-circuit ramp shows an INL of 1.28 LSB at tt (peak near code 64, DNL 0.06 LSB). At ff_hot with VDD at 1.62 V (VDDH 5.5 V) the ramp gives steps of 5.66 uA at code 1, 5.34 uA at code 16 and 4.96 uA at full scale, code 128 lies 0.73% of full scale above the line, and the INL is 2.95 LSB (DNL 0.14 LSB). This is the bow that the whole channel's code walk showed at that crossing (5.37 uA near code 16, code 128 0.91% high), and the `inl_fast_low_supply` row keeps the case. Cascodes of 120/2 (same current density) only lower the share at 5 V from 5.0% to 4.4%. The drop is now shared by a second g5v0d10v5 device in each slice (item 12).
+   A first stacked slice, with a 30/1 stack device and its gate at 2/3 VDDH from three res_high_po strips of 0.35 x 714 um and a 20/20 gate capacitor, brought the one-run INL to 0.13 LSB at tt and 0.12 LSB at ff_hot with VDD at 1.62 V. It left the node between the two devices of an off slice to leakage, and two tt mismatch samples of the ramp then needed 48,271 and 55,798 Newton iterations against 20,018 and 26,795 for the single cascode. It was not merged in that form.
 11. **Overshoot at the pulse edge.** Whole-channel runs before the unit cells' switch low level was tied to VSS showed 4.3 to 5.8% of overshoot at the pulse start and ringing for over a microsecond. In `fast_edge` at ss_cold the array's bias nodes now stay within 0.03 mV of their final values from 1 us after the release, and the step overshoots by 1.3% and stays within 2.5% from 58 ns on. The output stage alone, fed by an ideal current step, overshoots by 1.1%: V(VCN) dips by 180 mV when the 12 cascode gates take their charge, and the slice drains X sit 1.5 mV above the reference's XR until VCN recovers. The `edge_in_band` and `edge_overshoot` rows keep this.
+
+12. **Slice cascodes in weak inversion near VDDH.** The cause is the impact ionization of item 10. Each slice now shares the drop between two g5v0d10v5 devices: the 60/1 cascode, and a 30/1 stack device between the cascode's drain (MID) and the cathode, whose gate sits on VSTACK near 2/3 VDDH. The calibration cascodes have the same stack device, so V_x and the cascode's drain voltage at calibration stay close to a slice's, and cal_vs_cathode falls to 0.003% at ff_hot. At full scale the cathode can fall to 0.66 V (tt) or 0.62 V (ss_cold) before the current drops by 0.1%, because the stack device then goes into triode and the cascode holds the current, so the stack costs no compliance.
+   In an off slice the cascode's gate is grounded, so MID would be set only by the off cascode's leakage against the stack device's. Each slice therefore has a hold source, a pfet_g5v0d10v5 0.42/20 from VSTACK into MID, whose gate is on VHOLD, the drain of the 100/10 diode in `stack_bias`. In an off slice the hold source is in triode and holds MID within 3 mV of VSTACK, so the stack device has no gate drive and an inactive cathode near VDDH draws 60 pA (tt) to 114 pA (ff_hot) in all. In an on slice the hold source stays saturated and its current reaches the cascode in place of cathode current: 14 to 16 nA per slice at code 1 and 18 to 19 nA at full scale over the three corners, 0.04 LSB for the 12 slices, of which under 0.01 LSB depends on the code. A resistor from VSTACK to MID would give a loss that follows the stack device's V_GS and therefore the code, and a pull-down to ground would let the stack device conduct from an inactive cathode.
+   The table gives the drain-source voltage of each device at its worst case, from the output stage alone with the mirror input driven at each code and cathode 1 through 1.7 kOhm to VDDH. Every worst case is at ff_hot with VDDH at 5.5 V. The mirror elements keep their 0.3 V.
+
+| Device | Worst case | V_DS |
+|---|---|---|
+| Stack device, on | code 5 | 3.15 V |
+| Cascode, on | code 1 | 1.76 V |
+| Hold source, on | code 255 | 1.29 V (source to drain) |
+| Stack device, off | cathode at VDDH | 1.95 V |
+| Cascode, off | gate grounded, no current | 3.55 V |
+
+   The one-run ramp (`dac_ramp`) gives the following figures. The runs at tt are mismatch sample 1, and the run at ff_hot with VDD at 1.62 V is the `inl_fast_low_supply` row. Iterations and time are from ngspice's `rusage`.
+
+| Run | Newton iterations | Analysis time | Smallest step | DNL | INL |
+|---|---|---|---|---|---|
+| tt sample 1, single cascode | 20,018 | 174 s | 0.956 LSB | 0.076 LSB | 1.27 LSB |
+| tt sample 1, stacked slice | 43,734 | 404 s | 0.958 LSB | 0.048 LSB | 0.26 LSB |
+| ff_hot at 1.62 V, stacked slice | 15,885 | 130 s | 0.999 LSB | 0.020 LSB | 0.10 LSB |
+
+   The hold source does not bring the code sweep back to its old cost. With the same tt sample, a 1 MOhm resistor from VSTACK to each MID in place of the hold source took 42,119 iterations, and a 100 MOhm resistor 30,470, so a node that is held firmly does not by itself decide the count. The stack adds a node per on slice that moves with every code, and ngspice's continuation from the last code fails more often (44 codes solved with gmin stepping against 17). `dac_ramp` therefore takes about twice as long, which adds to the sign-off time of `signoff/pending` (`ci_time`).
 
 ## Known weaknesses
 
 - VCN at ss_cold is 1.38 V, which leaves 0.24 V for the IB_CN source in bias_gen. V_x follows IB_CN: with 8 to 12 uA it moves between 0.22 and 0.32 V at ss_cold, and the gain changes by under 0.1%.
 - The comparator input pair leaves saturation when the inputs are only 0.35 V under VDD at ss_cold (offset 8 mV there). At ss_cold the balance point is 0.59 V under VDD, so the decision is unaffected.
-- An off slice cascode has up to VDDH (5.5 V at ff_hot) from gate to drain, which is at the g5v0d10v5 gate-oxide limit.
+- An off slice cascode has VSTACK (3.55 V at ff_hot) from gate to drain, and the stack device has at most VDDH - VSTACK (1.95 V) from gate to drain.
+- An inactive cathode pulled below about VSTACK - 1 V takes the hold current of its 12 slices, because the stack devices then conduct towards the cathode: 0.18 uA at tt and ff_hot with the cathode at 2 V, as `steering` holds cathodes 3 and 4. A cathode that carried the last pulse sits at most 0.64 V under the anode (1.275 uC on 2 uF).
 - R_d is 400 Ohm: 1 Ohm of shared wiring in the VDD or VCAL path is 0.25% of full scale. R_d and R_ref need a star connection to VDD, and the comparator must sense VCAL at the resistor's terminal.
 - The mirror gate line has 1.5 times the gate area of 10/1 elements (about 1500 um2, roughly 9 to 13 pF), more than the 10 pF estimate.
 - Mismatch spreads the untrimmed gain by 0.8% sigma. The calibration cascodes share the mirror elements, so calibration removes this; the cathode-to-calibration difference is 0.06 to 0.1% at every corner.
