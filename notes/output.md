@@ -37,15 +37,26 @@
 | Stack device, off | cathode at VDDH | 1.95 V |
 | Cascode, off | gate grounded, no current | 3.55 V |
 
-   The one-run ramp (`dac_ramp`) gives the following figures. The runs at tt are mismatch sample 1, and the run at ff_hot with VDD at 1.62 V is the `inl_fast_low_supply` row. Iterations and time are from ngspice's `rusage`.
+   The one-run ramp (`dac_ramp`) gives the following figures. The tt run is mismatch sample 1, and the ff_hot run with VDD at 1.62 V is the `inl_fast_low_supply` row.
 
-| Run | Newton iterations | Analysis time | Smallest step | DNL | INL |
-|---|---|---|---|---|---|
-| tt sample 1, single cascode | 20,018 | 174 s | 0.956 LSB | 0.076 LSB | 1.27 LSB |
-| tt sample 1, stacked slice | 43,734 | 404 s | 0.958 LSB | 0.048 LSB | 0.26 LSB |
-| ff_hot at 1.62 V, stacked slice | 15,885 | 130 s | 0.999 LSB | 0.020 LSB | 0.10 LSB |
+| Run | Smallest step | DNL | INL |
+|---|---|---|---|
+| tt sample 1, single cascode | 0.956 LSB | 0.076 LSB | 1.27 LSB |
+| tt sample 1, stacked slice | 0.958 LSB | 0.048 LSB | 0.26 LSB |
+| ff_hot at 1.62 V, single cascode | 0.976 LSB | 0.141 LSB | 3.09 LSB |
+| ff_hot at 1.62 V, stacked slice | 0.999 LSB | 0.020 LSB | 0.10 LSB |
 
-   The hold source does not bring the code sweep back to its old cost. With the same tt sample, a 1 MOhm resistor from VSTACK to each MID in place of the hold source took 42,119 iterations, and a 100 MOhm resistor 30,470, so a node that is held firmly does not by itself decide the count. The stack adds a node per on slice that moves with every code, and ngspice's continuation from the last code fails more often (44 codes solved with gmin stepping against 17). `dac_ramp` therefore takes about twice as long, which adds to the sign-off time of `signoff/pending` (`ci_time`).
+   The stack makes the code sweep slower, most of all at tt. The table gives ngspice's Newton iterations for the whole ramp (`rusage`), with the analysis time of the tt sample 1 runs.
+
+| Run | Single cascode | Stacked slice |
+|---|---|---|
+| tt sample 1 | 20,018 (174 s) | 43,734 (404 s) |
+| tt sample 2 | 26,795 | 53,386 |
+| ss_cold sample 1 | 7,981 | 8,258 |
+| ss_cold sample 2 | 6,334 | 8,180 |
+| ff_hot at 1.62 V | 13,390 | 15,885 |
+
+   The hold source does not bring the tt sweep back to its old cost, and the first build of item 10, with MID left to leakage, was about as slow. With tt sample 1, a 1 MOhm resistor from VSTACK to each MID in place of the hold source took 42,119 iterations, a 100 MOhm resistor 30,470, and ideal sources for VSTACK and VHOLD more than the hold source (the run was stopped after 52 codes had needed gmin stepping, against 44 in the whole ramp with the hold source and 17 with the single cascode). How firmly MID is held therefore does not decide the count. The continuation from one code to the next fails more often with the stack, and every failed code is solved afresh with gmin stepping. If the ff_hot runs at 1.98 V grow as the one at 1.62 V did, the 30 runs of `dac_ramp` take about 60% longer and the sign-off's runs about a third longer, which adds to `ci_time` in `signoff/pending`.
 
 ## Known weaknesses
 
@@ -55,4 +66,4 @@
 - An inactive cathode pulled below about VSTACK - 1 V takes the hold current of its 12 slices, because the stack devices then conduct towards the cathode: 0.18 uA at tt and ff_hot with the cathode at 2 V, as `steering` holds cathodes 3 and 4. A cathode that carried the last pulse sits at most 0.64 V under the anode (1.275 uC on 2 uF).
 - R_d is 400 Ohm: 1 Ohm of shared wiring in the VDD or VCAL path is 0.25% of full scale. R_d and R_ref need a star connection to VDD, and the comparator must sense VCAL at the resistor's terminal.
 - The mirror gate line has 1.5 times the gate area of 10/1 elements (about 1500 um2, roughly 9 to 13 pF), more than the 10 pF estimate.
-- Mismatch spreads the untrimmed gain by 0.8% sigma. The calibration cascodes share the mirror elements, so calibration removes this; the cathode-to-calibration difference is 0.06 to 0.1% at every corner.
+- Mismatch spreads the untrimmed gain by 0.8% sigma. The calibration cascodes share the mirror elements, so calibration removes this; the cathode-to-calibration difference is under 0.1% at every corner (0.003% at ff_hot).
