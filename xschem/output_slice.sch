@@ -67,4 +67,4 @@ C {lab_pin.sym} 480 -230 0 0 {name=l33 lab=VSTACK}
 C {lab_pin.sym} 440 -200 0 0 {name=l34 lab=VHOLD}
 C {lab_pin.sym} 480 -170 0 0 {name=l35 lab=MID}
 C {lab_pin.sym} 480 -200 0 0 {name=l36 lab=VSTACK}
-T {hold source; 1/476 of the bias diode, holds MID at VSTACK when off} 500 -220 0 0 0.2 0.2 {}
+T {hold source; L=20 and 1/476 of the diode for about 15 nA} 500 -220 0 0 0.2 0.2 {}
