@@ -54,9 +54,11 @@
 | tt sample 2 | 26,795 | 53,386 |
 | ss_cold sample 1 | 7,981 | 8,258 |
 | ss_cold sample 2 | 6,334 | 8,180 |
+| ff_hot sample 1 | 30,668 | 47,580 |
+| ff_hot sample 2 | 28,435 | 43,077 |
 | ff_hot at 1.62 V | 13,390 | 15,885 |
 
-   The hold source does not bring the tt sweep back to its old cost, and the first build of item 10, with MID left to leakage, was about as slow. With tt sample 1, a 1 MOhm resistor from VSTACK to each MID in place of the hold source took 42,119 iterations, a 100 MOhm resistor 30,470, and ideal sources for VSTACK and VHOLD more than the hold source (the run was stopped after 52 codes had needed gmin stepping, against 44 in the whole ramp with the hold source and 17 with the single cascode). How firmly MID is held therefore does not decide the count. The continuation from one code to the next fails more often with the stack, and every failed code is solved afresh with gmin stepping. If the ff_hot runs at 1.98 V grow as the one at 1.62 V did, the 30 runs of `dac_ramp` take about 60% longer and the sign-off's runs about a third longer, which adds to `ci_time` in `signoff/pending`.
+   The hold source does not bring the tt sweep back to its old cost, and the first build of item 10, with MID left to leakage, was about as slow. With tt sample 1, a 1 MOhm resistor from VSTACK to each MID in place of the hold source took 42,119 iterations, a 100 MOhm resistor 30,470, and ideal sources for VSTACK and VHOLD more than the hold source (the run was stopped after 52 codes had needed gmin stepping, against 44 in the whole ramp with the hold source and 17 with the single cascode). How firmly MID is held therefore does not decide the count. The continuation from one code to the next fails more often with the stack, and every failed code is solved afresh with gmin stepping. Scaled by these counts, the 30 runs of `dac_ramp` take about 70% longer and the sign-off's runs about 40% longer, which adds to `ci_time` in `signoff/pending`.
 
 ## Known weaknesses
 
