@@ -35,7 +35,7 @@ iac 0 iout dc 0 ac 0
 cwire_iout iout 0 0.2p
 
 * Set IOUT's operating point with the mirror, group 1 on cathode 1 into 1.7 kOhm to VDDH
-xout vdd 0 iout ib_cn 0
+xout vdd 0 vddh iout ib_cn 0
 + hi hi hi hi hi hi hi hi hi hi hi hi
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0

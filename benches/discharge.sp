@@ -40,7 +40,7 @@ carray iout vdd 1.08p
 cwire_iout iout 0 0.2p
 
 * Output stage with group 1 on cathode 1, and the legs
-xout vdd 0 iout ib_cn 0
+xout vdd 0 vddh iout ib_cn 0
 + rel rel rel rel rel rel rel rel rel rel rel rel
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0

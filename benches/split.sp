@@ -119,7 +119,7 @@ bgrp46 grp46 0 v = v(count4) > 10.5 ? {vdd} : 0
 bgrp47 grp47 0 v = v(count4) > 11.5 ? {vdd} : 0
 
 * Steer the mirror into the selected split
-xout vdd 0 iout ib_cn 0
+xout vdd 0 vddh iout ib_cn 0
 + grp0 grp1 grp2 grp3 grp4 grp5 grp6 grp7 grp8 grp9 grp10 grp11
 + grp12 grp13 grp14 grp15 grp16 grp17 grp18 grp19 grp20 grp21 grp22 grp23
 + grp24 grp25 grp26 grp27 grp28 grp29 grp30 grp31 grp32 grp33 grp34 grp35

@@ -32,7 +32,7 @@ carray iout vdd 1.08p
 cwire_iout iout 0 0.2p
 
 * Output stage, six slices on each of cathodes 1 and 2
-xout vdd 0 iout ib_cn 0
+xout vdd 0 vddh iout ib_cn 0
 + hi hi hi hi hi hi 0 0 0 0 0 0
 + hi hi hi hi hi hi 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
