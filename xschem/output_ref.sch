@@ -8,24 +8,24 @@ T {hostim output mirror reference and cascode bias} -200 -300 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=VSS}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=IOUT}
 C {iopin.sym} -200 -140 0 0 {name=p3 lab=VCN}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MR1 W=15 L=1 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MR1 W=21 L=1.4 nf=1 mult=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l1 lab=XR}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=IOUT}
 C {lab_pin.sym} 220 230 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l4 lab=VSS}
-T {reference element; wide for IOUT under 0.8 V at ss_cold} 240 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=MR2 W=15 L=1 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reference element; W/L 15 for IOUT under 0.8 V at ss_cold, 29 um2 for the group match} 240 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=MR2 W=21 L=1.4 nf=1 mult=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 170 0 0 {name=l5 lab=XR}
 C {lab_pin.sym} 440 200 0 0 {name=l6 lab=IOUT}
 C {lab_pin.sym} 480 230 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 480 200 0 0 {name=l8 lab=VSS}
-T {reference element; wide for IOUT under 0.8 V at ss_cold} 500 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MR3 W=15 L=1 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reference element; W/L 15 for IOUT under 0.8 V at ss_cold, 29 um2 for the group match} 500 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MR3 W=21 L=1.4 nf=1 mult=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 170 0 0 {name=l9 lab=XR}
 C {lab_pin.sym} 700 200 0 0 {name=l10 lab=IOUT}
 C {lab_pin.sym} 740 230 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 740 200 0 0 {name=l12 lab=VSS}
-T {reference element; wide for IOUT under 0.8 V at ss_cold} 760 180 0 0 0.2 0.2 {}
+T {reference element; W/L 15 for IOUT under 0.8 V at ss_cold, 29 um2 for the group match} 760 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MCR W=90 L=1 nf=1 mult=1 ad=26.1 as=26.1 pd=180.6 ps=180.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l13 lab=IOUT}
 C {lab_pin.sym} 180 0 0 0 {name=l14 lab=VCN}

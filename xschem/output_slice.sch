@@ -12,13 +12,13 @@ C {iopin.sym} -200 -110 0 0 {name=p4 lab=VCN}
 C {iopin.sym} -200 -80 0 0 {name=p5 lab=EN}
 C {iopin.sym} -200 -50 0 0 {name=p6 lab=X}
 C {iopin.sym} -200 -20 0 0 {name=p7 lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MM1 W=15 L=1 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MM1 W=21 L=1.4 nf=1 mult=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l1 lab=X}
 C {lab_pin.sym} 180 200 0 0 {name=l2 lab=MG}
 C {lab_pin.sym} 220 230 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 200 0 0 {name=l4 lab=VSS}
 T {mirror element, same as the reference element} 240 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=MM2 W=15 L=1 nf=1 mult=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=MM2 W=21 L=1.4 nf=1 mult=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 170 0 0 {name=l5 lab=X}
 C {lab_pin.sym} 440 200 0 0 {name=l6 lab=MG}
 C {lab_pin.sym} 480 230 0 0 {name=l7 lab=VSS}

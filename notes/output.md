@@ -2,8 +2,8 @@
 
 ## Structure
 
-- `output_ref`: three nfet_01v8 15/1 reference elements under one nfet_g5v0d10v5 90/1 cascode. The mirror gate line is the IOUT node itself. VCN comes from IB_CN through a g5v0d10v5 replica diode (5.65/1, the reference cascode's current density at 10 uA) stacked on a long nfet_01v8 in triode (1/4, gate on VCN), which sets V_x. Two nfet_01v8 30/20 gate capacitors (about 10 pF) hold VCN.
-- `output_slice`: two separate 15/1 mirror elements (never one 30/1 device), a g5v0d10v5 60/1 cascode, a g5v0d10v5 30/1 stack device between the cascode's drain (MID) and the cathode with its gate on VSTACK, a pfet_g5v0d10v5 0.42/20 hold source from VSTACK into MID with its gate on VHOLD, and a gate switch: a local inverter of EN, then a PMOS from VCN and an NMOS to ground, both driven by the inverted enable.
+- `output_ref`: three nfet_01v8 21/1.4 reference elements under one nfet_g5v0d10v5 90/1 cascode. The mirror gate line is the IOUT node itself. VCN comes from IB_CN through a g5v0d10v5 replica diode (5.65/1, the reference cascode's current density at 10 uA) stacked on a long nfet_01v8 in triode (1/4, gate on VCN), which sets V_x. Two nfet_01v8 30/20 gate capacitors (about 10 pF) hold VCN.
+- `output_slice`: two separate 21/1.4 mirror elements (never one device of twice the width), a g5v0d10v5 60/1 cascode, a g5v0d10v5 30/1 stack device between the cascode's drain (MID) and the cathode with its gate on VSTACK, a pfet_g5v0d10v5 0.42/20 hold source from VSTACK into MID with its gate on VHOLD, and a gate switch: a local inverter of EN, then a PMOS from VCN and an NMOS to ground, both driven by the inverted enable.
 - `cal_cascode`: the same cascode, stack device and gate switch without mirror elements or hold source, on a group 1 slice's drain.
 - `stack_bias`: one for the output stage. A res_high_po strip of 0.35 x 714 um from VDDH to VSTACK, a pfet_g5v0d10v5 100/10 diode from VSTACK to VHOLD, and two strips of 0.35 x 500 um from VHOLD to ground put VSTACK near 2/3 VDDH (3.04 V at ss_cold, 3.31 V at tt, 3.55 V at ff_hot) with about 2.4 uA from 5 V. The diode's VSG sets the 48 hold sources. A g5v0d10v5 20/20 gate capacitor (1.2 pF) holds VSTACK.
 - `cal_load`: res_high_po units 5.73 x 16.74 um (about 1 kOhm). R_ref is 51 in series, R_d is ten parallel strings of four (0.4 units), so the ratio is exactly 127.5.
@@ -59,6 +59,18 @@
 | ff_hot at 1.62 V | 13,390 | 15,885 |
 
    The hold source does not bring the tt sweep back to its old cost, and the first build of item 10, with MID left to leakage, was about as slow. With tt sample 1, a 1 MOhm resistor from VSTACK to each MID in place of the hold source took 42,119 iterations, a 100 MOhm resistor 30,470, and ideal sources for VSTACK and VHOLD more than the hold source (the run was stopped after 52 codes had needed gmin stepping, against 44 in the whole ramp with the hold source and 17 with the single cascode). How firmly MID is held therefore does not decide the count. The continuation from one code to the next fails more often with the stack, and every failed code is solved afresh with gmin stepping. Scaled by these counts, the 30 runs of `dac_ramp` take about 70% longer and the sign-off's runs about 40% longer, which adds to `ci_time` in `signoff/pending`.
+
+13. **Groups matched only just.** With the stack in, `group_match` read 1.02% at 3 sigma over
+   30 samples at tt against its 0.9%, where the single cascode had read 0.84%. Without mismatch
+   the groups still differ by 0.021%, and the per-cathode error's sigma went from 0.29% to 0.32%,
+   within what 30 samples can tell, so the stack changed the draw more than the design. The groups
+   had no margin either way: each cathode's full scale rests on 24 mirror elements of 15 um2, and
+   the worst of three cathodes at mean plus 3 sigma sits near 0.9% for a sigma of 0.3%.
+   Fix: every mirror and reference element is 21/1.4 instead of 15/1. W/L, and so V_GS and gm/Id,
+   stay as they were, and the area doubles, so the sigma falls by about 1.4. `group_match` reads
+   0.72% at tt, `cal_path_mismatch` -0.70%, `split_accuracy` 0.26% at ss_cold, `fast_edge`
+   0.292 us at ss_cold, `loop_peaking` 0.037 dB at worst, and the loop's bandwidth falls from about
+   30 to 14 MHz (one `signoff sim` run of each). The mirror gate line's capacitance about doubles.
 
 ## Unit array at the mirror input
 
@@ -119,5 +131,5 @@ this bench.
 - An off slice cascode has VSTACK (3.55 V at ff_hot) from gate to drain, and the stack device has at most VDDH - VSTACK (1.95 V) from gate to drain.
 - An inactive cathode pulled below about VSTACK - 1 V takes the hold current of its 12 slices, because the stack devices then conduct towards the cathode: 0.18 uA at tt and ff_hot with the cathode at 2 V, as `steering` holds cathodes 3 and 4. A cathode that carried the last pulse sits at most 0.64 V under the anode (1.275 uC on 2 uF).
 - R_d is 400 Ohm: 1 Ohm of shared wiring in the VDD or VCAL path is 0.25% of full scale. R_d and R_ref need a star connection to VDD, and the comparator must sense VCAL at the resistor's terminal.
-- The mirror gate line has 1.5 times the gate area of 10/1 elements (about 1500 um2, roughly 9 to 13 pF), more than the 10 pF estimate.
+- The mirror gate line carries 99 elements of 29.4 um2 (about 2900 um2, roughly 20 to 25 pF), so a low code charges it slowly from idle.
 - Mismatch spreads the untrimmed gain by 0.8% sigma. The calibration cascodes share the mirror elements, so calibration removes this; the cathode-to-calibration difference is under 0.1% at every corner (0.003% at ff_hot).
