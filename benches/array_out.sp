@@ -11,11 +11,10 @@ riref iref 0 1g
 ciref iref 0 1p
 
 * Bias the array and the mirror at TRIM 16, comparator off
-xbias vdd 0 iref 0 0 0 0 hi 0 bg_vbp bg_vbpc ib_cn ib_cmp irc bias_gen
-* Return IRC through R_ref of the calibration load, 51 units of about 1 kOhm
-rirc irc vdd 51k
-* Ground IB_CMP as the disabled comparator does through its small switch
-rib_cmp ib_cmp 0 2k
+xbias vdd 0 iref 0 0 0 0 hi 0 bg_vbp bg_vbpc ib_cn ib_cmp vref bias_gen
+* Load the bias generator with the calibration load and the disabled comparator
+xload vdd vcal vref 0 cal_load
+xcmp vdd 0 vcal vref 0 ib_cmp cmp comparator
 
 * Probe the array's gate lines for their load
 vp_vbp bg_vbp vbp dc 0 ac 0
@@ -41,8 +40,6 @@ xout vdd 0 vddh iout ib_cn 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + vcal cath1 cath2 cath3 cath4 output_stage
-* Return VCAL through R_d of the calibration load, 400 Ohm, with the calibration cascodes off
-rvcal vcal vdd 400
 rload1 cath1 vddh 1.7k
 rload2 cath2 vddh 1.7k
 rload3 cath3 vddh 1.7k
