@@ -81,7 +81,10 @@ real bias generator, injects a small-signal current into IOUT and divides the ar
 taken in a 0 V probe at its pin, by the pin's voltage. It takes the gate load of VBP and VBPC
 in the same way, with the small signal in a 0 V probe between the bias generator and the array.
 The deck is no sign-off row. It was run through `signoff sim` with an uncommitted configuration
-that includes `signoff/hostim.toml` and adds it as a bench, so the array is its extraction.
+that includes `signoff/hostim.toml` and adds it as a bench, so the array is its extraction. The
+figures below come from that run, before the stacked slice and the 21/1.4 mirror elements, with
+resistors standing for the calibration load and the comparator's bias. The deck now holds the
+real calibration load and comparator, and has not been run again since.
 
 | Corner | I(IOUT) | V(IOUT) | R at 100 Hz | C at 1 kHz | C at 1 MHz | VBP load | VBPC load |
 |---|---|---|---|---|---|---|---|
