@@ -51,8 +51,9 @@ measure-test:
 	python3 -m pytest -q tests
 
 # Run as many simulations as memory allows
-# A deck with the extracted array peaks at 3.8 GB; six fit in 24 GB with 1.2 GB spare.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemAvailable/ {print int($$2 / 3500000)}' /proc/meminfo); j=$$(( m < n ? m : n )); echo $$(( j < 1 ? 1 : j )))
+# A deck with the extracted array and the stacked slices peaks at 4.1 million kB resident,
+# so each job is given 4.3 million: five fit in 24 GB, where six left no memory free.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); m=$$(awk '/MemAvailable/ {print int($$2 / 4300000)}' /proc/meminfo); j=$$(( m < n ? m : n )); echo $$(( j < 1 ? 1 : j )))
 
 # Run the drawn array's configuration after the channel's, even when the first fails
 signoff: all

@@ -155,8 +155,10 @@ module ctrl_bench_channel #(
 
   // Sample the model after each rising clock
   // The first sample, 20 ns after the edge, sees a leg that closes while the
-  // sink is still falling (tens of ns). The second, at 200 ns, sees settled
-  // currents and the peak of a discharge step, which then falls over ms.
+  // sink is still falling (tens of ns). The second, at 400 ns, sees settled
+  // currents and the peak of a discharge step, which then falls over ms. It
+  // waits 15 settling constants of the slowest corner (27 ns), because a full
+  // scale that has just stopped is still above SinkFloor at 200 ns.
   initial forever begin
     @(posedge clk);
     edge_number = edge_number + 1;
@@ -168,8 +170,8 @@ module ctrl_bench_channel #(
     if (dis != 3'b000) legs_open_edge = -1;
     else if (legs_open_edge < 0) legs_open_edge = edge_number;
 
-    #180;
-    watch_legs(" + 200 ns");
+    #380;
+    watch_legs(" + 400 ns");
     watch_steps();
     watch_sinks();
     if (cal_current > largest_cal) largest_cal = cal_current;

@@ -60,7 +60,7 @@ Three monitors run through every case and fail it once, with the first occurrenc
 - cathode current while CAL is high,
 - a cathode current that starts before DIS has held the legs open for a clock.
 
-The model is sampled 20 ns and 200 ns after every rising clock. The first sample sees a leg that
+The model is sampled 20 ns and 400 ns after every rising clock. The first sample sees a leg that
 closes while the sink is still falling, the second sees settled currents. A cathode counts as
 sinking above 1 uA. The legs carry the sink current less the electrode current across the
 capacitor and the electrode resistance, so the bench reads their resistance as
@@ -143,3 +143,13 @@ changes, so it evaluates every combinational block of the controller and the mod
 step. With loops rolled, `ctrl_bench` ran for 102 s. Fix: loops of up to 16 passes are unrolled
 for `ctrl_bench`, which then ran for 64 s on the same machine and load. The five-channel
 `ctrl_bench_trim` stays rolled, because it runs for 61 us and builds in 25 s instead of 41 s.
+
+**A stopped full scale was still sinking at the second sample.** With the 21/1.4 mirror elements
+the output stage's settling constant rose from 15.7 ns to 26.9 ns at tt, because the mirror gate
+line's capacitance doubled. The model's current then takes about 190 ns from the clock edge to
+fall from full scale below the 1 uA floor, so the sample 200 ns after the edge still counted a
+stopped pulse as sinking. Twenty checks failed in the clean-clone run of commit fde6232: each
+pulse seemed to stop one clock late, the legs one clock early against it, and the trim bench
+held the falling tail (1.1 uA) as the full scale. Fix: the second sample is taken 400 ns after
+the edge, 15 settling constants, still ahead of the falling edge on which the bench changes its
+inputs. `ctrl_bench` then reads 0 failures over 13,228 checks, and with `early_leg1` applied 13.
