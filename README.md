@@ -42,33 +42,42 @@ script, and every bench that contains it simulates its extracted netlist.
 The [datasheet](doc/datasheet.md) gives every figure of the specification and of the project's own
 rows at each corner, with the netlist or model that it comes from, the pending rows with their
 reasons, the area and the plots. Its figures come from one run of `make test`, a clean-clone
-`.ci/run` of commit 98588e2 on 2026-12-21. The unit array is its extracted layout in every bench
+`.ci/run` of commit 461234e on 2026-12-22. The unit array is its extracted layout in every bench
 that holds it, and every other block is its schematic. Only `model_full_scale` and the
 controller's bench use the real-number model.
 
 In that run the channel's configuration ends SIGNOFF PASS. Every row that gates it is met, the
 model's and the controller's included, and every planted fault is caught. The drawn array's
 configuration ends SIGNOFF OPEN on its walk, whose bench still holds schematic blocks
-(`signoff/pending`). Two stretch rows are unmet: the largest INL reads 1.85 LSB at tt and 3.09 LSB
-at ff_hot with VDD at 1.62 V, against 1 LSB, because impact ionization in the slice cascodes bows
-the ramp. A second high-voltage device in each slice removes the bow, but doubles the time of the
-code sweep, so it is not built in (notes/output.md, item 10).
+(`signoff/pending`). Each output slice shares the cathode's voltage between a cascode and a stack
+device, so the stretch INL rows are met too: 0.56 LSB at tt at worst over ten samples, and
+0.11 LSB at ff_hot with VDD at 1.62 V (notes/output.md, items 10, 12 and 13).
 
 ## Sign-off time
 
-The whole sign-off of both configurations does not yet fit the 30 minutes on 8 cores and the
-3 core-hours of CPU that it aims at, and it stands in `signoff/pending` as `ci_time`. The run
-named under Results took 122 minutes from a clean clone (528 CPU minutes), over CI's limit of
-120 minutes, on a host that took about a fifth of the CPU time. The run of commit cf6589c took
-93 minutes with the same decks. The checks of `signoff/hostim.toml` took 108 minutes of it with six
-simulations at a time, and its runs add up to about 10.3 hours. Each deck that holds the extracted array takes
-3.8 GB in ngspice, so six fit in the machine's 24 GB. The 30 runs of `dac_ramp` take 60% of it:
-in the code sweep ngspice's Newton iteration from the last code almost never converges on this
-circuit, so every code is solved afresh (notes/integration.md, items 4, 6 to 9). The measures in
-place are device bypass in the transient decks and in the ramp, whose false points are swept
-again without it, ngspice's event-driven DC path for the sweeps, a ramp swept from full scale
-down, step limits of 20 ns in `fast_edge` and 500 ns in `idle`, a whole-channel record of 89 us,
-and calibration trials whose step may grow to 100 ns in the holds.
+The whole sign-off of both configurations does not yet fit the 30 minutes on 8 cores that it
+aims at, and its runs add up to just over 3 core-hours, so it stands in `signoff/pending` as
+`ci_time`. The run named under Results took 44 minutes from a clean clone with five simulations at
+a time, and 3.24 CPU-hours summed over every process (`/usr/bin/time` around `.ci/run`). The
+checks of `signoff/hostim.toml` took 36 minutes of it. Its runs add up to 2.97 hours and the drawn
+array's walk to 0.09 hours, the planted faults aside (94 s and 156 s for the two configurations'
+fault checks). Those sums are ngspice's own elapsed time (`rusage`) where the deck prints it, and
+otherwise the time from the run's folder to its last file. The same decks with six simulations at a time took
+39 minutes and 3.39 CPU-hours (commit fde6232), but six runs of 4.1 GB each left no memory free,
+so `make test` now gives each job 4.3 GB.
+
+The 30 runs of `dac_ramp` take about 76% of the run time. In this ngspice build each
+point of a DC sweep limits BSIM4 against the device state of two or three points back, so a code
+whose lines switched still disturbs the next ones, and some codes are solved afresh with gmin
+stepping (notes/integration.md, items 8 to 13). The stacked slice adds such codes: a tt sample
+now takes 36,952 Newton iterations on average, where the single cascode took 18,251 and 21,768
+for samples 1 and 2 with the same options.
+The measures in place are device bypass in the transient decks and in the ramp, whose false points
+are swept again without it, ngspice's event-driven DC path for the sweeps, `maxord=1` and
+`noopiter` in the code and trim sweeps, a ramp swept from full scale down, block testbenches of
+the output stage for `steering`, `group_match`, `split` and `discharge`, step limits of 20 ns in
+`fast_edge` and 500 ns in `idle`, a whole-channel record of 89 us, and calibration trials whose
+step may grow to 100 ns in the holds.
 
 ## Running it
 

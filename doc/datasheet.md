@@ -23,7 +23,7 @@ longest tests.
 | VDDH | supply | in | 4.5 to 5.5 V | Electrode compliance supply |
 | IREF | analog | in | 10 uA into the pin, which sits near 0.82 V at tt | Reference current |
 | ANODE | analog | inout | VDDH | Electrode anode, tied to VDDH outside the channel |
-| CATH1 to CATH4 | analog | out | 0.85 V to VDDH while sinking | Cathode sinks, each through a 2 uF safety capacitor |
+| CATH1 to CATH4 | analog | out | 0.85 V to VDDH while sinking (`cathode_matching` at 0.85 V, `split_accuracy` near VDDH) | Cathode sinks, each through a 2 uF safety capacitor |
 | CLK | digital | in | 0 to VDD | 1 MHz clock |
 | RST_N | digital | in | 0 to VDD | Reset, active low, asserted at once and released on the second rising CLK |
 | EN | digital | in | 0 to VDD | Channel enable, synchronised. A rising EN, or EN high when the reset releases, starts calibration |
@@ -150,7 +150,7 @@ VDDH through 10 kOhm. Rows with samples run fixed-seed mismatch samples at each 
 ## Performance
 
 Every figure in this section comes from one run of both sign-off configurations, a clean-clone
-`.ci/run` of commit 98588e2 on 2026-12-21. Every testbench that contains the unit array simulates
+`.ci/run` of commit 461234e on 2026-12-22. Every testbench that contains the unit array simulates
 its extracted layout (capacitance only) and the schematics of every other block, which the Source
 column gives as "extracted array". "Schematic" marks a testbench without the array, "model" a figure
 of the real-number model, "logic" the controller's RTL in simulation, and "routed layout" the
@@ -164,21 +164,21 @@ nothing.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| `monotonic` | Smallest step of the 255-code DC ramp, worst of 10 samples | at least 0.01 LSB | 0.949 LSB | 0.953 LSB | 0.941 LSB | extracted array |
-| `dnl` | Largest DNL of the ramp, worst of 10 samples | at most 0.5 LSB | 0.090 LSB | 0.061 LSB | 0.161 LSB | extracted array |
-| `inl` (stretch) | Largest INL of the ramp, endpoint fit, worst of 10 samples | at most 1 LSB | 1.85 LSB, unmet | | | extracted array |
-| `trimmed_full_scale` | Full scale into 1.7 kOhm after trim, error against 1.275 mA | within 2% | -0.06% | -0.67% | -0.01% | extracted array |
-| `untrimmed_full_scale` (stretch) | Full scale before trim, calibration path at TRIM 16, printed | none | -1.06% | -2.27% | -0.08% | extracted array |
+| `monotonic` | Smallest step of the 255-code DC ramp, worst of 10 samples | at least 0.01 LSB | 0.955 LSB | 0.950 LSB | 0.958 LSB | extracted array |
+| `dnl` | Largest DNL of the ramp, worst of 10 samples | at most 0.5 LSB | 0.048 LSB | 0.050 LSB | 0.055 LSB | extracted array |
+| `inl` (stretch) | Largest INL of the ramp, endpoint fit, worst of 10 samples | at most 1 LSB | 0.56 LSB | | | extracted array |
+| `trimmed_full_scale` | Full scale into 1.7 kOhm after trim, error against 1.275 mA | within 2% | -0.12% | -0.74% | -0.11% | extracted array |
+| `untrimmed_full_scale` (stretch) | Cathode 1 current at TRIM 16 into 1.7 kOhm, before trim, error against 1.275 mA, printed | none | -1.11% | -2.61% | -0.11% | extracted array |
 | `calibration_time` (stretch) | EN to READY | at most 30 us | 28.5 us | 28.5 us | 28.5 us | extracted array |
-| `function_typical` | Worst amplitude error over the code walk of the whole channel, share of full scale | at most 2% | 0.30% | | | extracted array |
-| `function` | The same at every corner | at most 2% | 0.30% | 0.67% | 0.74% | extracted array |
-| `fast_edge` | Full scale from idle to 97.5% of its final value, from the release of the DAC lines | at most 1 us | | 0.286 us | | extracted array |
-| `cathode_matching` | I0/2 and I0/2 at full scale, both cathodes at 0.85 V, difference as a share of I0, worst of 10 samples | at most 4% | 0.33% | 0.35% | 0.30% | extracted array |
-| `discharge_step1` | Peak current of the first discharge step after a 1 ms full-scale pulse | at most 127.5 uA | 97.9 uA | 88.9 uA | 107.2 uA | extracted array |
-| `discharge_step2` | Peak current of the second step | at most 127.5 uA | 106.1 uA | 101.5 uA | 109.8 uA | extracted array |
-| `discharge_step3` | Peak current of the third step | at most 127.5 uA | 106.0 uA | 108.5 uA | 102.0 uA | extracted array |
-| `discharge_residue` | Capacitor voltage 20 ms after the pulse | at most 100 mV | 25.5 mV | 28.4 mV | 23.0 mV | extracted array |
-| `idle_power` | Enabled at code zero, both supplies | at most 0.8 mW | 0.395 mW | | | extracted array |
+| `function_typical` | Worst amplitude error over the code walk of the whole channel, share of full scale | at most 2% | 0.12% | | | extracted array |
+| `function` | The same at every corner | at most 2% | 0.12% | 0.74% | 0.11% | extracted array |
+| `fast_edge` | Full scale from idle to 97.5% of its final value, from the release of the DAC lines | at most 1 us | | 0.292 us | | extracted array |
+| `cathode_matching` | I0/2 and I0/2 at full scale, both cathodes at 0.85 V, difference as a share of I0, worst of 10 samples | at most 4% | 0.29% | 0.30% | 0.26% | schematic |
+| `discharge_step1` | Peak current of the first discharge step after a 1 ms full-scale pulse | at most 127.5 uA | 98.6 uA | 91.0 uA | 107.0 uA | schematic |
+| `discharge_step2` | Peak current of the second step | at most 127.5 uA | 106.9 uA | 103.8 uA | 109.6 uA | schematic |
+| `discharge_step3` | Peak current of the third step | at most 127.5 uA | 106.8 uA | 111.0 uA | 101.8 uA | schematic |
+| `discharge_residue` | Capacitor voltage 20 ms after the pulse | at most 100 mV | 25.7 mV | 29.0 mV | 23.0 mV | schematic |
+| `idle_power` | Enabled at code zero, both supplies | at most 0.8 mW | 0.406 mW | | | extracted array |
 | `model_full_scale` | Full scale of the real-number model against the transistors at the same trim code | within 1% | +0.089% | +0.092% | +0.082% | model against extracted array |
 | `controller_bench` | Failed checks of the controller's bench around the model | 0 | 0 | | | logic around the model |
 | `controller_reset` | Output bits unknown after reset in Icarus | 0 | 0 | | | logic |
@@ -187,43 +187,42 @@ nothing.
 | `controller_setup_fast`, `controller_hold_fast` | Worst setup and hold slack at the fast library corner, 5% derate | at least 0 ns | 19.80 ns, 0.112 ns | | | routed layout |
 
 The controller's rows sit in the tt column because signoff runs them once, and the flow sets its
-own library corners (see Controller). The row `untrimmed_full_scale` reads the ratio of the drops
-on R_d and R_ref at the first trial of the search, because testbenches share no results and no
-pulse reaches a cathode before calibration. The cathode 1 current at TRIM 16 is the row
-`untrimmed_cathode` below.
+own library corners (see Controller). The row `untrimmed_full_scale` comes from `cal_gain`, which
+runs the array, the bias generator and the output stage at TRIM 16 with cathode 1 into 1.7 kOhm
+to VDDH. `cathode_matching` and the discharge rows run on the output stage and the bias
+generator, fed as the array at full scale (159.375 uA in parallel with its measured output
+resistance and capacitance), so their Source is the schematic.
 
 ![DNL and INL of the DC ramp, ten mismatch samples at each corner](dac_linearity.png)
 
-The INL rows exceed 1 LSB because of impact ionization in the g5v0d10v5 slice cascodes. At low
-codes the cathode sits near VDDH, the cascode drains see about 4.5 V, and the substrate current
-raises the mirror gain from 8.01 at full scale to 8.41 at code 1, which bows the ramp near code
-64. The DNL stays well within its limit. A second g5v0d10v5 device in each slice, its gate at 2/3
-VDDH, keeps either device under about 3.1 V and brought the INL of a single ramp to 0.13 LSB at tt
-and 0.12 LSB at ff_hot with VDD at 1.62 V. It is not built in, because the node between the two
-devices of an off slice is set by leakage alone and doubled the Newton iterations of the code
-sweep, which the sign-off time cannot carry (notes/output.md).
+Each output slice shares the drop from the cathode between two g5v0d10v5 devices, a cascode and a
+stack device whose gate sits near 2/3 VDDH, so no conducting device sees more than about 3.15 V.
+Before the stack, the single cascode saw about 4.5 V at low codes, and the substrate current of
+impact ionization raised the mirror gain from 8.01 at full scale to 8.41 at code 1, which bowed
+the ramp (INL 1.85 LSB at tt). The INL is now 0.56 LSB at worst at tt and 0.11 LSB at ff_hot with
+VDD at 1.62 V.
 
 ### Rows of the project
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| `inl_fast_low_supply` (stretch) | Largest INL of the ramp at VDD 1.62 V, one run | at most 1 LSB | | | 3.09 LSB, unmet | extracted array |
-| `edge_in_band` | Full scale from idle until the current last leaves 2.5% of its final value | at most 1 us | | 0.286 us | | extracted array |
-| `edge_overshoot` | Overshoot of the full-scale step, which stands for the output loop's phase margin | at most 10% | 1.97% | 1.89% | 1.65% | extracted array |
-| `loop_peaking` | Peak of the mirror input's small-signal response at full scale over its low-frequency value, the output loop's damping | at most 2.3 dB | 0.073 dB | 0.041 dB | 0.102 dB | extracted array |
-| `loop_bandwidth` (stretch) | Small-signal -3 dB frequency of the cathode current at full scale, printed | none | 29.8 MHz | 30.7 MHz | 28.7 MHz | extracted array |
-| `edge_bias_vbp`, `edge_bias_vbpc`, `edge_bias_common` (stretch) | VBP, VBPC and a unit cell's switch node from 1 us after the release, distance from final, printed | none | 2.2, 23.0, 0.69 mV | 2.2, 18.3, 0.74 mV | 2.2, 28.3, 0.71 mV | extracted array |
-| `cal_path_mismatch` | CAL current at the comparator trip against 127.5 x 1.005 IREF, mean and 3 sigma of 30 samples | within 0.9% | -0.63% to +0.48% | | | schematic |
-| `cal_vs_cathode` | Group 1 current into V(CAL) against cathode 1 at VDDH - 2.17 V | within 0.3% | 0.065% | 0.062% | 0.099% | extracted array |
-| `untrimmed_cathode` (stretch) | Cathode 1 current at TRIM 16 into 1.7 kOhm, error against 1.275 mA, printed | none | -1.04% | -2.56% | -0.01% | extracted array |
+| `inl_fast_low_supply` (stretch) | Largest INL of the ramp at VDD 1.62 V, one run | at most 1 LSB | | | 0.11 LSB | extracted array |
+| `edge_in_band` | Full scale from idle until the current last leaves 2.5% of its final value | at most 1 us | | 0.292 us | | extracted array |
+| `edge_overshoot` | Overshoot of the full-scale step, which stands for the output loop's phase margin | at most 10% | 1.95% | 1.86% | 1.65% | extracted array |
+| `loop_peaking` | Peak of the mirror input's small-signal response at full scale over its low-frequency value, the output loop's damping | at most 2.3 dB | 0 dB | 0 dB | 0.037 dB | extracted array |
+| `loop_bandwidth` (stretch) | Small-signal -3 dB frequency of the cathode current at full scale, printed | none | 14.1 MHz | 14.9 MHz | 13.2 MHz | extracted array |
+| `edge_bias_vbp`, `edge_bias_vbpc`, `edge_bias_common` (stretch) | VBP, VBPC and a unit cell's switch node from 1 us after the release, distance from final, printed | none | 2.2, 23.0, 0.75 mV | 2.1, 18.4, 0.74 mV | 2.2, 28.3, 0.70 mV | extracted array |
+| `cal_path_mismatch` | CAL current at the comparator trip against 127.5 x 1.005 IREF, mean and 3 sigma of 30 samples | within 0.9% | -0.70% to +0.57% | | | schematic |
+| `cal_vs_cathode` | Group 1 current into V(CAL) against cathode 1 at VDDH - 2.17 V | within 0.3% | 0.006% | 0.016% | 0.002% | extracted array |
 | `legs_wake_off` | Peak leg current from 0.65 V over VDDH ramps of 100 us and 10 ms with VDD at 0 | at most 1 uA | 0.076 uA | 0.042 uA | 0.37 uA | schematic |
 | `legs_after_wake` | Leg 2 of four cathodes once VDD is up, from 0.65 V | at least 150 uA | 237 uA | 227 uA | 246 uA | schematic |
 | `reset_leg1` | Leg 1 alone from 0.65 V on 2 uF, as after a reset, peak current | at most 127.5 uA | 100.9 uA | 93.1 uA | 109.4 uA | schematic |
 | `trim_step_max` | Largest trim step, share of the unit current at TRIM 16, mean plus 3 sigma of 30 samples | at most 1.2% | 1.15% | | | schematic |
 | `trim_step_min` | Smallest trim step, mean minus 3 sigma of 30 samples | at least 0.5% | 0.77% | | | schematic |
 | `trim_step_fast_cold` | Smallest trim step at ff, 0 C and 1.62 V | at least 0.5% | | | 0.97% | schematic |
-| `cal_trial_settling` | V(CAL) - V(REF) at the sampling edge of the first two trials against its settled value, share of a trim step | at most 10% | 0.92% | 0.86% | 1.16% | extracted array |
-| `group_match` | Full scale of cathodes 2 to 4 against cathode 1, mean plus 3 sigma of 30 samples | at most 0.9% | 0.83% | | | extracted array |
+| `cal_trial_settling` | V(CAL) - V(REF) at the sampling edge of the first two trials against its settled value, share of a trim step | at most 10% | 0.89% | 0.66% | 1.11% | extracted array |
+| `group_match` | Full scale of cathodes 2 to 4 against cathode 1, mean plus 3 sigma of 30 samples | at most 0.9% | 0.72% | | | schematic |
+| `split_accuracy` | Every valid SPLIT at full scale, each cathode into 1.7 kOhm to VDDH: largest error of an active cathode against its share of its own one-cathode full scale | at most 1% | 0.25% | 0.26% | 0.24% | schematic |
 | `model_trim_step` | Mean trim step from TRIM 0 to 31 as the model takes it, share of the unit current at TRIM 16 | 0.5 to 1.2% | 0.99% | 0.97% | 1.01% | schematic |
 
 `inl_fast_low_supply` and `trim_step_fast_cold` run the process, resistors and capacitors of
@@ -234,9 +233,17 @@ ramp bowed and the trim sweep once failed. The trial residue of `cal_trial_settl
 The output reference loop cannot be broken without a probe inside `output_ref`, so `output_loop`
 puts a small signal on IREF with the whole channel at full scale and divides the mirror input's
 response by V(VBP), which takes out the bias generator's decoupling. A two-pole loop with 45
-degrees of phase margin peaks by 2.3 dB. The response peaks by at most 0.10 dB at any corner,
+degrees of phase margin peaks by 2.3 dB. The response peaks by at most 0.04 dB at any corner,
 which for a two-pole loop means a phase margin of about 60 degrees or more, in line with the
 step overshoot of under 2%.
+
+`split_accuracy` runs all 51 SPLIT words that the controller accepts at full scale, each cathode
+into its own 1.7 kOhm to VDDH, as at the start of a pulse. A cathode with a small share then sits
+within about 0.55 V of VDDH, the case that bowed the ramp before the stack. Every active cathode
+lies within 0.26% of its share of its own one-cathode full scale at every corner, against 4.96%
+at ff_hot with the single cascode. While its slices are off, an inactive cathode held below
+about VSTACK - 1 V (VSTACK is near 2/3 VDDH) takes the 12 hold currents of its slices, about 0.18 uA
+in all at 2 V.
 
 ### Real-number model
 
@@ -263,11 +270,11 @@ the trim budget holds and the search keeps its range.
 |---|---|---|---|
 | Unit current | 0.6205 uA | 0.6112 uA | 0.6263 uA |
 | Trim step | 0.992% | 0.967% | 1.006% |
-| Mirror gain | 7.981 | 7.978 | 7.988 |
-| Output stage edge to 97.5% | 57.7 ns | 59.7 ns | 56.0 ns |
-| Settling time constant | 15.7 ns | 16.2 ns | 15.2 ns |
-| Transistors' full scale | 1.2617 mA | 1.2424 mA | 1.2749 mA |
-| Model's full scale | 1.2628 mA | 1.2435 mA | 1.2759 mA |
+| Mirror gain | 7.976 | 7.974 | 7.981 |
+| Output stage edge to 97.5% | 99.3 ns | 100.0 ns | 101.0 ns |
+| Settling time constant | 26.9 ns | 27.1 ns | 27.4 ns |
+| Transistors' full scale | 1.2609 mA | 1.2417 mA | 1.2736 mA |
+| Model's full scale | 1.2621 mA | 1.2428 mA | 1.2747 mA |
 
 The model reads 0.08 to 0.09% high at every corner. The whole difference lies in the unit current,
 because the extracted unit cells of the channel carry other junction areas than the schematic row
@@ -275,7 +282,7 @@ of the block testbench and source 0.08% less.
 
 The model has one time constant and an ideal sink, and its discharge legs keep their nominal
 resistances at every corner. It therefore shows neither the channel's edge, which is set by the
-recovery of VBPC, nor the bow of the ramp at low codes, nor the resistor corners of the discharge.
+recovery of VBPC, nor the resistor corners of the discharge.
 Those figures come from transistors only, and no row of this datasheet other than those of the
 model and of `controller_bench` comes from the model.
 
@@ -331,8 +338,8 @@ the run are these:
 | Testbench | Figure | Result | Source |
 |---|---|---|---|
 | `ctrl_bench` | Checks run, known misses | 13,228, 2 | logic around the model |
-| `ctrl_bench` | Untrimmed full scale of the model, TRIM after the search | -0.95%, TRIM 17 | logic around the model |
-| `ctrl_bench` | Trimmed full scale at code 255, smallest step of the code walk | +0.028%, 1.000000 LSB | logic around the model |
+| `ctrl_bench` | Untrimmed full scale of the model, TRIM after the search | -1.02%, TRIM 17 | logic around the model |
+| `ctrl_bench` | Trimmed full scale at code 255, smallest step of the code walk | -0.034%, 1.000000 LSB | logic around the model |
 | `ctrl_bench` | Discharge steps, electrode at 20 ms | 96.6, 106.1 and 106.0 uA, 28.3 mV | logic around the model |
 | `ctrl_bench` | Searches at -20, -2.5, 0, +2.5 and +20% | TRIM 31 with ERR, 19, 16, 14, 0 with ERR | logic around the model |
 | `ctrl_reset` | Output bits sampled, samples | 91, 16,235 | logic |
@@ -365,7 +372,7 @@ must fail on it. Every fault was caught in the run.
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
-| `slow_cascode_gate` | The switch that passes VCN to each output cascode gate drawn at L = 20 um instead of 0.35 um | `fast_edge` | 1.53 us at ss_cold |
+| `slow_cascode_gate` | The switch that passes VCN to each output cascode gate drawn at L = 20 um instead of 0.35 um | `fast_edge` | 1.47 us at ss_cold |
 | `short_trim_bit4` | Trim bit 4 drawn at half its length, so it carries 31% of IREF instead of 16% | `model_trim_step` | 1.254 to 1.307%, above 1.2% at every corner |
 | `unreset_trim` | The trim register left out of the reset | `controller_reset` | 5 bits unknown |
 | `early_leg1` | The legs switched from the pulse state of the edge that ends the pulse, so leg 1 closes while the current still flows | `controller_bench` | 13 failed checks |
@@ -375,7 +382,7 @@ must fail on it. Every fault was caught in the run.
 
 | Condition | Figure | Source |
 |---|---|---|
-| Enabled at code zero, tt, power from both supplies | 0.395 mW | `idle` |
+| Enabled at code zero, tt, power from both supplies | 0.406 mW | `idle` |
 | Enabled at code zero, current from VDD and from VDDH separately | not measured | |
 | Full scale, current from VDD and from VDDH | not measured | |
 
@@ -389,13 +396,13 @@ flows from VDDH through the electrode, in addition to the supply currents that a
 |---|---|---|---|
 | `dac_array` | 3,829 um2 | 38,565 um2 | drawn |
 | `bias_gen` | 3,564 um2 | 10,693 um2 | estimated |
-| `output_stage` | 6,461 um2 | 19,383 um2 | estimated |
+| `output_stage` | 12,090 um2 | 36,270 um2 | estimated |
 | `cal_load` | 8,729 um2 | 26,186 um2 | estimated |
 | `comparator` | 739 um2 | 2,218 um2 | estimated |
 | `discharge` | 928 um2 | 2,784 um2 | estimated |
-| Analog channel | | 99,830 um2 | |
+| Analog channel | | 116,716 um2 | |
 | `hostim_ctrl` | | 17,403 um2 | routed die |
-| Channel | | 117,233 um2 | |
+| Channel | | 134,119 um2 | |
 
 Each analog block that is not drawn yet is estimated as three times the sum of W x L over its
 transistors and res_high_po resistors, taken from the netlist that the channel testbench simulated
@@ -403,7 +410,7 @@ at tt. The drawn array comes to ten times its own device area, because it is mos
 devices and has a dummy ring, while the other blocks hold mostly long matched devices and wide
 resistors. The controller's area is the die of its routed layout, 131.92 um square. Its 1009
 instances (126 flops, tap cells included, fill aside) cover 8,596 um2, 52% of the core, by the
-flow's final report. The channel is therefore about 0.12 mm2, and the estimated blocks are the less
+flow's final report. The channel is therefore about 0.13 mm2, and the estimated blocks are the less
 certain part of it.
 
 ## Open items
@@ -416,9 +423,7 @@ SIGNOFF PASS, and the array's ends SIGNOFF OPEN on `array_walk` alone. The items
 |---|---|
 | `array_walk` | The walk's testbench feeds the array from `bias_gen` and loads it with `output_ref`, `cal_load` and the comparator, which are not drawn yet, so the row is judged on their schematics. The extracted array meets it at every corner. |
 | `reset_window_after_pulse` | The controller cannot tell a reset within 20 ms of a pulse's end from power-up, so the host must wait 20 ms (see Operation). `ctrl_bench` counts the case's two failed checks as known misses. |
-| `untrimmed_row_figure` | The locked row `untrimmed_full_scale` reads the drops at the first trial, and the cathode current at TRIM 16 is the row `untrimmed_cathode`. |
-| `slice_cascode_ionization` | Impact ionization in the slice cascodes bows the ramp, so the stretch rows `inl` and `inl_fast_low_supply` are unmet (see the specification's rows). A second high-voltage device in each slice fixes the bow but doubles the code sweep's time, so it is not built in. |
-| `ci_time` | The whole `.ci/run` took 122 minutes in the run above, with six simulations at a time, against an aim of 30 minutes on 8 cores. |
+| `ci_time` | The whole `.ci/run` took 44 minutes in the run above, with five simulations at a time, against an aim of 30 minutes on 8 cores, and the runs of both configurations add up to about 3.06 hours against 3 core-hours. |
 
 The plots in this datasheet are written by `doc/plots.py` from the run's own outputs
 (`make plots`), and `make area` prints the area table. Both take the sign-off build folder as

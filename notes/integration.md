@@ -6,7 +6,9 @@
    the kit's device subcircuits carry their binned model cards. The channel has about 3,700
    devices, so one run takes 3.1 GB, and ten mismatch samples at once were killed by the kernel.
    Fix: `make test` gives signoff as many jobs as free memory allows at 3.5 GB each, six on an
-   8-core machine with 24 GB.
+   8-core machine with 24 GB. With the stacked slices a whole-channel run peaks at 4.1 million kB
+   resident, and six of them left no memory free in the clean-clone run of commit fde6232, so
+   each job now gets 4.3 million kB, five on the same machine.
 2. **Electrode capacitor charged to VDDH in the first operating point.** In the whole-channel
    bench the controller's outputs are all low at time zero, so every leg was open and the
    cathode floated to ground in the DC solution. The 2 uF capacitor then started with about
