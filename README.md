@@ -139,37 +139,39 @@ one at power-up.
 
 ## Bench times
 
-Time of one run of each deck, one thread, from the run named under Results, with six runs at a
-time on the machine (mean over the mismatch samples where a row has them). For `channel`,
-`dac_ramp`, `fast_edge` and `idle` it is ngspice's own elapsed time (`rusage`); for the rest it is
-the time from the run's folder to its last file, which includes loading the netlist (about 45 s
-for a deck with the whole channel).
+Time of one run of each deck, one thread, in the run named under Results with five runs at a
+time on the machine (mean over the mismatch samples where a row has them, and the longest run).
+The time is ngspice's own elapsed time (`rusage`) where the deck prints it, and otherwise the time
+from the run's command file to its last file, which includes loading the netlist and any wait for
+a free job. The iterations are ngspice's Newton iterations of the tt runs. "Alone" is the same
+deck at tt with nothing else running on the machine (mismatch samples 1 and 2 where the row has
+samples), given only for the decks that print `rusage`.
 
-| Deck | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| `dac_ramp` (10 samples) | 877 s (up to 1331 s) | 300 s | 1074 s (405 s at 1.62 V) |
-| `channel` | 1280 s | 1258 s | 1172 s |
-| `group_match` (30 samples) | 108 s | | |
-| `discharge` | 320 s | 325 s | 320 s |
-| `cal_settle` | 183 s | 166 s | 194 s |
-| `fast_edge` | 93 s | 129 s | 91 s |
-| `model` | 109 s | 108 s | 73 s |
-| `cal_gain` | 63 s | 69 s | 44 s |
-| `output_loop` | 59 s | 67 s | 46 s |
-| `steering` (10 samples) | 69 s | 80 s | 59 s |
-| `trim_step` (30 samples) | 39 s | | |
-| `cal_path` (30 samples) | 21 s | | |
-| `idle` | 53 s | | |
-| `shifter_wake` | 8 s | 7 s | 6 s |
-| `ctrl_flow` (no corner) | 526 s | | |
-| `ctrl_bench` (no corner) | 222 s | | |
-| `ctrl_reset` (no corner) | 8 s | | |
+| Deck | Newton iterations at tt | Alone at tt | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| `dac_ramp` (10 samples) | 36,952 | 326 s | 389 s (up to 602 s) | 73 s (up to 79 s) | 336 s (up to 525 s), 131 s at 1.62 V |
+| `channel` | 21,180 | 416 s | 443 s | 436 s | 426 s |
+| `cal_settle` |  |  | 74 s | 71 s | 85 s |
+| `fast_edge` | 1,209 | 43 s | 39 s | 44 s | 37 s |
+| `model` |  |  | 29 s | 34 s | 24 s |
+| `cal_gain` |  |  | 32 s | 36 s | 24 s |
+| `output_loop` |  |  | 22 s | 26 s | 17 s |
+| `idle` | 151 | 17 s | 18 s |  |  |
+| `discharge` | 4,134 | 9 s | 8 s | 9 s | 8 s |
+| `steering` (10 samples) | 44 | 2 s | 2 s | 2 s | 2 s |
+| `group_match` (30 samples) | 309 | 2 s | 2 s |  |  |
+| `split` | 10,787 | 18 s | 17 s | 15 s | 17 s |
+| `trim_step` (30 samples) |  |  | 2 s (up to 3 s) |  |  |
+| `cal_path` (30 samples) |  |  | 6 s (up to 7 s) |  |  |
+| `shifter_wake` |  |  | 3 s | 3 s | 3 s |
+| `ctrl_flow` (no corner) |  |  | 163 s |  |  |
+| `ctrl_bench` (no corner) |  |  | 56 s |  |  |
+| `ctrl_reset` (no corner) |  |  | 2 s |  |  |
 
-The runs of `signoff/hostim.toml` add up to about 10.3 hours, the planted faults aside (253 s for
-the four faults' check). `dac_ramp` takes 56% of it. The same decks took about 7.7 hours in the
-run of commit cf6589c, with the same iteration counts: in this run the host took about a fifth of
-the machine's CPU time (steal time in /proc/stat, read over ten seconds during the run), and
-each simulation ran at about 73% of a core.
+The runs of `signoff/hostim.toml` add up to 2.97 hours, the planted faults aside (94 s for the
+four faults' check), and `dac_ramp` takes 76% of it. The array's own configuration adds 0.09 hours
+for its three walks. A ramp sample that runs beside four others takes about 5 to 20% longer than
+alone (tt samples 1 and 2: 388 and 349 s against 316 and 336 s, with the same iterations).
 
 ## Repository
 

@@ -174,7 +174,11 @@
    `maxord=1 noopiter`, `trim_step` takes 1,604 iterations at tt against 11,683, with the same
    steps at tt and at ff, 0 C and 1.62 V, and steps within 0.004 points at ss_cold. Six runs at a
    time on this machine slowed each ramp's analysis by about 20% against one to three, and its
-   loading from 15 s to 35 s.
+   loading from 15 s to 35 s (31 codes of the committed deck, copies started together). The ten
+   tt samples were not timed at three and at six jobs: with the stacked slices six whole-channel
+   runs no longer fit in memory (item 1), so the job count is set by memory at five. In the
+   clean-clone run of commit 461234e, five jobs took 389 s a tt ramp on average against 326 s for
+   samples 1 and 2 alone.
 
 ## Crossings
 
