@@ -23,7 +23,7 @@
 
 10. **Cathode current bows at low codes.** With cathode 1 loaded through 1.7 kOhm to VDDH, as at the start of a pulse, the cathode stays near VDDH at low codes, and each slice cascode (nfet_g5v0d10v5 60/1) then has about 4.5 V from drain to source while it runs in weak inversion. The model's impact-ionization current, which flows from the drain into the substrate, adds to the cathode current. At tt with 5 uA into the mirror it is 5.6% of a slice's drain current at 4.55 V, 0.6% at 4 V and 0.04% at 3 V. At full scale the cathode sits at 2.8 V, so the gain falls from 8.41 at code 1 to 8.01 at code 255, and the one-circuit ramp shows an INL of 1.28 LSB at tt (peak near code 64, DNL 0.06 LSB). At ff_hot with VDD at 1.62 V (VDDH 5.5 V) the ramp gives steps of 5.66 uA at code 1, 5.34 uA at code 16 and 4.96 uA at full scale, code 128 lies 0.73% of full scale above the line, and the INL is 2.95 LSB (DNL 0.14 LSB). This is the bow that the whole channel's code walk showed at that crossing (5.37 uA near code 16, code 128 0.91% high), and the `inl_fast_low_supply` row keeps the case. Cascodes of 120/2 (same current density) only lower the share at 5 V from 5.0% to 4.4%. The drop is now shared by a second g5v0d10v5 device in each slice (item 12).
    A first stacked slice, with a 30/1 stack device and its gate at 2/3 VDDH from three res_high_po strips of 0.35 x 714 um and a 20/20 gate capacitor, brought the one-run INL to 0.13 LSB at tt and 0.12 LSB at ff_hot with VDD at 1.62 V. It left the node between the two devices of an off slice to leakage, and two tt mismatch samples of the ramp then needed 48,271 and 55,798 Newton iterations against 20,018 and 26,795 for the single cascode. It was not merged in that form.
-11. **Overshoot at the pulse edge.** Whole-channel runs before the unit cells' switch low level was tied to VSS showed 4.3 to 5.8% of overshoot at the pulse start and ringing for over a microsecond. In `fast_edge` at ss_cold the array's bias nodes now stay within 0.03 mV of their final values from 1 us after the release, and the step overshoots by 1.3% and stays within 2.5% from 58 ns on. The output stage alone, fed by an ideal current step, overshoots by 1.1%: V(VCN) dips by 180 mV when the 12 cascode gates take their charge, and the slice drains X sit 1.5 mV above the reference's XR until VCN recovers. The `edge_in_band` and `edge_overshoot` rows keep this.
+11. **Overshoot at the pulse edge.** Whole-channel runs before the unit cells' switch low level was tied to VSS showed 4.3 to 5.8% of overshoot at the pulse start and ringing for over a microsecond. In `fast_edge` at ss_cold, from 1 us after the release, VBP stays within 2.1 mV of its final value, VBPC within 18.4 mV and a unit cell's switch node within 0.74 mV (the printed `edge_bias` rows, clean-clone run of commit 461234e), and the step overshoots by 1.9% and stays within 2.5% from 0.29 us on. The output stage alone, fed by an ideal current step, overshoots by 1.1%: V(VCN) dips by 180 mV when the 12 cascode gates take their charge, and the slice drains X sit 1.5 mV above the reference's XR until VCN recovers. The `edge_in_band` and `edge_overshoot` rows keep this.
 
 12. **Slice cascodes in weak inversion near VDDH.** The cause is the impact ionization of item 10. Each slice now shares the drop between two g5v0d10v5 devices: the 60/1 cascode, and a 30/1 stack device between the cascode's drain (MID) and the cathode, whose gate sits on VSTACK near 2/3 VDDH. The calibration cascodes have the same stack device, so V_x and the cascode's drain voltage at calibration stay close to a slice's, and cal_vs_cathode falls to 0.003% at ff_hot. At full scale the cathode can fall to 0.66 V (tt) or 0.62 V (ss_cold) before the current drops by 0.1%, because the stack device then goes into triode and the cascode holds the current, so the stack costs no compliance.
    In an off slice the cascode's gate is grounded, so MID would be set only by the off cascode's leakage against the stack device's. Each slice therefore has a hold source, a pfet_g5v0d10v5 0.42/20 from VSTACK into MID, whose gate is on VHOLD, the drain of the 100/10 diode in `stack_bias`. In an off slice the hold source is in triode and holds MID within 3 mV of VSTACK, so the stack device has no gate drive and an inactive cathode near VDDH draws 60 pA (tt) to 114 pA (ff_hot) in all. In an on slice the hold source stays saturated and its current reaches the cascode in place of cathode current: 14 to 16 nA per slice at code 1 and 18 to 19 nA at full scale over the three corners, 0.04 LSB for the 12 slices, of which under 0.01 LSB depends on the code. A resistor from VSTACK to MID would give a loss that follows the stack device's V_GS and therefore the code, and a pull-down to ground would let the stack device conduct from an inactive cathode.
