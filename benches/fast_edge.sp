@@ -17,6 +17,8 @@ vlegs legs_src 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
 rlegs legs_src legs 1k
 
 * Release RT, CT and GRP_EN together at 1.2 us, 1 ns edges through 1 kOhm
+* The controller loads the lines between pulses, at least three clocks before the
+* groups when CODE changes with STIM, so a release of both at once is the harder case.
 vrelease rel_src 0 pwl(0 0 1.2u 0 1.201u {vdd})
 rrelease rel_src rel 1k
 xchan vdd 0 vddh iref vddh cath1 cath2 cath3 cath4

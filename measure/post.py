@@ -80,6 +80,32 @@ def fast_edge(folder):
     return result
 
 
+def low_code_edge(folder):
+    names = ["time", "isink", "release", "vdd", "vmirror"]
+    result = {}
+    for code in LOW_CODES:
+        table = read_table(os.path.join(folder, f"edge_{code}.txt"), names)
+        times = table["time"]
+        release = figures.first_rise(times, table["release"], table["vdd"][0] / 2)
+
+        # Refuse a run whose operating point was not the settled idle state
+        drift = abs(table["vmirror"][-1] - table["vmirror"][0])
+        if drift > MIRROR_DRIFT:
+            raise figures.MeasureError(f"code {code}: the mirror input ends {drift * 1e3:.1f} mV from where it started")
+
+        # Take the final value over the last tenth of the run
+        span = times[-1] - release
+        final = figures.average(times, table["isink"], times[-1] - span / 10, times[-1])
+        result[f"code{code}_settle_us"] = figures.band_settle_time(times, table["isink"], release, final) * 1e6
+        result[f"code{code}_final_ua"] = final * 1e6
+    result["band_settle_max_us"] = max(result[f"code{code}_settle_us"] for code in LOW_CODES)
+    return result
+
+
+LOW_CODES = (1, 4, 16)
+MIRROR_DRIFT = 2e-3
+
+
 def discharge(folder):
     names = ["time", "ielectrode", "vcap", "release", "dis0", "dis1", "dis2", "vdd"]
     table = read_table(os.path.join(folder, "discharge.txt"), names)
@@ -337,6 +363,7 @@ BENCHES = {
     "dac_ramp": dac_ramp,
     "steering": steering,
     "fast_edge": fast_edge,
+    "low_code_edge": low_code_edge,
     "discharge": discharge,
     "idle": idle,
     "channel": channel,

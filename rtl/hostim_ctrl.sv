@@ -200,6 +200,13 @@ module hostim_ctrl (
     end
   end
 
+  // Load the code into the mirror between pulses
+  // The groups stay off, so the code's units feed only the mirror reference,
+  // and a pulse starts on a settled mirror gate line however low the code.
+  logic load_lines;
+
+  assign load_lines = en_sync && ready;
+
   // Sequence calibration and pulses
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -224,6 +231,8 @@ module hostim_ctrl (
         // A range error holds ERR until the next calibration starts, and an
         // accepted request clears only a refusal.
         Idle: begin
+          rt <= load_lines ? row_lines : '0;
+          ct <= load_lines ? column_lines : '0;
           if (!en_sync) begin
             ready <= 1'b0;
           end else if (en_rise && grp_en == '0) begin
@@ -307,8 +316,8 @@ module hostim_ctrl (
         PulseOn: begin
           if (pulse_stop) begin
             state  <= Idle;
-            rt     <= '0;
-            ct     <= '0;
+            rt     <= load_lines ? row_lines : '0;
+            ct     <= load_lines ? column_lines : '0;
             grp_en <= '0;
             ready  <= ready && en_sync;
           end else begin

@@ -738,3 +738,33 @@ def test_split_fails_on_missing_or_garbled_input(tmp_path):
     (tmp_path / "split.txt").write_text("slices1 slices2 slices3 slices4 isink1 isink2 isink3 isink4\n12 0 0 0 1e-3 nan? 0 0\n")
     with pytest.raises(TableError):
         post.split(str(tmp_path))
+
+
+def low_code_tables(folder, taus, mirror_end=0.5):
+    for code, tau in zip(post.LOW_CODES, taus):
+        times, values = exponential(tau, 1e-6, 4e-6, code * 5e-6)
+        release = [0.0 if time < 1e-6 else 1.8 for time in times]
+        mirror = [0.5] * (len(times) - 1) + [mirror_end]
+        write_table(folder / f"edge_{code}.txt", {"time": times, "isink": values, "release": release,
+                                                  "vdd": [1.8] * len(times), "vmirror": mirror})
+
+
+def test_low_code_edge_known_answer_either_order(tmp_path):
+    low_code_tables(tmp_path, (200e-9, 100e-9, 50e-9))
+    result = post.low_code_edge(str(tmp_path))
+    assert result["code1_settle_us"] == pytest.approx(0.2 * math.log(40), rel=0.02)
+    assert result["code16_settle_us"] == pytest.approx(0.05 * math.log(40), rel=0.02)
+    assert result["code4_final_ua"] == pytest.approx(20.0, rel=1e-3)
+    assert result["band_settle_max_us"] == pytest.approx(0.2 * math.log(40), rel=0.02)
+    low_code_tables(tmp_path, (50e-9, 100e-9, 400e-9))
+    assert post.low_code_edge(str(tmp_path))["band_settle_max_us"] == pytest.approx(0.4 * math.log(40), rel=0.02)
+
+
+def test_low_code_edge_rejects_an_unsettled_start_or_missing_code(tmp_path):
+    low_code_tables(tmp_path, (200e-9, 100e-9, 50e-9), mirror_end=0.51)
+    with pytest.raises(figures.MeasureError):
+        post.low_code_edge(str(tmp_path))
+    low_code_tables(tmp_path, (200e-9, 100e-9, 50e-9))
+    os.remove(tmp_path / "edge_4.txt")
+    with pytest.raises(TableError):
+        post.low_code_edge(str(tmp_path))

@@ -104,7 +104,6 @@ module hostim_ctrl_tb;
   int          cycle = 0;
   int          dis_fall_cycle = -1;
   int          load_cycle = -1;
-  int          release_cycle = -1;
   int          clear_cycle = -1;
   int          rt_clear_cycle = -1;
   int          cal_cycle = -1;
@@ -117,6 +116,7 @@ module hostim_ctrl_tb;
   logic [2:0]  last_dis = 3'b001;
   logic [47:0] last_groups = '0;
   logic        last_lines = 1'b0;
+  logic        lines_at_load = 1'b0;
   logic        last_cal = 1'b0;
   logic        last_ready = 1'b0;
   logic        last_err = 1'b0;
@@ -139,10 +139,10 @@ module hostim_ctrl_tb;
     if (last_groups == '0 && grp_en != '0) begin
       load_cycle    = cycle;
       loaded_groups = grp_en;
+      lines_at_load = (rt == rows_of(code) && ct == columns_of(code));
       load_count++;
     end
     if (last_groups != '0 && grp_en == '0) clear_cycle = cycle;
-    if (!last_lines && (rt != '0 || ct != '0) && !cal) release_cycle = cycle;
     if (last_lines && rt == '0 && ct == '0) rt_clear_cycle = cycle;
     if (!last_cal && cal) cal_cycle = cycle;
     if (!last_ready && ready) ready_cycle = cycle;
@@ -150,7 +150,6 @@ module hostim_ctrl_tb;
 
     // Count hazards
     if (grp_en != '0 && dis != 3'b000) hazard("group enabled with a discharge leg closed");
-    if ((rt != '0 || ct != '0) && !cal && dis != 3'b000) hazard("units on with a discharge leg closed");
     if (cal && grp_en != '0) hazard("group enabled during calibration");
     if (grp_en != '0 && !groups_valid(grp_en)) hazard("invalid group pattern");
     if (grp_en != '0 && (rt != rows_of(code) && rt != '0)) hazard("rows do not follow the code");
@@ -259,14 +258,17 @@ module hostim_ctrl_tb;
   task automatic check_pulse_start(input logic [11:0] value);
     check(dis_fall_cycle == stim_edge, "dis falls on the accepting edge");
     check(load_cycle == stim_edge + 1, "groups load one clock later");
-    check(release_cycle == stim_edge + 1, "lines release with the groups");
+    check(lines_at_load, "lines hold the code when the groups load");
     check(loaded_groups == groups_of(value), $sformatf("groups %h for split %h", loaded_groups, value));
   endtask
 
   // Check the end of a pulse
   task automatic check_pulse_end(input int end_edge);
     check(clear_cycle == end_edge, $sformatf("groups clear on edge %0d, got %0d", end_edge, clear_cycle));
-    check(rt_clear_cycle == end_edge, "lines clear with the groups");
+    if (en)
+      check(rt_clear_cycle != end_edge && rt == rows_of(code) && ct == columns_of(code), "lines keep the code after the groups clear");
+    else
+      check(rt_clear_cycle == end_edge, "lines clear with the groups");
     check(leg_cycle[0] == end_edge + 1, "leg 1 one clock after the clear");
   endtask
 

@@ -72,6 +72,36 @@
    0.292 us at ss_cold, `loop_peaking` 0.037 dB at worst, and the loop's bandwidth falls from about
    30 to 14 MHz (one `signoff sim` run of each). The mirror gate line's capacitance about doubles.
 
+14. **Low codes took microseconds to turn on.** Between pulses the controller used to clear the
+   row and column lines, so the mirror gate line (99 elements of 29.4 um2 and the array's 1.08 pF)
+   sat near ground and had to charge from the code's few unit currents at each pulse start. The
+   review measured 6.0 us at code 1, 1.75 us at code 4 and 0.51 us at code 16 into the 2.5% band at
+   ss_cold, on the output stage with half today's gate area and no array. Fix, in two parts:
+   - The controller now holds the lines at CODE whenever it is enabled and calibrated, so the
+     code's units feed the mirror reference between pulses with every group off. No cathode
+     current flows, and no power is added, because an idle unit draws the same current into
+     DUMP. A pulse then switches only the cascode gates.
+   - With the line settled, the cascode turn-on still kicked it. The drains X of the 24 mirror
+     elements of a group rise by about 0.4 V in 20 ns as the cascodes turn on, and their
+     gate-drain charge lifted the line by 8.7 mV at code 1 (ss_cold). That is 27% too much current,
+     which the reference diode removed with a time constant of about 1.3 us, so code 1 entered
+     the band only 1.93 us after the release. A filtered gate for the reference cascode, so that
+     its XR would not follow the 140 mV dip of VCN, left the kick unchanged. Each slice now has
+     an nfet_01v8 16/0.15 with its gate on MG and its drain and source on the slice's inverted
+     enable, which falls as X rises and takes the charge back. Capacitors of 10 and 20 fF, and
+     devices of 8, 12, 16 and 20 um, were tried at ss_cold. At 20 um code 1 undershot and code
+     16 overshot the other way; at 16 um the current peaks 1.2% (code 1), 2.2% (code 4) and 2.6%
+     (code 16) over its final value in the first microsecond.
+   The row `low_code_edge` steps codes 1, 4 and 16 on the whole channel with the extracted array,
+   the lines loaded at the operating point and group 1 released into 1.7 kOhm and 2 uF. The
+   current stays in the band from 0.26 us (code 1), 0.07 us (code 4) and 0.11 us (code 16) after
+   the release at ss_cold, and at worst 0.33 us at tt and 0.41 us at ff_hot (one `signoff sim` run
+   each). `fast_edge`, which releases the lines and the groups together, still reads 0.292 us and
+   1.89% of overshoot at ss_cold. The post refuses a run whose mirror input does not end within
+   2 mV of where it started, because the bench rests on the operating point being the settled
+   idle state. A canceller of 20 um once gave a false operating point at code 16 (the line at
+   0.512 V instead of 0.599 V, after dynamic gmin stepping failed).
+
 ## Unit array at the mirror input
 
 At code 255 and TRIM 16 the extracted unit array drives IOUT as a current source of 241 to
@@ -134,5 +164,5 @@ this bench.
 - An off slice cascode has VSTACK (3.55 V at ff_hot) from gate to drain, and the stack device has at most VDDH - VSTACK (1.95 V) from gate to drain.
 - An inactive cathode pulled below about VSTACK - 1 V takes the hold current of its 12 slices, because the stack devices then conduct towards the cathode: 0.18 uA at tt and ff_hot with the cathode at 2 V, as `steering` holds cathodes 3 and 4. A cathode that carried the last pulse sits at most 0.64 V under the anode (1.275 uC on 2 uF).
 - R_d is 400 Ohm: 1 Ohm of shared wiring in the VDD or VCAL path is 0.25% of full scale. R_d and R_ref need a star connection to VDD, and the comparator must sense VCAL at the resistor's terminal.
-- The mirror gate line carries 99 elements of 29.4 um2 (about 2900 um2, roughly 20 to 25 pF), so a low code charges it slowly from idle.
+- The mirror gate line carries 99 elements of 29.4 um2 (about 2900 um2, roughly 20 to 25 pF). Loaded from ground at code 1 it needs some tens of microseconds, so a pulse at a low code starts in time only when CODE was written that long before STIM.
 - Mismatch spreads the untrimmed gain by 0.8% sigma. The calibration cascodes share the mirror elements, so calibration removes this; the cathode-to-calibration difference is under 0.1% at every corner (0.003% at ff_hot).
