@@ -11,21 +11,11 @@ set cell_height 9.2
 set lines 16
 
 # Row and column order
-# Line k sits at slot (7, 8, 6, 9, ...) so every two thermometer steps straddle the centre:
-# a linear gradient cancels pairwise and a quadratic one stays symmetric about the middle code.
-proc centre_order {count} {
-    set slots {}
-    for {set k 0} {$k < $count} {incr k} {
-        if {$k % 2 == 0} {
-            lappend slots [expr {$count / 2 - 1 - $k / 2}]
-        } else {
-            lappend slots [expr {$count / 2 + $k / 2}]
-        }
-    }
-    return $slots
-}
-set row_slot [centre_order $lines]
-set column_slot [centre_order $lines]
+# Line k of the rows (from the bottom) and of the columns (from the left) sits at slot k of this
+# list. It is the best order that layout/line_order.py finds against linear and radial gradients.
+set line_order {11 2 13 3 8 12 0 9 6 15 7 1 10 5 14 4}
+set row_slot $line_order
+set column_slot $line_order
 
 # Drawing helpers
 proc um {value} { return [format %.3fum $value] }
