@@ -17,6 +17,16 @@ set line_order {11 2 13 3 8 12 0 9 6 15 7 1 10 5 14 4}
 set row_slot $line_order
 set column_slot $line_order
 
+# Vertical lanes in a cell column
+# A VSS shield runs beside IOUT and beside DUMP, at the same pitch, so both lanes see the same
+# neighbours and CTJ does not couple into IOUT.
+set lane_pitch 0.65
+set lane(IOUT) 3.745
+set lane(DUMP) 5.805
+set lane(IOUT_SHIELD) [expr {$lane(IOUT) - $lane_pitch}]
+set lane(DUMP_SHIELD) [expr {$lane(DUMP) + $lane_pitch}]
+set lane(CTJ) [expr {$lane(IOUT_SHIELD) - $lane_pitch}]
+
 # Drawing helpers
 proc um {value} { return [format %.3fum $value] }
 
@@ -119,7 +129,7 @@ proc to_vdd {x top height} { rect li [expr {$x - 0.085}] $top [expr {$x + 0.085}
 
 # Draw the unit cell or its dummy
 proc unit_cell {name dummy} {
-    global cell_width cell_height
+    global cell_width cell_height lane
     load $name -force
     set tie [expr {$dummy ? "rail" : ""}]
 
@@ -212,7 +222,10 @@ proc unit_cell {name dummy} {
     li_m2 [lindex $agates 0] 7.93
 
     # Column line and outputs up to metal3
-    li_m3 $g_ctj 2.87
+    # CTJ jogs left of its gate on metal2 to leave room for the IOUT shield.
+    li_m2 $g_ctj 2.87
+    rect m2 [expr {$lane(CTJ) - 0.14}] 2.685 [expr {$g_ctj + 0.14}] 3.055
+    m2_m3 $lane(CTJ) 2.87
     li_m3 $iout_c 3.6
     li_m3 $dump_c 3.6
     save $name
@@ -285,9 +298,6 @@ set track(RTN) 1.75
 set track(RTI) 2.35
 set track(VBPC) 5.53
 set track(VBP) 7.93
-set lane(CTJ) 2.825
-set lane(IOUT) 3.745
-set lane(DUMP) 5.805
 
 # Left side: row trunks, supply buses, row buffers
 set trunk_pitch 0.8
@@ -388,6 +398,17 @@ for {set slot 0} {$slot < $lines} {incr slot} {
     rect m3 [expr {$x + $lane(DUMP) - 0.15}] $low [expr {$x + $lane(DUMP) + 0.15}] [expr {$dump_bus + 0.165}]
     m2_m3 [expr {$x + $lane(IOUT)}] $iout_bus
     m2_m3 [expr {$x + $lane(DUMP)}] $dump_bus
+
+    # Shield IOUT and DUMP, tied to the VSS rail of every cell row
+    foreach name {IOUT_SHIELD DUMP_SHIELD} {
+        set shield [expr {$x + $lane($name)}]
+        rect m3 [expr {$shield - 0.15}] $low [expr {$shield + 0.15}] $high
+        for {set row 1} {$row <= $lines} {incr row} {
+            set y [expr {$y0 + $row * $cell_height + 0.34}]
+            m1_m2 $shield $y
+            m2_m3 $shield $y
+        }
+    }
 
     # Column 15 has no line, so its lane goes to VSS
     if {$line == $lines - 1} {
