@@ -7,19 +7,43 @@ iiref 0 iref 10u
 riref iref 0 1g
 ciref iref 0 1p
 
-* Bias at TRIM 16, comparator path off
-xbias vdd 0 iref 0 0 0 0 hi 0 vbp vbpc ib_cn ib_cmp vref bias_gen
-xload vdd vcal vref 0 cal_load
-xcmp vdd 0 vcal vref 0 ib_cmp cmp comparator
+* Mirror the reference into three sinks
+* Bench copy of the bias generator at TRIM 16: 10 uA for VBP and IB_CN, one 0.4 uA unit for VBPC.
+xmref iref iref 0 0 sky130_fd_pr__nfet_01v8 l=20 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
+xmsink_vbp vbp iref 0 0 sky130_fd_pr__nfet_01v8 l=20 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
+xmsink_vbpc vbpc iref 0 0 sky130_fd_pr__nfet_01v8 l=20 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xmsink_cn pbias iref 0 0 sky130_fd_pr__nfet_01v8 l=20 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=25
 
-* Extracted array into the output mirror reference, idle units to ground
+* Cascoded PMOS diode for VBP, sixteen unit sources and cascodes as in the array
+xmdiode_src ptail vbp vdd vdd sky130_fd_pr__pfet_01v8 l=6 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=16
+xmdiode_cas vbp vbpc ptail vdd sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
+
+* PMOS diode for VBPC
+xmvbpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 l=8 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+
+* IB_CN source into the mirror input's cascode bias
+xmcn_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1
+xmcn_source vcn pbias vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1
+
+* Extracted array, idle units to ground
 xdac vdd 0 vbp vbpc
 + rt0 rt1 rt2 rt3 rt4 rt5 rt6 rt7 rt8 rt9 rt10 rt11 rt12 rt13 rt14 rt15
 + ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14
 + iout 0 dac_array
-xref ref_gnd iout ib_cn output_ref
 
-* Return the reference's ground through its own supply
+* Bench copy of the output mirror's input: three 21/1.4 elements under a 90/1 cascode
+xmr1 xr iout ref_gnd ref_gnd sky130_fd_pr__nfet_01v8 l=1.4 w=21 ad=6.09 as=6.09 pd=42.58 ps=42.58 m=1
+xmr2 xr iout ref_gnd ref_gnd sky130_fd_pr__nfet_01v8 l=1.4 w=21 ad=6.09 as=6.09 pd=42.58 ps=42.58 m=1
+xmr3 xr iout ref_gnd ref_gnd sky130_fd_pr__nfet_01v8 l=1.4 w=21 ad=6.09 as=6.09 pd=42.58 ps=42.58 m=1
+xmcr iout vcn xr ref_gnd sky130_fd_pr__nfet_g5v0d10v5 l=1 w=90 ad=26.1 as=26.1 pd=180.6 ps=180.6 m=1
+
+* Cascode gate from IB_CN: replica diode on a long triode device, and its gate capacitors
+xmb1 vcn vcn vb ref_gnd sky130_fd_pr__nfet_g5v0d10v5 l=1 w=5.65 ad=1.639 as=1.639 pd=11.88 ps=11.88 m=1
+xmb2 vb vcn ref_gnd ref_gnd sky130_fd_pr__nfet_01v8 l=4 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xmcap1 ref_gnd vcn ref_gnd ref_gnd sky130_fd_pr__nfet_01v8 l=20 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1
+xmcap2 ref_gnd vcn ref_gnd ref_gnd sky130_fd_pr__nfet_01v8 l=20 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1
+
+* Return the mirror input's ground through its own supply
 * Its current is IOUT plus the constant IB_CN, so a code step reads as a step of IOUT.
 vret ref_gnd 0 0
 

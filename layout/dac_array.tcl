@@ -331,7 +331,8 @@ for {set row -1} {$row < $slots} {incr row} {
 }
 
 # Row buffers and trunks
-# Row line r drives RTI of its own slot and RTN of the slot of row r - 1.
+set taps {}
+set vss_taps {}
 for {set line 0} {$line < $lines} {incr line} {
     set y [expr {$y0 + ([lindex $row_slot $line] + 1) * $cell_height}]
     place line_buffer $buffer_x $y
@@ -342,8 +343,15 @@ for {set line 0} {$line < $lines} {incr line} {
     mark RT$line m1 [expr {$input - 0.13}] [expr {$y + 2.44}] [expr {$input + 0.13}] [expr {$y + 2.76}]
     rect m2 $output [expr {$y + $track(VBP) - 0.15}] $x [expr {$y + $track(VBP) + 0.15}]
     m2_m3 $x [expr {$y + $track(VBP)}]
-    lappend taps [list $line RTI [lindex $row_slot $line]]
-    if {$line > 0} { lappend taps [list $line RTN [lindex $row_slot [expr {$line - 1}]]] }
+
+    # Tap RTI of the line's own slot, and RTN of that slot from the next line
+    set slot [lindex $row_slot $line]
+    lappend taps [list $line RTI $slot]
+    if {$line < $lines - 1} {
+        lappend taps [list [expr {$line + 1}] RTN $slot]
+    } else {
+        lappend vss_taps $slot
+    }
 }
 
 # Row taps
@@ -361,10 +369,12 @@ for {set line 0} {$line < $lines} {incr line} {
     rect m3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.165}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.165}]
 }
 
-# Row 15 has no next row, so its slot's RTN track goes to VSS
-set y [expr {$y0 + ([lindex $row_slot [expr {$lines - 1}]] + 1) * $cell_height + $track(RTN)}]
-rect m2 [expr {$vss_bus - 0.14}] [expr {$y - 0.15}] [expr {$x0 + ($slots - 1) * $cell_width}] [expr {$y + 0.15}]
-m2_m3 $vss_bus $y
+# Tie RTN of the last line's slot to VSS, because no row follows it
+foreach slot $vss_taps {
+    set y [expr {$y0 + ($slot + 1) * $cell_height + $track(RTN)}]
+    rect m2 [expr {$vss_bus - 0.14}] [expr {$y - 0.15}] [expr {$x0 + ($slots - 1) * $cell_width}] [expr {$y + 0.15}]
+    m2_m3 $vss_bus $y
+}
 
 # Bias buses on the right
 set vbp_bus [expr {$array_right + 1.0}]
