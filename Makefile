@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists layout clean test measure-test signoff channel pending plots area
+.PHONY: all netlists layout clean test measure-test signoff channel pending plots area pictures
 
 all: netlists cosim layout
 
@@ -72,9 +72,17 @@ pending:
 channel: all
 	signoff sim signoff/hostim.toml channel --corner tt
 
-# Picture of the array for the README
+# Pictures of the array and of one unit cell
+# KLayout runs with an offscreen Qt platform, because it cannot load fonts under -zz.
+PICTURE = QT_QPA_PLATFORM=offscreen klayout -z -r layout/plot.py -rd gds=$<
+
+pictures: doc/dac_array.png doc/unit_cell.png
+
 doc/dac_array.png: build/layout/dac_array.gds layout/plot.py
-	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
+	$(PICTURE) -rd picture=array -rd png=$@
+
+doc/unit_cell.png: build/layout/dac_array.gds layout/plot.py
+	$(PICTURE) -rd picture=cell -rd png=$@
 
 # Datasheet plots and area from the last sign-off run
 SIGNOFF_BUILD ?= build/signoff
