@@ -33,6 +33,11 @@ build/layout/dac_array.gds: layout/dac_array.tcl
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "no layout from $<"; exit 1; }
 
+# Compare row and column orders of the array (about 40 s)
+.PHONY: line-order
+line-order:
+	python3 layout/line_order.py layout/dac_array.tcl
+
 # Regenerate the DAC array netlist; the build reads the committed file
 .PHONY: array
 array:

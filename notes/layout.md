@@ -26,14 +26,40 @@ buffers stand in a row under the array.
 | VDD, VSS | metal1, metal3 | A rail along every cell row, joined by two vertical buses at the left |
 | RTI, RTN | metal2 | Two tracks along each cell row, each joined to the trunk of its row line |
 | row0 to row15 | metal3 | One vertical trunk per row line between the buffers and the array |
-| CTJ | metal3 | One lane per cell column from its column buffer |
+| CTJ | metal3 | One lane per cell column from its column buffer, 1.3 um left of IOUT |
 | VBP, VBPC | metal2, metal3 | A track each along every cell row, joined by two buses at the right |
 | IOUT, DUMP | metal3, metal2 | A lane each per cell column, joined by two buses above the array |
+| VSS shields | metal3 | A lane 0.65 um left of IOUT and one 0.65 um right of DUMP, tied to the VSS rail of every cell row |
 
 Every port is labelled in the top cell: RT0 to RT15 and CT0 to CT14 on the metal1 pad of their
 buffer input, VDD, VSS, VBP and VBPC on their metal3 buses, IOUT and DUMP on their metal2 buses.
-Row 15 has no next row, so the RTN track of its cell row is tied to VSS, and the lane of column 15
-is tied to VSS under the array.
+Row line 15 has no next row, so the RTN track of its cell row is tied to VSS, and the lane of
+column line 15 is tied to VSS under the array.
+
+Each CTJ lane has a VSS shield between it and IOUT, and DUMP has a VSS shield at the same pitch
+on its other side, so both outputs have the same neighbours. CTJ leaves its gate on metal2 and
+jogs 0.38 um left to make room for the shield. `python3 -m measure.coupling` sums the coupling
+capacitors of IOUT and DUMP in the netlist that `signoff extract signoff/hostim_array.toml
+dac_array` writes (`build/extracted/dac_array.spice`), over the whole array:
+
+| Coupling | IOUT before | DUMP before | IOUT after | DUMP after |
+|---|---|---|---|---|
+| Column lines | 162.3 fF | 19.5 fF | 1.5 fF | 0.2 fF |
+| Row lines | 29.0 fF | 33.4 fF | 27.2 fF | 26.7 fF |
+| Decoder pull nodes | 22.5 fF | 0.8 fF | 21.6 fF | 0.6 fF |
+| Switch gates (on_b, off_b) | 31.3 fF | 16.2 fF | 30.9 fF | 15.0 fF |
+| VSS | 38.7 fF | 46.4 fF | 261.2 fF | 265.1 fF |
+| All wiring | 494.6 fF | 410.4 fF | 548.5 fF | 541.0 fF |
+
+"Before" is the layout of commit fbab90d and "after" that of commit 9ccaf38. Inside the cells
+IOUT still couples more than DUMP to the decoders' pull nodes and switch gates, because the IOUT
+contact sits next to the pfet decoder strip.
+
+The pictures are written from the GDS by `layout/plot.py` (`make pictures`). The first marks
+the dummy ring and numbers each slot with its row or column line, as the port labels place them.
+The second shows one unit cell with the tracks and lanes of the top cell.
+
+![Unit cell](../doc/unit_cell.png)
 
 ## Row and column order
 
@@ -41,11 +67,29 @@ Row lines and column lines use the same order of slots, from the bottom or the l
 
 | Line | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Slot | 7 | 8 | 6 | 9 | 5 | 10 | 4 | 11 | 3 | 12 | 2 | 13 | 1 | 14 | 0 | 15 |
+| Slot | 11 | 2 | 13 | 3 | 8 | 12 | 0 | 9 | 6 | 15 | 7 | 1 | 10 | 5 | 14 | 4 |
 
-Each pair of consecutive lines lies on both sides of the centre, so a linear gradient cancels
-every two steps of the thermometer code, and a quadratic gradient gives an error that is symmetric
-about the middle code instead of one that grows along the ramp.
+`layout/line_order.py` scores an order by the integral error of the thermometer fill. Code
+16 k + m turns on the rows of lines 0 to k - 1 and the first m cells of the row of line k, each
+unit's current is off by a gradient of its slot's offset from the centre, and the integral error
+is the largest INL over the 255 codes, endpoint fit, in units times gradient units. The gradients
+are linear along x, along y and along the diagonal (x + y), and radial quadratic (x² + y²), with
+x and y in slots. The score adds the four errors, each over the gradient's spread across the
+array (15, 15, 30 and 112). A spread of 1% of a unit thus gives an integral error of the score
+times 0.01 LSB at most. The order above is the best of a local search (swaps and moves of one
+line) from 40 random starts with seed 1, and `tests/test_line_order.py` checks that no swap or
+move improves it. `make line-order` prints this table (about 40 s):
+
+| Order | Slots of lines 0 to 15 | x | y | diagonal | radial | Score |
+|---|---|---|---|---|---|---|
+| plain | 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 | 31.8 | 508.2 | 532.9 | 1116.0 | 63.73 |
+| centre-out | 7 8 6 9 5 10 4 11 3 12 2 13 1 14 0 15 | 7.5 | 112.9 | 105.9 | 2161.7 | 30.86 |
+| centre and edge pairs | 7 8 0 15 6 9 1 14 5 10 2 13 4 11 3 12 | 7.4 | 119.2 | 118.3 | 672.3 | 18.39 |
+| searched, drawn | 11 2 13 3 8 12 0 9 6 15 7 1 10 5 14 4 | 6.9 | 62.7 | 62.6 | 328.1 | 9.66 |
+
+Other seeds find other orders with scores between 9.5 and 9.7, so the landscape is flat near
+its best. The y and diagonal errors cannot go much lower, because the two edge rows each carry
+16 units at 7.5 slots from the centre.
 
 ## Status
 
@@ -53,29 +97,32 @@ about the middle code instead of one that grows along the ramp.
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS against `spice/dac_array.spice` | 3196 devices and 37 ports match |
-| Extraction, `parasitics = "c"` | 7,414 fF of wiring |
+| Extraction, `parasitics = "c"` | 8,048 fF of wiring |
 | Area (`dac_array.area_um2`) | 38,565 um2 |
-| `array_walk`, smallest step at tt, ss_cold, ff_hot | 0.622, 0.615, 0.628 uA |
-| Planted fault `swapped_row_lines` | caught, smallest step -8.70, -8.60, -8.79 uA |
-| `fast_edge` at ss_cold on the extraction | 0.288 us |
+| `array_walk`, smallest step at tt, ss_cold, ff_hot | 0.621, 0.613, 0.625 uA |
+| Planted fault `last_row_tap` | caught, smallest step -9.31, -9.19, -9.38 uA |
+| `fast_edge` at ss_cold on the extraction | 0.289 us, overshoot 1.76% |
 
-These come from `signoff run signoff/hostim_array.toml` and from `signoff sim` of `fast_edge`.
-The walk row still fails as a row, because its bench also simulates `bias_gen`, `output_ref`,
-`cal_load` and `comparator`, which have no layout yet. The estimated wire capacitors of the array
-netlist are gone, and `signoff/hostim.toml` simulates the extracted array in every bench that
-includes `spice/dac_array.spice`. Signoff drops that file's own `dac_array` from such a deck, so the
-decks need no change. `unit_cell` stays in `library.cells`, because signoff reads it for the
-schematic of `dac_array`.
+These come from `signoff run -j 1 signoff/hostim_array.toml` on commit 9ccaf38, which ends
+SIGNOFF PASS, and from `signoff sim signoff/hostim.toml fast_edge --corner ss_cold` on the same
+layout. That run had the row `hostim_array:spec:array_walk` taken out of `signoff/pending`,
+because nothing fails under it now. The
+configuration lists only `unit_cell`, which signoff reads for the schematic of `dac_array`.
+`signoff/hostim.toml` simulates the extracted array in every bench that includes
+`spice/dac_array.spice`, and signoff drops that file's own `dac_array` from such a deck, so the
+decks need no change.
 
-Moving the walk into `signoff/hostim.toml`, where schematic blocks beside the extraction are
-normal, was tried and undone. The array's own configuration (kind analog) then has no bench that
-holds the drawn cell, and signoff stops its spec group with "no binding row is measured by a
-bench". A bench with the array alone would need its bias and load from fixtures in place of
-`bias_gen` and `output_ref`. The walk therefore stays where it is and stays listed, and the
-extracted array is judged with the real blocks by `dac_ramp` in `signoff/hostim.toml`.
+The walk's bench holds the extracted array and bench fixtures written in the deck from kit
+devices. A 10 uA reference with 1 GOhm and 1 pF feeds an nfet mirror of 25 units of 1/20, as in
+`bias_gen`. Its sinks pull 10 uA from a cascoded PMOS diode of 16 unit sources and cascodes,
+which sets VBP and copies `bias_gen` at TRIM 16, and one 0.4 uA unit from a 0.5/8 pfet diode,
+which sets VBPC. IOUT flows into a copy of the output mirror's input (three 21/1.4 elements
+under a g5v0d10v5 90/1 cascode, whose gate comes from 10 uA through a 20/2 pfet mirror into the
+replica diode and its gate capacitors). DUMP goes to ground.
 
-The extracted wiring slows the full-scale edge: `fast_edge` settles in 0.288 us at ss_cold, against
-0.057 us with the estimated loads, and still well within its 1 us limit.
+The extracted wiring slows the full-scale edge: `fast_edge` settles in 0.289 us at ss_cold, against
+0.057 us with the estimated loads, and still well within its 1 us limit. The shields and the new
+order changed it little (0.292 us and 1.86% overshoot on the layout of commit fbab90d).
 
 ## Design failures
 
@@ -101,3 +148,26 @@ Fix: in a dummy the shared gate lines are split, and each half is contacted to i
 Three overlapping via stacks per rail at a 0.3 um pitch broke the via1 and via2 spacing rules,
 because Magic does not merge contact areas. Fix: one metal1 and metal2 strip per rail with three
 separate stacks at a 0.4 um pitch, and the metal3 buses reach past the lowest stack.
+
+
+### Centre-out order worst under a radial gradient
+The centre-out order (7, 8, 6, 9, ... 0, 15) cancels a linear gradient every two rows, but it
+adds the rows of the largest radial error last and gave an integral error of 2,162 gradient units,
+against 1,116 for plain order. Fix: the order is chosen by `layout/line_order.py` against linear
+and radial gradients together (328 under the radial one).
+
+### CTJ beside IOUT only
+The CTJ lane ran 0.62 um beside the IOUT lane over the whole column height, while DUMP had no
+switching neighbour, so IOUT coupled 162 fF to the column lines against 19.5 fF for DUMP.
+Fix: VSS shield lanes beside IOUT and DUMP at the same pitch.
+
+### Metal2 notch at the CTJ jog
+The first jog of CTJ was a 0.3 um strip between two via pads of 0.32 and 0.37 um height, which
+left notches of 0.11 um in metal2 (m2.2, 512 errors in the KLayout deck). Fix: the jog is as tall
+as the larger pad.
+
+### Walk bench with undrawn blocks
+The walk's bench fed the array from `bias_gen` and loaded it with `output_ref`, `cal_load` and
+the comparator, so the array's configuration held the row on their schematics and it could
+never pass. Fix: the bias and the mirror input are bench fixtures written in the deck from kit
+devices, and the configuration lists only the unit cell.
