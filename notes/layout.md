@@ -118,7 +118,10 @@ devices. A 10 uA reference with 1 GOhm and 1 pF feeds an nfet mirror of 25 units
 which sets VBP and copies `bias_gen` at TRIM 16, and one 0.4 uA unit from a 0.5/8 pfet diode,
 which sets VBPC. IOUT flows into a copy of the output mirror's input (three 21/1.4 elements
 under a g5v0d10v5 90/1 cascode, whose gate comes from 10 uA through a 20/2 pfet mirror into the
-replica diode and its gate capacitors). DUMP goes to ground.
+replica diode and its gate capacitors). DUMP goes to ground. One walk at ff_hot, alone on the
+machine, took 166 s and 3.4 GB (`/usr/bin/time signoff sim signoff/hostim_array.toml array_walk
+--corner ff_hot`, commit 9ccaf38), against 195 s and 3.6 GB for the bench of commit fbab90d with
+the real blocks.
 
 The extracted wiring slows the full-scale edge: `fast_edge` settles in 0.289 us at ss_cold, against
 0.057 us with the estimated loads, and still well within its 1 us limit. The shields and the new
