@@ -87,9 +87,10 @@ move improves it. `make line-order` prints this table (about 40 s):
 | centre and edge pairs | 7 8 0 15 6 9 1 14 5 10 2 13 4 11 3 12 | 7.4 | 119.2 | 118.3 | 672.3 | 18.39 |
 | searched, drawn | 11 2 13 3 8 12 0 9 6 15 7 1 10 5 14 4 | 6.9 | 62.7 | 62.6 | 328.1 | 9.66 |
 
-Other seeds find other orders with scores between 9.5 and 9.7, so the landscape is flat near
-its best. The y and diagonal errors cannot go much lower, because the two edge rows each carry
-16 units at 7.5 slots from the centre.
+The same search from seeds 2 and 3 ends at other orders that score 9.51 (radial 306.4) and 9.67,
+so the search ends in a flat region, and the drawn order was kept for a gain of 2%. The y and
+diagonal errors cannot go much lower, because filling an edge row moves the y error by 16 x 7.5
+= 120 units, so it reaches about 60 at some code.
 
 ## Status
 
@@ -106,8 +107,9 @@ its best. The y and diagonal errors cannot go much lower, because the two edge r
 These come from `signoff run -j 1 signoff/hostim_array.toml` on commit 9ccaf38, which ends
 SIGNOFF PASS, and from `signoff sim signoff/hostim.toml fast_edge --corner ss_cold` on the same
 layout. That run had the row `hostim_array:spec:array_walk` taken out of `signoff/pending`,
-because nothing fails under it now. The
-configuration lists only `unit_cell`, which signoff reads for the schematic of `dac_array`.
+because nothing fails under it now. The configuration lists only `unit_cell`, which signoff
+reads for the schematic of `dac_array`, and notes the 17 kit devices of the walk's bench fixtures
+as devices in no layout.
 `signoff/hostim.toml` simulates the extracted array in every bench that includes
 `spice/dac_array.spice`, and signoff drops that file's own `dac_array` from such a deck, so the
 decks need no change.
