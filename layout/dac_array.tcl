@@ -11,21 +11,21 @@ set cell_height 9.2
 set lines 16
 
 # Row and column order
-# Line k sits at slot (7, 8, 6, 9, ...) so every two thermometer steps straddle the centre:
-# a linear gradient cancels pairwise and a quadratic one stays symmetric about the middle code.
-proc centre_order {count} {
-    set slots {}
-    for {set k 0} {$k < $count} {incr k} {
-        if {$k % 2 == 0} {
-            lappend slots [expr {$count / 2 - 1 - $k / 2}]
-        } else {
-            lappend slots [expr {$count / 2 + $k / 2}]
-        }
-    }
-    return $slots
-}
-set row_slot [centre_order $lines]
-set column_slot [centre_order $lines]
+# Line k of the rows (from the bottom) and of the columns (from the left) sits at slot k of this
+# list. It is the best order that layout/line_order.py finds against linear and radial gradients.
+set line_order {11 2 13 3 8 12 0 9 6 15 7 1 10 5 14 4}
+set row_slot $line_order
+set column_slot $line_order
+
+# Vertical lanes in a cell column
+# A VSS shield runs beside IOUT and beside DUMP, at the same pitch, so both lanes see the same
+# neighbours and CTJ does not couple into IOUT.
+set lane_pitch 0.65
+set lane(IOUT) 3.745
+set lane(DUMP) 5.805
+set lane(IOUT_SHIELD) [expr {$lane(IOUT) - $lane_pitch}]
+set lane(DUMP_SHIELD) [expr {$lane(DUMP) + $lane_pitch}]
+set lane(CTJ) [expr {$lane(IOUT_SHIELD) - $lane_pitch}]
 
 # Drawing helpers
 proc um {value} { return [format %.3fum $value] }
@@ -129,7 +129,7 @@ proc to_vdd {x top height} { rect li [expr {$x - 0.085}] $top [expr {$x + 0.085}
 
 # Draw the unit cell or its dummy
 proc unit_cell {name dummy} {
-    global cell_width cell_height
+    global cell_width cell_height lane
     load $name -force
     set tie [expr {$dummy ? "rail" : ""}]
 
@@ -222,7 +222,10 @@ proc unit_cell {name dummy} {
     li_m2 [lindex $agates 0] 7.93
 
     # Column line and outputs up to metal3
-    li_m3 $g_ctj 2.87
+    # CTJ jogs left of its gate on metal2 to leave room for the IOUT shield.
+    li_m2 $g_ctj 2.87
+    rect m2 [expr {$lane(CTJ) - 0.14}] 2.685 [expr {$g_ctj + 0.14}] 3.055
+    m2_m3 $lane(CTJ) 2.87
     li_m3 $iout_c 3.6
     li_m3 $dump_c 3.6
     save $name
@@ -295,9 +298,6 @@ set track(RTN) 1.75
 set track(RTI) 2.35
 set track(VBPC) 5.53
 set track(VBP) 7.93
-set lane(CTJ) 2.825
-set lane(IOUT) 3.745
-set lane(DUMP) 5.805
 
 # Left side: row trunks, supply buses, row buffers
 set trunk_pitch 0.8
@@ -331,7 +331,8 @@ for {set row -1} {$row < $slots} {incr row} {
 }
 
 # Row buffers and trunks
-# Row line r drives RTI of its own slot and RTN of the slot of row r - 1.
+set taps {}
+set vss_taps {}
 for {set line 0} {$line < $lines} {incr line} {
     set y [expr {$y0 + ([lindex $row_slot $line] + 1) * $cell_height}]
     place line_buffer $buffer_x $y
@@ -342,8 +343,15 @@ for {set line 0} {$line < $lines} {incr line} {
     mark RT$line m1 [expr {$input - 0.13}] [expr {$y + 2.44}] [expr {$input + 0.13}] [expr {$y + 2.76}]
     rect m2 $output [expr {$y + $track(VBP) - 0.15}] $x [expr {$y + $track(VBP) + 0.15}]
     m2_m3 $x [expr {$y + $track(VBP)}]
-    lappend taps [list $line RTI [lindex $row_slot $line]]
-    if {$line > 0} { lappend taps [list $line RTN [lindex $row_slot [expr {$line - 1}]]] }
+
+    # Tap RTI of the line's own slot, and RTN of that slot from the next line
+    set slot [lindex $row_slot $line]
+    lappend taps [list $line RTI $slot]
+    if {$line < $lines - 1} {
+        lappend taps [list [expr {$line + 1}] RTN $slot]
+    } else {
+        lappend vss_taps $slot
+    }
 }
 
 # Row taps
@@ -361,10 +369,12 @@ for {set line 0} {$line < $lines} {incr line} {
     rect m3 [expr {$x - 0.15}] [expr {[lindex $ys 0] - 0.165}] [expr {$x + 0.15}] [expr {[lindex $ys end] + 0.165}]
 }
 
-# Row 15 has no next row, so its slot's RTN track goes to VSS
-set y [expr {$y0 + ([lindex $row_slot [expr {$lines - 1}]] + 1) * $cell_height + $track(RTN)}]
-rect m2 [expr {$vss_bus - 0.14}] [expr {$y - 0.15}] [expr {$x0 + ($slots - 1) * $cell_width}] [expr {$y + 0.15}]
-m2_m3 $vss_bus $y
+# Tie RTN of the last line's slot to VSS, because no row follows it
+foreach slot $vss_taps {
+    set y [expr {$y0 + ($slot + 1) * $cell_height + $track(RTN)}]
+    rect m2 [expr {$vss_bus - 0.14}] [expr {$y - 0.15}] [expr {$x0 + ($slots - 1) * $cell_width}] [expr {$y + 0.15}]
+    m2_m3 $vss_bus $y
+}
 
 # Bias buses on the right
 set vbp_bus [expr {$array_right + 1.0}]
@@ -398,6 +408,17 @@ for {set slot 0} {$slot < $lines} {incr slot} {
     rect m3 [expr {$x + $lane(DUMP) - 0.15}] $low [expr {$x + $lane(DUMP) + 0.15}] [expr {$dump_bus + 0.165}]
     m2_m3 [expr {$x + $lane(IOUT)}] $iout_bus
     m2_m3 [expr {$x + $lane(DUMP)}] $dump_bus
+
+    # Shield IOUT and DUMP, tied to the VSS rail of every cell row
+    foreach name {IOUT_SHIELD DUMP_SHIELD} {
+        set shield [expr {$x + $lane($name)}]
+        rect m3 [expr {$shield - 0.15}] $low [expr {$shield + 0.15}] $high
+        for {set row 1} {$row <= $lines} {incr row} {
+            set y [expr {$y0 + $row * $cell_height + 0.34}]
+            m1_m2 $shield $y
+            m2_m3 $shield $y
+        }
+    }
 
     # Column 15 has no line, so its lane goes to VSS
     if {$line == $lines - 1} {
