@@ -105,6 +105,8 @@ module ctrl_bench #(
   endtask
 
   // Assert RST_N between two edges and release it three clocks later
+  // The window that a release opens ends as if a pulse had ended on the edge
+  // before it.
   int release_edge;
 
   task automatic reset_pulse();
@@ -198,8 +200,10 @@ module ctrl_bench #(
     cycles(3);
     check(channel.dis == 3'b001, "DIS closes leg 1 alone in reset");
     check(channel.largest_since_clear() < SinkFloor, "no cathode current in reset");
-    rst_n = 1'b1;
-    en    = 1'b1;
+    rst_n        = 1'b1;
+    en           = 1'b1;
+    release_edge = channel.edge_number;
+    last_end     = release_edge - 1;
 
     // The logic leaves reset on the second edge after RST_N rises
     await_ready(channel.edge_number + 2, "a reset released with EN high");
@@ -209,7 +213,16 @@ module ctrl_bench #(
     $display("  untrimmed full scale %s, TRIM %0d", percent(full_scale(5'd16) / FullScaleTarget - 1.0), channel.trim);
     end_case();
 
-    // Refuse every invalid SPLIT before any pulse, so that no window bears on it
+    // Refuse STIM in the window of the power-up release
+    begin_case("reset_window");
+    code  = 8'hFF;
+    split = 12'h006;
+    check_refused("STIM as READY rises");
+    reach(last_end + WindowClocks - 1 - SyncEdges);
+    check_refused("STIM on the last edge of the window");
+    end_case();
+
+    // Refuse every invalid SPLIT after that window and before any pulse, so that no window bears on it
     begin_case("split_refused");
     code  = 8'hFF;
     count = 0;
@@ -435,13 +448,15 @@ module ctrl_bench #(
     check(channel.pulses == pulses_before + 1, "no pulse under the STIM held through the reset");
     drop_stim();
     cycles(SyncEdges + 1);
-    last_end = release_edge;
+    last_end = release_edge - 1;
     end_case();
 
     // Reset in the discharge window of a 1 ms pulse
     begin_case("reset_in_window");
     channel.clear_watch();
     request_after_window();
+    reach(act_edge + 3);
+    check(channel.sink_start_edge == act_edge + 1, "the first edge after the window of the last release takes the request");
     reach(act_edge + 1 + PulseClocks - SyncEdges);
     drop_stim();
     reach(stop_edge + Leg2Clocks + 1500);
@@ -456,13 +471,11 @@ module ctrl_bench #(
           $sformatf("leg 3 closes %0d clocks after RST_N rises, expected %0d", channel.legs_edge[3] - release_edge, Leg3Clocks));
     check_steps("reset in the window");
     check(channel.ready && !channel.err, "calibrated again");
-    last_end = release_edge;
+    last_end = release_edge - 1;
     end_case();
 
     // Reset within the window, then STIM before the window has passed
-    // The controller cannot tell this reset from power-up, so it accepts
-    // the pulse; the host must wait 20 ms after such a reset.
-    begin_case("reset_window_after_pulse", 1'b1);
+    begin_case("reset_window_after_pulse");
     request_after_window();
     reach(act_edge + 100);
     drop_stim();
@@ -479,7 +492,7 @@ module ctrl_bench #(
           $sformatf("no cathode current within 20 ms of the pulse's end, got %.4g A", channel.largest_since_clear()));
     drop_stim();
     reach(stop_edge + 1);
-    last_end = channel.pulses == pulses_before ? release_edge : stop_edge;
+    last_end = channel.pulses == pulses_before ? release_edge - 1 : stop_edge;
     end_case();
 
     summary("ctrl_bench");

@@ -14,6 +14,7 @@ module ctrl_bench_trim #(
 
   localparam real FullScaleTarget = 1.275e-3;
   localparam int  CalibrationClocks = 30;
+  localparam int  WindowClocks = 20000;
   localparam int  SyncEdges = 3;
 
   // Untrimmed full-scale errors, two of them outside the trim range
@@ -75,6 +76,7 @@ module ctrl_bench_trim #(
   end
 
   // Calibrate every channel, then run one full-scale pulse on cathode 1
+  // The pulse waits out the discharge window that the reset release opens.
   initial begin
     $display("ctrl_bench_trim: trim step %.5g, mirror gain %.6g, settling %.4g s, measured untrimmed error %s",
              TrimStep, MirrorGain, SettleTime, percent(255.0 * UnitCurrent * MirrorGain / FullScaleTarget - 1.0));
@@ -82,7 +84,7 @@ module ctrl_bench_trim #(
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     en    = 1'b1;
-    repeat (CalibrationClocks + 10) @(negedge clk);
+    repeat (WindowClocks) @(negedge clk);
     stim = 1'b1;
     repeat (SyncEdges + 10) @(negedge clk);
     stim = 1'b0;

@@ -1,6 +1,9 @@
 // hostim channel controller
 
-module hostim_ctrl (
+module hostim_ctrl #(
+    // Clocks from a pulse's end or a reset release until the next request is taken
+    parameter int WindowClocks = 20000
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        en,
@@ -23,8 +26,10 @@ module hostim_ctrl (
   localparam int PulseClocks  = 1000;
   localparam int Leg2Clocks   = 5500;
   localparam int Leg3Clocks   = 9500;
-  localparam int WindowClocks = 20000;
   localparam int TrialClocks  = 5;
+
+  // Let the discharge timer run until the window and leg 3 are both over
+  localparam int TimerClocks = (WindowClocks > Leg3Clocks) ? WindowClocks : Leg3Clocks;
 
   // Name the states
   typedef enum logic [2:0] {
@@ -78,7 +83,6 @@ module hostim_ctrl (
   logic [11:0] split_held;
   logic [9:0]  pulse_clocks;
   logic [14:0] discharge_clocks;
-  logic        pulse_seen;
   logic [2:0]  trial_bit;
   logic [2:0]  trial_clocks;
   logic        range_error;
@@ -154,7 +158,7 @@ module hostim_ctrl (
 
   assign en_rise     = en_sync && !en_last;
   assign stim_rise   = stim_sync && !stim_last;
-  assign window_open = pulse_seen && (discharge_clocks < 15'(WindowClocks - 1));
+  assign window_open = discharge_clocks < 15'(WindowClocks - 1);
   assign in_pulse    = (state == PulseArm) || (state == PulseOn);
   assign pulse_stop  = !en_sync || !stim_sync || (state == PulseOn && pulse_clocks == 10'(PulseClocks - 1));
   assign request     = en_sync && ready && stim_rise && (state == Idle);
@@ -174,17 +178,17 @@ module hostim_ctrl (
   end
 
   // Run the discharge timer
-  // It starts at 3 after a reset, 1 as after the edge that closes leg 1 at
-  // the end of a pulse and 2 for the reset synchroniser, so that legs 2 and 3
-  // close 5.5 ms and 9.5 ms after RST_N rises.
+  // A reset starts it as a pulse's end does, because the controller cannot
+  // tell a power-up from a reset that cut a pulse or its discharge. It starts
+  // at 3, 1 as after the edge that closes leg 1 at the end of a pulse and 2
+  // for the reset synchroniser, so that legs 2 and 3 close 5.5 ms and 9.5 ms
+  // after RST_N rises and the window ends 20 ms after it.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       discharge_clocks <= 15'd3;
-      pulse_seen       <= 1'b0;
     end else if (in_pulse && pulse_stop) begin
       discharge_clocks <= '0;
-      pulse_seen       <= 1'b1;
-    end else if (discharge_clocks < 15'(WindowClocks)) begin
+    end else if (discharge_clocks < 15'(TimerClocks)) begin
       discharge_clocks <= discharge_clocks + 15'd1;
     end
   end

@@ -27,8 +27,14 @@ module hostim_ctrl_cosim (
 
   logic [90:0] dout;
 
-  // Wrap the controller
-  hostim_ctrl ctrl (
+  // Wrap the controller with a window of 32 clocks
+  // A reset opens the 20 ms discharge window, and a whole-channel transient
+  // cannot run 20,000 idle clocks. 32 clocks let a pulse follow the power-up
+  // calibration (28 to 29 clocks) as in the channel bench. ctrl_bench and the
+  // Icarus tests time the full window on the controller as built.
+  hostim_ctrl #(
+      .WindowClocks(32)
+  ) ctrl (
       .clk   (din[0]),
       .rst_n (din[1]),
       .en    (din[2]),

@@ -13,9 +13,9 @@ case discharge: running at 1143.930 ms
 FAIL discharge: step 1 peaks at 272.1 uA, limit 127.5 uA
 FAIL discharge: leg 1 closes on edge 0 after the end, expected 1
 case discharge: 2 failed checks
-case reset_window_after_pulse (a known miss): running at 1233.344 ms
-MISS reset_window_after_pulse: no cathode current within 20 ms of the pulse's end, got 0.001275 A
-case reset_window_after_pulse: 1 failed checks
+case stim_window (a known miss): running at 1233.344 ms
+MISS stim_window: no cathode current within 20 ms of the pulse's end, got 0.001275 A
+case stim_window: 1 failed checks
 ctrl_bench: 40 checks, 2 failed, 1 known misses
 """
 
@@ -28,11 +28,11 @@ def test_tally_known_answer():
         "FAIL discharge: leg 1 closes on edge 0 after the end, expected 1",
     ]
     assert counts["missed"] == [
-        "MISS reset_window_after_pulse: no cathode current within 20 ms of the pulse's end, got 0.001275 A"]
+        "MISS stim_window: no cathode current within 20 ms of the pulse's end, got 0.001275 A"]
 
 
 def test_tally_keeps_failures_and_misses_apart():
-    swapped = LOG.replace("FAIL discharge", "MISS discharge").replace("MISS reset", "FAIL reset")
+    swapped = LOG.replace("FAIL discharge", "MISS discharge").replace("MISS stim", "FAIL stim")
     swapped = swapped.replace("2 failed, 1 known misses", "1 failed, 2 known misses")
     counts = ctrl_bench.tally(swapped, "ctrl_bench")
     assert len(counts["failed"]) == 1 and len(counts["missed"]) == 2

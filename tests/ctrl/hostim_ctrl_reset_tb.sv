@@ -148,8 +148,9 @@ module hostim_ctrl_reset_tb;
     expect_state(ready === 1'b1, "calibrated after the reset");
     end_case();
 
-    // Reset in a pulse
+    // Reset in a pulse, once the window of the last release is over
     case_name = "pulse";
+    cycles(20000);
     stim = 1'b1;
     cycles(50);
     expect_state(grp_en !== '0 && grp_en !== 'x, "in a pulse");
@@ -161,6 +162,7 @@ module hostim_ctrl_reset_tb;
 
     // Reset in the discharge window, between legs 2 and 3
     case_name = "discharge_window";
+    cycles(20000);
     stim = 1'b1;
     cycles(20);
     expect_state(grp_en !== '0 && grp_en !== 'x, "in a second pulse");

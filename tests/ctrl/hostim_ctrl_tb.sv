@@ -303,8 +303,38 @@ module hostim_ctrl_tb;
     // Release with EN already high
     rst_n = 1'b1;
     en    = 1'b1;
+    release_edge = cycle;
     cycles(40);
     check(cal_cycle >= 0 && ready, "EN held through the reset calibrates at release");
+    end_case();
+
+    // Refuse STIM in the window that the reset release opens
+    // The window ends as if a pulse had ended on the edge before the release.
+    begin_case("reset_window");
+    loads_before = load_count;
+    code  = 8'h20;
+    split = 12'h006;
+    raise_stim();
+    cycles(2 + SyncClocks);
+    check(err && grp_en == '0 && dis == 3'b001, "refused after READY inside the window");
+    drop_stim();
+    cycles(2 + SyncClocks);
+
+    // Request at the last refused edge, then right after
+    until_sync_edge(release_edge + 19998);
+    raise_stim();
+    cycles(1);
+    drop_stim();
+    cycles(1);
+    raise_stim();
+    cycles(SyncClocks);
+    check(err && load_count == loads_before, "refused 19998 clocks after the release");
+    cycles(2);
+    check(!err && load_count == loads_before + 1 && load_cycle == release_edge + 20001,
+          $sformatf("accepted 20000 clocks after the release, current from clock %0d", load_cycle - release_edge));
+    drop_stim();
+    cycles(2 + SyncClocks);
+    end_edge = stim_low_edge;
     end_case();
 
     // Check the search at both ends
@@ -330,6 +360,7 @@ module hostim_ctrl_tb;
     cycles(1 + SyncClocks);
 
     // Accept a pulse under the range error
+    until_edge(end_edge + 20000);
     loads_before = load_count;
     code = 8'h20;
     simple_pulse(12'h006, 10);
@@ -571,11 +602,15 @@ module hostim_ctrl_tb;
     check(ready, "EN held through the reset calibrates at release");
     check(cal_cycle == release_edge + ResetClocks + SyncClocks + 1, $sformatf("calibration starts %0d clocks after release", cal_cycle - release_edge));
 
-    // Calibrate and pulse at once
+    // Calibrate, then pulse inside and after the window of the release
     drop_stim();
     calibrate(19);
     simple_pulse(12'h006, 20);
-    check(load_count == loads_before + 2 && !err, "first pulse after reset follows calibration");
+    check(load_count == loads_before + 1 && err, "a pulse 9.6 ms after the release is refused");
+    until_sync_edge(release_edge + 19999);
+    simple_pulse(12'h006, 20);
+    check(load_count == loads_before + 2 && !err && load_cycle == release_edge + 20000,
+          "a pulse 19999 clocks after the release, the first edge after the window, is accepted");
     end_edge = stim_low_edge;
     end_case();
 

@@ -8,6 +8,19 @@ leaves reset on the second rising CLK after RST_N rises. STIM's two stages reset
 edge detector behind them, so that a STIM held through a reset is no request. The discharge timer
 starts at 3 after a reset, so that legs 2 and 3 still close 5.5 ms and 9.5 ms after RST_N rises.
 
+A reset release opens the 20 ms discharge window as a pulse's end does, because the controller
+cannot tell a power-up from a reset that cut a pulse or its discharge. The window ends as if the
+pulse had ended on the clock edge before RST_N rose: the first request that can be accepted acts on
+the 19,999th rising CLK after the rise. A rising STIM before READY is no request and leaves ERR as
+it is. A rising STIM after READY and inside the window is refused with ERR. The host therefore
+waits 20 ms after every reset release before the first pulse.
+
+The window length is the parameter `WindowClocks` (20,000). The d_cosim wrapper
+`rtl/hostim_ctrl_cosim.sv` sets it to 32, because the whole-channel transient cannot run 20,000
+idle clocks and pulses right after the power-up calibration. The timer still runs to 9,500 for
+the legs there. The flow, `ctrl_bench` and the Icarus tests use the controller as built, with
+20,000.
+
 | From | To | First cut | Now |
 |---|---|---|---|
 | STIM rises | current starts (RT, CT and GRP_EN load) | 1 to 2 clocks | 3 to 4 clocks |
@@ -54,7 +67,8 @@ only a refusal.
 unknown and asserts RST_N at power-up before any clock, in a calibration, in a pulse, and between
 legs 2 and 3 of the discharge window. It samples all 91 output bits as RST_N falls, after each
 clock while it is held, as it rises and 1 ns after every later rising CLK, and prints the number
-of bits that were ever X or Z as `unknown_outputs`. The planted fault
+of bits that were ever X or Z as `unknown_outputs`. Each pulse waits out the 20 ms window of the
+reset before it. The planted fault
 `tests/faults/unreset_trim.patch` leaves the trim register out of the reset and gives 5.
 
 ## Flow
@@ -87,3 +101,11 @@ The design has 126 flops and 1009 instances, tap cells included, on a die of 132
    detailed router's pin access took 1.9 minutes, the same work that global routing had done
    already. Fix: `-no_pin_access` in `DETAILED_ROUTE_ARGS`, so the router reuses the access points
    stored after global routing. The flow then took 6.3 minutes with the same routing result.
+
+2. **A reset within 20 ms of a pulse's end let the next pulse stack charge.** The window was
+   open only after a pulse had been seen since the last reset, so a reset 5 ms after a pulse
+   and a STIM 6 ms after it put a second pulse on an electrode still holding the first one's
+   charge. Fix: every reset release starts the window, and the flag that gated it is gone. The
+   `ctrl_bench` case `reset_window_after_pulse` now passes and counts in `ctrl_bench.failures`,
+   and the cases `reset_window` of `ctrl_bench` and of the Icarus test time the window from
+   the release.
