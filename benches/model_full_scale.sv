@@ -2,9 +2,22 @@
 
 module model_full_scale #(
     parameter real UnitCurrent,
-    parameter real TrimStep,
+    parameter real TrimWeight0,
+    parameter real TrimWeight1,
+    parameter real TrimWeight2,
+    parameter real TrimWeight3,
+    parameter real TrimWeight4,
     parameter real MirrorGain,
-    parameter real SettleTime
+    parameter real Delay1,
+    parameter real Delay16,
+    parameter real Delay255,
+    parameter real Settle1,
+    parameter real Settle16,
+    parameter real Settle255,
+    parameter real TripCurrent,
+    parameter real Leg1Resistance,
+    parameter real Leg2Resistance,
+    parameter real Leg3Resistance
 );
 
   timeunit 1ns;
@@ -26,9 +39,22 @@ module model_full_scale #(
 
   hostim_model #(
       .UnitCurrent(UnitCurrent),
-      .TrimStep(TrimStep),
+      .TrimWeight0(TrimWeight0),
+      .TrimWeight1(TrimWeight1),
+      .TrimWeight2(TrimWeight2),
+      .TrimWeight3(TrimWeight3),
+      .TrimWeight4(TrimWeight4),
       .MirrorGain(MirrorGain),
-      .SettleTime(SettleTime)
+      .Delay1(Delay1),
+      .Delay16(Delay16),
+      .Delay255(Delay255),
+      .Settle1(Settle1),
+      .Settle16(Settle16),
+      .Settle255(Settle255),
+      .TripCurrent(TripCurrent),
+      .Leg1Resistance(Leg1Resistance),
+      .Leg2Resistance(Leg2Resistance),
+      .Leg3Resistance(Leg3Resistance)
   ) model (
       .rt,
       .ct,
@@ -63,10 +89,10 @@ module model_full_scale #(
     grp_en[11:0] = '1;
     $display("model: code 255 on cathode 1 at TRIM 16 from %.0f ns", $realtime);
 
-    // Wait 40 time constants, then check that the current has stopped moving
-    #(40.0 * SettleTime * 1.0e9);
+    // Wait out the dead time and 40 time constants, then check that the current has stopped moving
+    #((Delay255 + 40.0 * Settle255) * 1.0e9);
     first = cathode_current[0];
-    #(10.0 * SettleTime * 1.0e9);
+    #(10.0 * Settle255 * 1.0e9);
     if (cathode_current[0] <= 0.0 || $abs(cathode_current[0] - first) > 1.0e-9 * first) begin
       $display("model: cathode 1 has not settled (%e A, then %e A)", first, cathode_current[0]);
       $fatal(1);

@@ -1,4 +1,4 @@
-hostim mirror gain and settling for the model
+hostim mirror gain for the model
 * The model bench adds the corner's header, the cell netlists and the
 * parameter iin, the full-scale current that the unit row measured.
 .include spice/output_stage.spice
@@ -14,13 +14,12 @@ ciref iref 0 1p
 * Bias at TRIM 16 for the cascode gates
 xbias vdd 0 iref 0 0 0 0 hi 0 vbp vbpc ib_cn ib_cmp vref bias_gen
 
-* Full-scale current into the mirror input, stepped from zero as the units leave the dump
-* The DC value sets the operating point for the gain, the PWL the step.
-iin vdd iout dc {iin} pwl(0 0 0.2u 0 0.201u {iin})
+* Full-scale current into the mirror input
+iin vdd iout {iin}
 cwire_iout iout 0 0.2p
 
-* Group 1 enabled with the step, 1 ns edge through 1 kOhm
-vgroup group_src 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd})
+* Group 1 enabled through 1 kOhm
+vgroup group_src 0 {vdd}
 rgroup group_src group 1k
 xout vdd 0 vddh iout ib_cn 0
 + group group group group group group group group group group group group
@@ -34,7 +33,6 @@ xload vdd vcal vref 0 cal_load
 xcmp vdd 0 vcal vref 0 ib_cmp cmp comparator
 
 * Cathode 1 into 1.7 kOhm to VDDH, as at the start of a pulse
-* Over the 2 us of the step the 2 uF electrode capacitor moves by under 1.3 mV, so it is left out.
 vprobe vddh load1 0
 rload1 load1 cath1 1.7k
 rcath2 cath2 vddh 10k
@@ -48,11 +46,5 @@ op
 let iin = @iin[current]
 let icath = i(vprobe)
 wrdata gain.txt iin icath
-save i(vprobe) v(group) v(vdd)
-tran 1n 2.2u 0 5n
-let isink = i(vprobe)
-let release = v(group)
-let vdd = v(vdd)
-wrdata settle.txt isink release vdd
 .endc
 .end

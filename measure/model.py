@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import figures
+from measure import figures, post
 from measure.waves import TableError, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,8 +14,12 @@ FULL_SCALE_UNITS = 255
 ROW_UNITS = 16
 TRIM_MIDDLE = 16
 TRIM_CODES = 32
-SETTLE_SHARE = 0.975
-TRANSIENT_TOLERANCE = 0.01
+TRIM_BITS = 5
+BAND_SHARE = 0.975
+EARLY_SHARE = 0.9
+FLAT_TOLERANCE = 0.005
+STEP_CODES = (1, 16, 255)
+LEG_COUNT = 3
 MODEL_SOURCES = [ROOT / "model" / "hostim_model.sv", ROOT / "benches" / "model_full_scale.sv"]
 MODEL_TOP = "model_full_scale"
 
@@ -27,8 +31,16 @@ class SimulationError(Exception):
     pass
 
 
+def trim_law(weights, code):
+    """Unit current at a trim code as a share of TRIM 16, from the bit weights as the model takes them."""
+    share = 1.0
+    for bit, weight in enumerate(weights):
+        share += weight * (((code >> bit) & 1) - (1 if bit == TRIM_BITS - 1 else 0))
+    return share
+
+
 def unit_figures(folder):
-    """Unit current at TRIM 16 and the mean trim step, from the swept row of 16 cells."""
+    """Unit current at TRIM 16, the trim bit weights and the steps, from the swept row of 16 cells."""
     table = read_table(os.path.join(folder, "unit.txt"), ["v-sweep", "irow"])
     codes = [round(value) for value in table["v-sweep"]]
     if codes != list(range(TRIM_CODES)):
@@ -40,35 +52,84 @@ def unit_figures(folder):
     span = currents[-1] - currents[0]
     if span <= 0:
         raise figures.MeasureError("the trim code does not raise the unit current")
-    return {
+
+    # Weigh bits 0 to 3 above TRIM 16 and bit 4 below it, so the law is exact at TRIM 16
+    weights = [(currents[TRIM_MIDDLE + (1 << bit)] - middle) / middle for bit in range(TRIM_BITS - 1)]
+    weights.append((middle - currents[0]) / middle)
+    steps = [(high - low) / middle * 100 for low, high in zip(currents, currents[1:])]
+    law_error = max(abs(trim_law(weights, code) - current / middle) for code, current in enumerate(currents))
+    result = {
         "unit_current_ua": middle / ROW_UNITS * 1e6,
         "trim_step_pct": span / (TRIM_CODES - 1) / middle * 100,
+        "trim_step_max_pct": max(steps),
+        "trim_step_min_pct": min(steps),
     }
+    for bit, weight in enumerate(weights):
+        result[f"trim_weight{bit}_pct"] = weight * 100
+    result["trim_law_error_pct"] = law_error * 100
+    return result
 
 
-def output_figures(folder):
-    """Mirror gain from the operating point, and the time constant that reaches the edge's 97.5% point."""
+def gain_figures(folder):
+    """Mirror gain from the operating point at full scale."""
     gain = read_table(os.path.join(folder, "gain.txt"), ["iin", "icath"])
     if len(gain["iin"]) != 1:
         raise figures.MeasureError("expected one operating point")
     current_in, current_out = gain["iin"][0], gain["icath"][0]
     if current_in <= 0 or current_out <= 0:
         raise figures.MeasureError("the mirror does not carry current")
+    return {"mirror_gain": current_out / current_in}
 
-    # Time the step from the group enable
-    settle = read_table(os.path.join(folder, "settle.txt"), ["time", "isink", "release", "vdd"])
-    times = settle["time"]
-    release = figures.first_rise(times, settle["release"], settle["vdd"][0] / 2)
+
+def step_figures(folder, code):
+    """Time into the 2.5% band of a step from idle, and the dead time and settling constant that give it."""
+    table = read_table(os.path.join(folder, "step.txt"), ["time", "isink", "release", "vdd"])
+    times, current = table["time"], table["isink"]
+    release = figures.first_rise(times, table["release"], table["vdd"][0] / 2)
+
+    # Take the final value over the last tenth, which must be flat
     tail = times[-1] - (times[-1] - release) / 10
-    final = figures.average(times, settle["isink"], tail, times[-1])
-    if abs(final / current_out - 1) > TRANSIENT_TOLERANCE:
-        raise figures.MeasureError(f"the step ends at {final:g} A, the operating point is {current_out:g} A")
-    edge = figures.settle_time(times, settle["isink"], release, final, SETTLE_SHARE)
+    final = figures.average(times, current, tail, times[-1])
+    if final <= 0:
+        raise figures.MeasureError(f"code {code}: cathode 1 does not sink current")
+    if figures.deviation(times, current, tail, times[-1], final) > FLAT_TOLERANCE * final:
+        raise figures.MeasureError(f"code {code}: the step has not settled by the end of the run")
+
+    # Fit a dead time and one time constant through the 90% and 97.5% points
+    band = figures.settle_time(times, current, release, final, BAND_SHARE)
+    early = figures.settle_time(times, current, release, final, EARLY_SHARE)
+    if band <= early:
+        raise figures.MeasureError(f"code {code}: the step reaches 97.5% no later than 90%")
+    settle = (band - early) / math.log((1 - EARLY_SHARE) / (1 - BAND_SHARE))
+    delay = max(band - settle * math.log(1 / (1 - BAND_SHARE)), 0.0)
     return {
-        "mirror_gain": current_out / current_in,
-        "edge_ns": edge * 1e9,
-        "settle_time_ns": edge / math.log(1 / (1 - SETTLE_SHARE)) * 1e9,
+        f"step{code}_band_ns": band * 1e9,
+        f"step{code}_delay_ns": delay * 1e9,
+        f"step{code}_settle_ns": settle * 1e9,
     }
+
+
+def leg_figures(folder):
+    """Resistance of each discharge leg alone, from the anode to a cathode held below it."""
+    names = [f"ileg{leg}" for leg in range(1, LEG_COUNT + 1)]
+    table = read_table(os.path.join(folder, "legs.txt"), ["across"] + names)
+    if len(table["across"]) != 1:
+        raise figures.MeasureError("expected one operating point")
+    across = table["across"][0]
+    if across <= 0:
+        raise figures.MeasureError("the cathodes are not held below the anode")
+    result = {}
+    for leg, name in enumerate(names, start=1):
+        current = table[name][0]
+        if current <= 0:
+            raise figures.MeasureError(f"leg {leg} does not conduct from the anode")
+        result[f"leg{leg}_kohm"] = across / current / 1e3
+    return result
+
+
+def trip_figures(folder):
+    """CAL current at the comparator's trip, from the cal_path deck."""
+    return {"trip_current_ma": post.trip_current(folder) * 1e3}
 
 
 def reference_figures(folder):
@@ -110,24 +171,30 @@ def check_log(text, name):
 
 
 def run_deck(name, folder, header, netlist, outputs, parameters=None):
-    """Write a deck from benches/model_NAME.sp with the corner's header and cells, and run it."""
-    template = (ROOT / "benches" / f"model_{name}.sp").read_text().splitlines()
+    """Write a deck from benches/NAME.sp with the corner's header and cells, and run it in folder."""
+    template = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
     lines = [template[0], f".include {header}", f".include {netlist}"]
     lines += [f".param {key}={value:.9g}" for key, value in (parameters or {}).items()]
     lines += template[1:]
-    deck = Path(folder) / f"model_{name}.sp"
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
 
     # Clear old tables so that a run which writes none fails
     for output in outputs:
         (Path(folder) / output).unlink(missing_ok=True)
-    print(f"model: running {deck.name}", flush=True)
+    print(f"model: running {deck.relative_to(deck.parents[1])}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (Path(folder) / f"model_{name}.log").write_text(log)
+    (Path(folder) / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{deck.name}: ngspice exited with {result.returncode}")
     check_log(log, deck.name)
+
+
+def step_length(code):
+    """Length of a step run: 2 us, and 150 us for each code below 1."""
+    return 2e-6 + 150e-6 / code
 
 
 def run_model(folder, parameters):
@@ -150,31 +217,49 @@ def run_model(folder, parameters):
 
 
 def block_figures(folder, header, netlist):
-    """Unit current, trim step, mirror gain and settling from the unit row and output stage decks."""
-    run_deck("unit", folder, header, netlist, ["unit.txt"])
+    """Every parameter of the model, from the block decks at this corner."""
+    run_deck("model_unit", folder, header, netlist, ["unit.txt"])
     result = unit_figures(folder)
     unit_current = result["unit_current_ua"] * 1e-6
 
     # Feed the mirror the full-scale current that the row gives
-    run_deck("output", folder, header, netlist, ["gain.txt", "settle.txt"], {"iin": FULL_SCALE_UNITS * unit_current})
-    result.update(output_figures(folder))
+    run_deck("model_output", folder, header, netlist, ["gain.txt"], {"iin": FULL_SCALE_UNITS * unit_current})
+    result.update(gain_figures(folder))
+
+    # Step the output stage from idle to each code
+    for code in STEP_CODES:
+        step_folder = os.path.join(folder, f"step{code}")
+        parameters = {"iin": code * unit_current, "stop": step_length(code)}
+        run_deck("model_step", step_folder, header, netlist, ["step.txt"], parameters)
+        result.update(step_figures(step_folder, code))
+
+    run_deck("cal_path", folder, header, netlist, ["trip.txt"])
+    result.update(trip_figures(folder))
+    run_deck("model_legs", folder, header, netlist, ["legs.txt"])
+    result.update(leg_figures(folder))
     return result
 
 
 def model_parameters(result):
     """The model's measured parameters, in SI units, from the block figures."""
-    return {
-        "UnitCurrent": result["unit_current_ua"] * 1e-6,
-        "TrimStep": result["trim_step_pct"] / 100,
-        "MirrorGain": result["mirror_gain"],
-        "SettleTime": result["settle_time_ns"] * 1e-9,
-    }
+    parameters = {"UnitCurrent": result["unit_current_ua"] * 1e-6}
+    for bit in range(TRIM_BITS):
+        parameters[f"TrimWeight{bit}"] = result[f"trim_weight{bit}_pct"] / 100
+    parameters["MirrorGain"] = result["mirror_gain"]
+    for code in STEP_CODES:
+        parameters[f"Delay{code}"] = result[f"step{code}_delay_ns"] * 1e-9
+    for code in STEP_CODES:
+        parameters[f"Settle{code}"] = result[f"step{code}_settle_ns"] * 1e-9
+    parameters["TripCurrent"] = result["trip_current_ma"] * 1e-3
+    for leg in range(1, LEG_COUNT + 1):
+        parameters[f"Leg{leg}Resistance"] = result[f"leg{leg}_kohm"] * 1e3
+    return parameters
 
 
 def measure(folder, header, netlist):
     result = block_figures(folder, header, netlist)
 
-    run_deck("reference", folder, header, netlist, ["reference.txt"])
+    run_deck("model_reference", folder, header, netlist, ["reference.txt"])
     result.update(reference_figures(folder))
 
     model = run_model(folder, model_parameters(result))

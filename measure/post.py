@@ -163,17 +163,19 @@ def channel(folder):
     return result
 
 
-def cal_path(folder):
+def trip_current(folder):
+    """CAL current where the comparator output falls along the ramp of a cal_path run."""
     table = read_table(os.path.join(folder, "trip.txt"), ["time", "cmp", "vdd", "ical"])
     currents = table["ical"]
     if currents[-1] <= currents[0]:
         raise figures.MeasureError("the CAL current does not rise along the ramp")
-
-    # Trip where the comparator output falls
     falling = [-value for value in table["cmp"]]
     trip_time = figures.first_rise(table["time"], falling, -table["vdd"][0] / 2)
-    trip = figures.interpolate(table["time"], currents, trip_time)
-    return {"trip_error_pct": (trip / (127.5 * HALF_STEP_SHARE * IREF) - 1) * 100}
+    return figures.interpolate(table["time"], currents, trip_time)
+
+
+def cal_path(folder):
+    return {"trip_error_pct": (trip_current(folder) / (127.5 * HALF_STEP_SHARE * IREF) - 1) * 100}
 
 
 def cal_gain(folder):

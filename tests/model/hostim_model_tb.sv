@@ -6,10 +6,23 @@ module hostim_model_tb;
   timeprecision 1ps;
 
   localparam real Unit = 0.625e-6;
-  localparam real Step = 0.01;
+  localparam real Weight0 = 0.011;
+  localparam real Weight1 = 0.019;
+  localparam real Weight2 = 0.041;
+  localparam real Weight3 = 0.079;
+  localparam real Weight4 = 0.162;
   localparam real Gain = 8.0;
-  localparam real Tau = 50.0e-9;
-  localparam real Legs = 1.0 / (1.0 / 4.9e3 + 1.0 / 4.2e3 + 1.0 / 1.0e3);
+  localparam real Delay1 = 2.0e-6;
+  localparam real Delay16 = 0.4e-6;
+  localparam real Delay255 = 100.0e-9;
+  localparam real Tau1 = 100.0e-9;
+  localparam real Tau16 = 40.0e-9;
+  localparam real Tau255 = 20.0e-9;
+  localparam real Trip = 255 * Unit * Gain * 1.005;
+  localparam real Leg1 = 4.7e3;
+  localparam real Leg2 = 4.0e3;
+  localparam real Leg3 = 0.9e3;
+  localparam real Legs = 1.0 / (1.0 / Leg1 + 1.0 / Leg2 + 1.0 / Leg3);
 
   logic [15:0] rt;
   logic [14:0] ct;
@@ -24,15 +37,30 @@ module hostim_model_tb;
   real         electrode_voltage[4];
   real         cal_current;
   real         start;
+  real         band;
+  real         expected;
 
   int checks = 0;
   int failures = 0;
 
   hostim_model #(
       .UnitCurrent(Unit),
-      .TrimStep(Step),
+      .TrimWeight0(Weight0),
+      .TrimWeight1(Weight1),
+      .TrimWeight2(Weight2),
+      .TrimWeight3(Weight3),
+      .TrimWeight4(Weight4),
       .MirrorGain(Gain),
-      .SettleTime(Tau)
+      .Delay1(Delay1),
+      .Delay16(Delay16),
+      .Delay255(Delay255),
+      .Settle1(Tau1),
+      .Settle16(Tau16),
+      .Settle255(Tau255),
+      .TripCurrent(Trip),
+      .Leg1Resistance(Leg1),
+      .Leg2Resistance(Leg2),
+      .Leg3Resistance(Leg3)
   ) model (
       .rt,
       .ct,
@@ -53,6 +81,14 @@ module hostim_model_tb;
     if ($abs(value - expected) > share * $abs(expected)) begin
       failures++;
       $display("FAIL %s: %e, expected %e", name, value, expected);
+    end
+  endtask
+
+  task automatic check_near(input string name, input real value, input real expected, input real limit);
+    checks++;
+    if ($abs(value - expected) > limit) begin
+      failures++;
+      $display("FAIL %s: %e, expected %e within %e", name, value, expected, limit);
     end
   endtask
 
@@ -78,8 +114,24 @@ module hostim_model_tb;
     for (int j = 0; j < 15; j++) ct[j] = (j < code % 16);
   endtask
 
+  // Wait the longest dead time and 40 of the slowest settling constants
   task automatic settle();
-    #(40.0 * Tau * 1.0e9);
+    #((Delay1 + 40.0 * Tau1) * 1.0e9);
+  endtask
+
+  // Time a step from idle into the 2.5% band around its final value
+  task automatic step_from_idle(input int code, output real into_band);
+    real final_value;
+    set_code(0);
+    grp_en = '0;
+    settle();
+    final_value = code * Unit * Gain;
+    start = $realtime;
+    set_code(code);
+    grp_en[11:0] = '1;
+    while (cathode_current[0] < 0.975 * final_value) #1;
+    into_band = ($realtime - start) * 1.0e-9;
+    settle();
   endtask
 
   initial begin
@@ -92,16 +144,38 @@ module hostim_model_tb;
     dis    = 3'b000;
     #105;
 
-    // Check the step response on cathode 1
+    // Check the step response on cathode 1: nothing in the dead time, then one time constant
     $display("model test: step response");
     set_code(255);
     grp_en[11:0] = '1;
     // Read between two model steps, which fall on multiples of 10 ns
-    #(Tau * 1.0e9);
-    check("current after one time constant", cathode_current[0], 255 * Unit * Gain * (1.0 - $exp(-1.0)), 0.01);
+    #(0.8 * Delay255 * 1.0e9);
+    check_small("no current in the dead time", cathode_current[0], 1.0e-12);
+    #((0.2 * Delay255 + Tau255) * 1.0e9);
+    check("current one time constant after the dead time", cathode_current[0], 255 * Unit * Gain * (1.0 - $exp(-1.0)), 0.05);
     settle();
     check("full scale", cathode_current[0], 255 * Unit * Gain, 1.0e-9);
     check_small("cathode 2 off", cathode_current[1], 1.0e-12);
+
+    // Time steps from idle at the three measured codes and one between them
+    $display("model test: steps from idle");
+    step_from_idle(1, band);
+    check_near("code 1 into the band", band, Delay1 + Tau1 * $ln(40.0), 20.0e-9);
+    step_from_idle(16, band);
+    check_near("code 16 into the band", band, Delay16 + Tau16 * $ln(40.0), 20.0e-9);
+    step_from_idle(255, band);
+    check_near("code 255 into the band", band, Delay255 + Tau255 * $ln(40.0), 20.0e-9);
+    step_from_idle(4, band);
+    expected = Delay1 * $pow(Delay16 / Delay1, 0.5) + Tau1 * $pow(Tau16 / Tau1, 0.5) * $ln(40.0);
+    check_near("code 4 into the band, halfway on log scales", band, expected, 20.0e-9);
+    grp_en = '0;
+    #(5.0 * Tau255 * 1.0e9);
+    // One model step may fall on the edge itself, so the current may have fallen for 4.5 constants
+    check("the current falls with the full-scale constant", cathode_current[0], 4 * Unit * Gain * $exp(-4.75), 0.3);
+    settle();
+    set_code(255);
+    grp_en[11:0] = '1;
+    settle();
 
     // Walk every code
     $display("model test: code walk");
@@ -117,10 +191,16 @@ module hostim_model_tb;
     set_code(255);
     trim = 5'd0;
     settle();
-    check("TRIM 0", cathode_current[0], 255 * Unit * (1.0 - 16 * Step) * Gain, 1.0e-9);
+    check("TRIM 0", cathode_current[0], 255 * Unit * (1.0 - Weight4) * Gain, 1.0e-9);
     trim = 5'd31;
     settle();
-    check("TRIM 31", cathode_current[0], 255 * Unit * (1.0 + 15 * Step) * Gain, 1.0e-9);
+    check("TRIM 31", cathode_current[0], 255 * Unit * (1.0 + Weight0 + Weight1 + Weight2 + Weight3) * Gain, 1.0e-9);
+    trim = 5'd5;
+    settle();
+    check("TRIM 5", cathode_current[0], 255 * Unit * (1.0 + Weight0 + Weight2 - Weight4) * Gain, 1.0e-9);
+    trim = 5'd26;
+    settle();
+    check("TRIM 26", cathode_current[0], 255 * Unit * (1.0 + Weight1 + Weight3) * Gain, 1.0e-9);
     trim = 5'd16;
 
     // Share the current between cathodes
@@ -175,7 +255,10 @@ module hostim_model_tb;
     check_small("no current with the legs open", electrode_current[0], 1.0e-12);
     dis = 3'b001;
     #100;
-    check("leg 1 reverses the current", electrode_current[0], -electrode_voltage[0] / (4.9e3 + 1.7e3), 0.01);
+    check("leg 1 reverses the current", electrode_current[0], -electrode_voltage[0] / (Leg1 + 1.7e3), 0.01);
+    dis = 3'b010;
+    #100;
+    check("leg 2 alone", electrode_current[0], -electrode_voltage[0] / (Leg2 + 1.7e3), 0.01);
     dis = 3'b111;
     #100;
     check("three legs", electrode_current[0], -electrode_voltage[0] / (Legs + 1.7e3), 0.01);
