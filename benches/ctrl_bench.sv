@@ -2,9 +2,22 @@
 
 module ctrl_bench #(
     parameter real UnitCurrent,
-    parameter real TrimStep,
+    parameter real TrimWeight0,
+    parameter real TrimWeight1,
+    parameter real TrimWeight2,
+    parameter real TrimWeight3,
+    parameter real TrimWeight4,
     parameter real MirrorGain,
-    parameter real SettleTime
+    parameter real Delay1,
+    parameter real Delay16,
+    parameter real Delay255,
+    parameter real Settle1,
+    parameter real Settle16,
+    parameter real Settle255,
+    parameter real TripCurrent,
+    parameter real Leg1Resistance,
+    parameter real Leg2Resistance,
+    parameter real Leg3Resistance
 );
 
   timeunit 1ns;
@@ -40,16 +53,39 @@ module ctrl_bench #(
 
   ctrl_bench_channel #(
       .UnitCurrent(UnitCurrent),
-      .TrimStep(TrimStep),
+      .TrimWeight0(TrimWeight0),
+      .TrimWeight1(TrimWeight1),
+      .TrimWeight2(TrimWeight2),
+      .TrimWeight3(TrimWeight3),
+      .TrimWeight4(TrimWeight4),
       .MirrorGain(MirrorGain),
-      .SettleTime(SettleTime)
+      .Delay1(Delay1),
+      .Delay16(Delay16),
+      .Delay255(Delay255),
+      .Settle1(Settle1),
+      .Settle16(Settle16),
+      .Settle255(Settle255),
+      .TripCurrent(TripCurrent),
+      .Leg1Resistance(Leg1Resistance),
+      .Leg2Resistance(Leg2Resistance),
+      .Leg3Resistance(Leg3Resistance)
   ) channel (
       .*
   );
 
-  // Compute the expected currents
+  // Compute the expected currents and the search result
   function automatic real full_scale(input logic [4:0] trim);
-    return 255.0 * UnitCurrent * (1.0 + TrimStep * (real'(int'(trim)) - 16.0)) * MirrorGain;
+    return 255.0 * UnitCurrent * channel.model.trim_share(trim) * MirrorGain;
+  endfunction
+
+  function automatic logic [4:0] searched_trim();
+    logic [4:0] result;
+    result = '0;
+    for (int b = 4; b >= 0; b--) begin
+      result[b] = 1'b1;
+      if (full_scale(result) >= TripCurrent) result[b] = 1'b0;
+    end
+    return result;
   endfunction
 
   function automatic int devices_of(input logic [2:0] field);
@@ -192,8 +228,12 @@ module ctrl_bench #(
     real  charge;
     logic [4:0] trim_before;
 
-    $display("ctrl_bench: unit current %.6g A, trim step %.5g, mirror gain %.6g, settling %.4g s",
-             UnitCurrent, TrimStep, MirrorGain, SettleTime);
+    $display("ctrl_bench: unit current %.6g A, trim weights %.4g %.4g %.4g %.4g %.4g, mirror gain %.6g",
+             UnitCurrent, TrimWeight0, TrimWeight1, TrimWeight2, TrimWeight3, TrimWeight4, MirrorGain);
+    $display("ctrl_bench: dead times %.4g %.4g %.4g s and settling %.4g %.4g %.4g s at codes 1, 16, 255",
+             Delay1, Delay16, Delay255, Settle1, Settle16, Settle255);
+    $display("ctrl_bench: trip current %.6g A, legs %.5g %.5g %.5g Ohm", TripCurrent, Leg1Resistance, Leg2Resistance,
+             Leg3Resistance);
 
     // Reset and calibrate at power-up
     begin_case("power_up");
@@ -236,6 +276,8 @@ module ctrl_bench #(
     end_case();
 
     // Walk every code through the row and column lines in one pulse
+    // A low code takes microseconds to turn on from idle, so each code is judged by
+    // the current that the model settles to, and the settling at full scale.
     begin_case("linearity");
     code  = 8'd0;
     split = 12'h006;
@@ -244,21 +286,23 @@ module ctrl_bench #(
     check(!channel.err, "a valid SPLIT clears the refusal");
     check(channel.grp_en != '0 && channel.cathode_current[0] < SinkFloor, "code 0 sinks no current");
     amplitude = full_scale(channel.trim) / 255.0;
-    previous  = channel.cathode_current[0];
+    previous  = channel.settled_current(0);
     smallest  = 2.0;
     for (int value = 1; value < 256; value++) begin
       code = 8'(value);
       cycles(1);
-      step = (channel.cathode_current[0] - previous) / amplitude;
+      step = (channel.settled_current(0) - previous) / amplitude;
       if (step < smallest) smallest = step;
       check(step > 0.0, $sformatf("code %0d: step of %.4g LSB", value, step));
-      check(magnitude(channel.cathode_current[0] - value * amplitude) <= CurrentTolerance * 255.0 * amplitude,
-            $sformatf("code %0d: %.6g A, expected %.6g A", value, channel.cathode_current[0], value * amplitude));
-      previous = channel.cathode_current[0];
+      check(magnitude(channel.settled_current(0) - value * amplitude) <= CurrentTolerance * 255.0 * amplitude,
+            $sformatf("code %0d: %.6g A, expected %.6g A", value, channel.settled_current(0), value * amplitude));
+      previous = channel.settled_current(0);
     end
-    check(magnitude(previous - FullScaleTarget) <= 0.5 * TrimStep * full_scale(5'd16),
-          $sformatf("trimmed full scale %.6g A is %s from 1.275 mA, more than half a trim step", previous,
-                    percent(previous / FullScaleTarget - 1.0)));
+    cycles(5);
+    check(magnitude(channel.cathode_current[0] - previous) <= CurrentTolerance * previous,
+          $sformatf("full scale settles to %.6g A, expected %.6g A", channel.cathode_current[0], previous));
+    check(channel.trim == searched_trim(),
+          $sformatf("the search ends at TRIM %0d, the largest code below the trip current is %0d", channel.trim, searched_trim()));
     $display("  smallest step %.6f LSB, trimmed full scale %s", smallest, percent(previous / FullScaleTarget - 1.0));
     drop_stim();
     reach(stop_edge + 1);

@@ -2,9 +2,22 @@
 
 module ctrl_bench_channel #(
     parameter real UnitCurrent,
-    parameter real TrimStep,
+    parameter real TrimWeight0,
+    parameter real TrimWeight1,
+    parameter real TrimWeight2,
+    parameter real TrimWeight3,
+    parameter real TrimWeight4,
     parameter real MirrorGain,
-    parameter real SettleTime
+    parameter real Delay1,
+    parameter real Delay16,
+    parameter real Delay255,
+    parameter real Settle1,
+    parameter real Settle16,
+    parameter real Settle255,
+    parameter real TripCurrent,
+    parameter real Leg1Resistance,
+    parameter real Leg2Resistance,
+    parameter real Leg3Resistance
 ) (
     input logic        clk,
     input logic        rst_n,
@@ -22,10 +35,14 @@ module ctrl_bench_channel #(
   // The closed legs are read from the electrode only while it holds some charge
   localparam real ChargeFloor = 1.0e-3;
 
-  // Split the model's leg totals (4.9, 2.26 and 0.69 kOhm) at their geometric means
-  localparam real OpenFloor = 20.0e3;
-  localparam real OneLegFloor = 3.33e3;
-  localparam real TwoLegsFloor = 1.25e3;
+  // Split the model's totals of one, two and three legs at their geometric means
+  // Legs count as open above four times leg 1 alone.
+  localparam real OneLeg = Leg1Resistance;
+  localparam real TwoLegs = 1.0 / (1.0 / Leg1Resistance + 1.0 / Leg2Resistance);
+  localparam real ThreeLegs = 1.0 / (1.0 / Leg1Resistance + 1.0 / Leg2Resistance + 1.0 / Leg3Resistance);
+  localparam real OpenFloor = 4.0 * OneLeg;
+  localparam real OneLegFloor = $sqrt(OneLeg * TwoLegs);
+  localparam real TwoLegsFloor = $sqrt(TwoLegs * ThreeLegs);
 
   // Place the controller and the model
   logic        cmp;
@@ -47,9 +64,22 @@ module ctrl_bench_channel #(
 
   hostim_model #(
       .UnitCurrent(UnitCurrent),
-      .TrimStep(TrimStep),
+      .TrimWeight0(TrimWeight0),
+      .TrimWeight1(TrimWeight1),
+      .TrimWeight2(TrimWeight2),
+      .TrimWeight3(TrimWeight3),
+      .TrimWeight4(TrimWeight4),
       .MirrorGain(MirrorGain),
-      .SettleTime(SettleTime)
+      .Delay1(Delay1),
+      .Delay16(Delay16),
+      .Delay255(Delay255),
+      .Settle1(Settle1),
+      .Settle16(Settle16),
+      .Settle255(Settle255),
+      .TripCurrent(TripCurrent),
+      .Leg1Resistance(Leg1Resistance),
+      .Leg2Resistance(Leg2Resistance),
+      .Leg3Resistance(Leg3Resistance)
   ) model (
       .rt,
       .ct,
@@ -88,6 +118,11 @@ module ctrl_bench_channel #(
     if (resistance > OneLegFloor) return 1;
     if (resistance > TwoLegsFloor) return 2;
     return 3;
+  endfunction
+
+  // Current that a cathode settles to at the present lines, trim and groups
+  function automatic real settled_current(input int k);
+    return model.mirror_input * MirrorGain / 12.0 * real'($countones(grp_en[12*k+:12]));
   endfunction
 
   function automatic real largest_cathode();

@@ -96,15 +96,8 @@ def measure(folder, header, netlist):
         checks += counts["checks"]
         failed += counts["failed"]
         missed += counts["missed"]
-    result = {
-        "failures": len(failed),
-        "known_misses": len(missed),
-        "checks": checks,
-        "unit_current_ua": blocks["unit_current_ua"],
-        "trim_step_pct": blocks["trim_step_pct"],
-        "mirror_gain": blocks["mirror_gain"],
-        "settle_time_ns": blocks["settle_time_ns"],
-    }
+    result = {"failures": len(failed), "known_misses": len(missed), "checks": checks}
+    result.update(blocks)
     return result, failed + missed
 
 

@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 from measure import ctrl_bench, figures
+from tests.test_model import PARAMETERS
 
 LOG = """ctrl_bench: unit current 6.2e-07 A
 case power_up: running at 0.000 ms
@@ -74,7 +75,7 @@ def test_main_fails_when_a_deck_fails(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("top", list(ctrl_bench.TOPS))
 def test_bench_lints_in_verilator(top):
     assert shutil.which("verilator"), "verilator is not installed"
-    parameters = ["-GUnitCurrent=0.625e-6", "-GTrimStep=0.01", "-GMirrorGain=8.0", "-GSettleTime=16e-9"]
+    parameters = [f"-G{key}={value}" for key, value in PARAMETERS.items()]
     command = ["verilator", "--lint-only", "--timing", "--timescale", "1ns/1ps", "--top-module", top] + parameters
     sources = [str(source) for source in ctrl_bench.SOURCES] + [str(ctrl_bench.ROOT / "benches" / f"{top}.sv")]
     result = subprocess.run(command + sources, capture_output=True, text=True)
