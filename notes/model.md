@@ -7,24 +7,31 @@ gives CMP back, so a bench can close the calibration loop around `hostim_ctrl`. 
 
 ## Equations
 
-The unit current follows the trim code linearly about TRIM 16:
+The unit current follows the five trim bits, each with its own weight, about TRIM 16:
 
-    I_unit = UnitCurrent x (1 + TrimStep x (TRIM - 16))
+    I_unit = UnitCurrent x (1 + sum over bits b of TrimWeight_b x (TRIM_b - [b = 4]))
 
 The array turns on cell (i, j) when RT[i+1] is high, or RT[i] and CT[j] are, with RT[16] and
-CT[15] taken as low, so code N turns on exactly N units and cell (15, 15) never turns on. Each of
-the 48 slices carries MirrorGain / 12 of the mirror input, and a cathode sinks the current of its
-enabled slices. The SPLIT codes 0 to 6 enable 0, 3, 4, 6, 8, 9 or 12 slices of a group, which
-gives the shares 0, I0/4, I0/3, I0/2, 2I0/3, 3I0/4 and I0. While CAL is high, every slice of
-group 1 feeds the calibration load and cathode 1 sinks nothing.
+CT[15] taken as low, so code N turns on exactly N units and cell (15, 15) never turns on. The
+units' current I_in enters the mirror, whose reference carries the mirror level I_m. Each of the
+48 slices carries MirrorGain / 12 of I_m, and a cathode sinks the current of its enabled slices.
+The SPLIT codes 0 to 6 enable 0, 3, 4, 6, 8, 9 or 12 slices of a group, which gives the shares 0,
+I0/4, I0/3, I0/2, 2I0/3, 3I0/4 and I0. While CAL is high, every slice of group 1 feeds the
+calibration load and cathode 1 sinks nothing.
 
-Every output (the four cathode currents and the CAL current) settles to its target with one time
-constant, SettleTime. The comparator is high while CMP_EN is high and
+From idle the input current first charges the mirror gate line, and the mirror conducts only once
+it has delivered the charge I_in x Delay(I_in). A code that rises in that time delivers the charge
+faster. I_m then settles to I_in with the time constant Settle(I_in). Delay and Settle are measured
+at codes 1, 16 and 255 and interpolated on log-log scales between them, with the end segments
+extended. With no input the mirror level drops to zero and the gate line counts as idle again. An
+output rises with the mirror level and falls with the constant Settle(255), because a falling
+output is its slice gates being pulled down.
 
-    I_CAL < LoadRatio x ReferenceCurrent x (1 + HalfStep)
+The comparator is high while CMP_EN is high and
 
-which is V(CAL) above V(REF) with R_ref = 127.5 R_d and the half step that the R_ref branch carries
-during calibration. R_d itself cancels.
+    I_CAL < TripCurrent
+
+where TripCurrent is the CAL current at which the comparator of the real calibration path falls.
 
 Each cathode has its own electrode, ElectrodeResistance in series with ElectrodeCapacitance from
 the anode. The closed legs put their resistances in parallel between the cathode and the anode,
@@ -40,22 +47,29 @@ constants of milliseconds.
 
 ## Parameters
 
-| Parameter | Default | Source |
-|---|---|---|
-| UnitCurrent | none | `model` bench: row of 16 unit cells into the mirror reference, at TRIM 16, divided by 16 |
-| TrimStep | none | `model` bench: (I(TRIM 31) - I(TRIM 0)) / 31 over the same row, share of I(TRIM 16) |
-| MirrorGain | none | `model` bench: output stage with the full-scale current (255 units) at IOUT, cathode 1 through 1.7 kOhm to VDDH |
-| SettleTime | none | `model` bench: the same output stage stepped from zero with group 1, time to 97.5% divided by ln 40 |
-| ReferenceCurrent | 10 uA | IREF |
-| HalfStep | 0.005 | half a trim step added to the R_ref branch while CMP_EN is high |
-| LoadRatio | 127.5 | R_ref / R_d in `cal_load` |
-| ElectrodeResistance, ElectrodeCapacitance | 1.7 kOhm, 2 uF | electrode of the specification |
-| Leg1Resistance, Leg2Resistance, Leg3Resistance | 4.9, 4.2, 1.0 kOhm | nominal leg totals of `spice/discharge.spice` |
-| TimeStep | 10 ns | |
+Every parameter of the circuit comes from a block testbench at the model's corner and has no
+default, so the model cannot run without figures from a corner. Only the electrode, which is the
+specification's load, and the time step have defaults.
 
-The four measured parameters have no default, so the model cannot run without figures from a
-corner. The other defaults are design values, not corner values. The leg resistors are res_high_po
-and move with the resistor corner, which the model does not follow.
+| Parameter | Source in the `model` bench |
+|---|---|
+| UnitCurrent | `benches/model_unit.sp`: row of 16 unit cells into the mirror reference at TRIM 16, divided by 16 |
+| TrimWeight0 to TrimWeight3 | The same row swept over the 32 trim codes: I(16 + 2^b) - I(16), share of I(16) |
+| TrimWeight4 | The same sweep: I(16) - I(0), share of I(16) |
+| MirrorGain | `benches/model_output.sp`: output stage with 255 unit currents at IOUT, cathode 1 through 1.7 kOhm to VDDH |
+| Delay1, Delay16, Delay255, Settle1, Settle16, Settle255 | `benches/model_step.sp`: output stage and bias generator stepped from idle to 1, 16 and 255 unit currents with group 1, times to 90% and 97.5% |
+| TripCurrent | `benches/cal_path.sp`, the deck of the `cal_path_mismatch` row without mismatch: CAL current where the comparator falls |
+| Leg1Resistance, Leg2Resistance, Leg3Resistance | `benches/model_legs.sp`: each leg alone through its level shifter, cathode held 0.65 V below the anode |
+| ElectrodeResistance, ElectrodeCapacitance | 1.7 kOhm and 2 uF, the electrode of the specification |
+| TimeStep | 10 ns |
+
+The step fit reads the times t90 and t97.5 at which a step last rises through 90% and 97.5% of its
+final value, from the edge that enables the group. It takes Settle = (t97.5 - t90) / ln 4 and
+Delay = t97.5 - Settle x ln 40, so the model enters the 2.5% band at the same time as the circuit.
+Idle is the operating point with no input current, the state to which the gate line decays between
+pulses. The array is present as its 1.08 pF on IOUT and no output resistance, because the units
+that conduct are off at idle. The run lasts 2 us plus 150 us divided by the code, and a step whose
+last tenth is not flat within 0.5% fails the bench.
 
 ## Outputs
 
@@ -70,19 +84,24 @@ and move with the resistor corner, which the model does not follow.
 ## The model bench
 
 The bench `model` in `signoff/hostim.toml` is a command bench, `python3 -m measure.model`. At
-each corner it writes four runs into the corner's folder:
+each corner it writes these runs into the corner's folder:
 
 1. `benches/model_unit.sp`: `bias_gen` with CMP_EN low and one row of 16 `unit_cell` into
-   `output_ref`, swept over the 32 trim codes without device bypass. This gives UnitCurrent and
-   TrimStep.
+   `output_ref`, swept over the 32 trim codes without device bypass. This gives UnitCurrent, the
+   five trim weights, and the largest, smallest and mean steps.
 2. `benches/model_output.sp`: `bias_gen` at TRIM 16 for VCN, and `output_stage` with 255 times the
-   measured unit current at IOUT, group 1 on, `cal_load` and `comparator` off. The operating
-   point gives MirrorGain, a transient step of the current and of GRP_EN from zero gives
-   SettleTime.
-3. `benches/model_reference.sp`: `hostim_channel` with the drawn array, code 255, TRIM 16, group 1,
+   measured unit current at IOUT, group 1 on, `cal_load` and `comparator` off. Its operating point
+   gives MirrorGain.
+3. `benches/model_step.sp`, three times, in the folders `step1`, `step16` and `step255`: the same
+   output stage stepped from idle to 1, 16 and 255 measured unit currents with group 1.
+4. `benches/cal_path.sp`: the calibration path at TRIM 16 with the comparator on, IOUT ramped, the
+   trip read on the CAL line. This gives TripCurrent.
+5. `benches/model_legs.sp`: three `discharge` networks, each with one leg closed. This gives the
+   three leg resistances.
+6. `benches/model_reference.sp`: `hostim_channel` with the drawn array, code 255, TRIM 16, group 1,
    legs open, CMP_EN and CAL low, cathode 1 through 1.7 kOhm to VDDH as at the start of a pulse.
    Its operating point is the transistors' full scale.
-4. `benches/model_full_scale.sv`: the model with the four measured parameters, at TRIM 16 and code
+7. `benches/model_full_scale.sv`: the model with every measured parameter, at TRIM 16 and code
    255 on cathode 1, in Icarus.
 
 The driver adds the corner's header and cell netlists to each deck, checks ngspice's exit code and
@@ -90,6 +109,11 @@ log, and prints the parameters and the agreement as figures. Any failed run make
 non-zero. The figures are computed in `measure/model.py` and tested in `tests/test_model.py`,
 which also runs the model's own test (`tests/model/hostim_model_tb.sv`) in Icarus and lints the
 model in Verilator.
+
+The project rows `model_trim_step_max` and `model_trim_step_min` hold every step of the sweep to
+at most 1.2% and above 0.5% at every corner, with the limits of `trim_step_max` and
+`trim_step_min`. The mean step of `model_trim_step` alone would pass a trim MSB of half its
+weight, which steps -7% from TRIM 15 to 16 and still gives a mean of 0.74%.
 
 ## Results
 
