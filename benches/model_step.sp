@@ -20,6 +20,7 @@ xbias vdd 0 iref 0 0 0 0 hi 0 vbp vbpc ib_cn ib_cmp vref bias_gen
 * so the gate line starts from the operating point with no input.
 iin vdd iout pwl(0 0 0.2u 0 0.201u {iin})
 carray iout vdd 1.08p
+cwire_iout iout 0 0.2p
 
 * Group 1 enabled with the step, 1 ns edge through 1 kOhm
 vgroup group_src 0 pwl(0 0 0.2u 0 0.201u {vdd})

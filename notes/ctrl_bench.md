@@ -6,15 +6,15 @@ electrode sees them and the electrode voltage, as well as the controller's own o
 command bench of `signoff/hostim.toml` (`python3 -m measure.ctrl_bench`) and feeds the locked row
 `controller_bench`, which allows no failed check.
 
-The model takes its unit current, trim step, mirror gain and settling time from the model bench's
-block decks (`benches/model_unit.sp` and `benches/model_output.sp`), which the driver runs at the
-corner that signoff gives it, so the bench's currents are those of the transistors at typical. The
-driver then builds two tops with these values and runs them:
+The model takes every parameter (unit current, trim bit weights, mirror gain, turn-on at codes
+1, 16 and 255, trip current and leg resistances) from the model bench's block decks, which the
+driver runs at the corner that signoff gives it (notes/model.md), so the bench's currents are those
+of the transistors at typical. The driver then builds two tops with these values and runs them:
 
 | Top | Contents | Simulated time |
 |---|---|---|
 | `ctrl_bench` | One controller and model, every case below in turn | 1.27 s |
-| `ctrl_bench_trim` | Five controllers and models, each with the unit current scaled to an untrimmed error of -20, -2.5, 0, +2.5 or +20% | 61 us |
+| `ctrl_bench_trim` | Five controllers and models, each with the unit current scaled to an untrimmed error of -20, -2.5, 0, +2.5 or +20%, and one pulse after the 20 ms window of the reset | 20.02 ms |
 
 Run it alone with
 
@@ -30,7 +30,7 @@ is tested in `tests/test_ctrl_bench.py`.
 | `ctrl_bench.failures` | Failed checks, known misses aside |
 | `ctrl_bench.known_misses` | Failed checks of the cases on the list of known misses |
 | `ctrl_bench.checks` | Checks run in both tops |
-| `ctrl_bench.unit_current_ua`, `trim_step_pct`, `mirror_gain`, `settle_time_ns` | The model's parameters as the block decks gave them |
+| `ctrl_bench.unit_current_ua` and the other figures of the `model` bench's block decks | The model's parameters as the block decks gave them |
 
 ## Cases
 
@@ -40,8 +40,9 @@ synchroniser on the third rising edge after it.
 | Case | Checks |
 |---|---|
 | `power_up` | Leg 1 alone and no current in reset. EN held through the release calibrates, with current in the load and none on a cathode, in at most 30 clocks |
-| `split_refused` | Every invalid SPLIT (4045 values) before any pulse: ERR, no cathode current, no closed leg opens |
-| `linearity` | One pulse on cathode 1 walks codes 0 to 255 through the row and column lines: every step positive, every code at code x I0/255 within 1 ppm of full scale, and the trimmed full scale within half a trim step of 1.275 mA |
+| `reset_window` | STIM as READY rises, and STIM on the last edge of the window of the power-up release: ERR, no cathode current, no closed leg opens |
+| `split_refused` | Every invalid SPLIT (4045 values) after that window and before any pulse: ERR, no cathode current, no closed leg opens |
+| `linearity` | One pulse on cathode 1 walks codes 0 to 255 through the row and column lines, one code a clock: every step of the settled current positive, every code settling to code x I0/255 within 1 ppm of full scale, full scale settled 5 clocks later, and TRIM the largest code whose full scale lies below the trip current, found bit by bit |
 | `split_accepted` | Every valid SPLIT (51 values) at code 255, each on the first edge after the window: each cathode carries its share of I0 and the four add up to I0 within 1 ppm, no ERR, the current starts one edge after the accepting edge and stops with STIM |
 | `stim_window` | STIM 5 clocks, 10 ms and 19.999 ms after a pulse's end: ERR, no current, no closed leg opens |
 | `two_pulses` | Cathode 1 at code A7, then 2I0/3 and I0/3 on cathodes 3 and 4 on the first edge after the window, with nothing on cathodes 1 and 2 |
@@ -50,9 +51,9 @@ synchroniser on the third rising edge after it.
 | `en_drop_pulse` | EN dropped in a pulse ends it on the synchronised edge, leg 1 closes a clock later, READY falls. EN raised under the held STIM calibrates and starts no pulse |
 | `en_drop_calibration` | EN dropped in calibration stops the load current, no restart. The next calibration ends at the same TRIM |
 | `reset_in_pulse` | The cathode current stops within 300 ns of RST_N falling, leg 1 alone, legs 2 and 3 5.5 ms and 9.5 ms after RST_N rises, every step under 127.5 uA, no pulse under a STIM held through the reset |
-| `reset_in_window` | A reset 7 ms after a 1 ms pulse opens leg 2 and keeps leg 1, and the schedule restarts from the release |
-| `reset_window_after_pulse` | Known miss, see below |
-| `search_-20.0%` to `search_+20.0%` | The search ends within half a trim step of 1.275 mA at -2.5, 0 and +2.5%, and at TRIM 31 or 0 with ERR at -20 and +20% |
+| `reset_in_window` | The first edge after the window of the last release takes a request. A reset 7 ms after a 1 ms pulse opens leg 2 and keeps leg 1, and the schedule restarts from the release |
+| `reset_window_after_pulse` | A 100-clock pulse, a reset 5 ms later with EN held, and STIM 6 ms after the pulse's end: calibrated, refused with ERR, no cathode current |
+| `search_-20.0%` to `search_+20.0%` | The search ends at the largest code whose full scale lies below the trip current, found bit by bit, with ERR exactly when that code is 0 or 31, at TRIM 31 and 0 for -20 and +20%, and the pulse carries the full scale of that code |
 
 Three monitors run through every case and fail it once, with the first occurrence, if they see:
 
@@ -100,14 +101,11 @@ Times on one core vary with the load that other jobs put on the machine. Over th
 | Build and run of `ctrl_bench_trim` | 18 to 29 s and under 0.1 s |
 | Whole bench through signoff | 121 to 170 s |
 
-## Known miss
+## Known misses
 
-`reset_window_after_pulse` ends a 100-clock pulse, resets 5 ms later with EN held, and raises
-STIM 6 ms after the pulse's end. The controller cannot tell this reset from power-up, so it
-accepts the pulse, and its two checks (ERR, no current within 20 ms of the end) fail. They print
-as `MISS` and count in `ctrl_bench.known_misses`. The item is `reset_window_after_pulse` in
-`signoff/pending`, and the host must wait 20 ms after such a reset. A power-on input would close
-it.
+No case is on the list of known misses. `reset_window_after_pulse` was one until every reset
+release opened the 20 ms window (notes/controller.md, item 2). The bench still prints the checks of
+such a case as `MISS` and counts them in `ctrl_bench.known_misses`.
 
 ## Planted fault
 
