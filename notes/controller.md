@@ -69,7 +69,8 @@ legs 2 and 3 of the discharge window. It samples all 91 output bits as RST_N fal
 clock while it is held, as it rises and 1 ns after every later rising CLK, and prints the number
 of bits that were ever X or Z as `unknown_outputs`. Each pulse waits out the 20 ms window of the
 reset before it. The planted fault
-`tests/faults/unreset_trim.patch` leaves the trim register out of the reset and gives 5.
+`tests/faults/unreset_trim.patch` leaves the trim register out of the reset and gives 5
+(`signoff sim signoff/hostim.toml ctrl_reset` on a clone of commit 639332b with the patch applied).
 
 ## Flow
 

@@ -70,35 +70,33 @@ legs. The reading needs at least 1 mV across the legs.
 
 ## Results
 
-From `signoff run signoff/dev_bench.toml --only spec,faults -j 1 -v`, a configuration that holds
-this bench, the locked limits and the planted fault, on one core. The bench's own prints give the
-rest.
+From `signoff sim signoff/hostim.toml ctrl_bench -j 1` at commit cac73dd, on one core (150 s). The
+bench's own prints give the rest.
 
 | Figure | Value |
 |---|---|
 | `ctrl_bench.failures` | 0 |
-| `ctrl_bench.known_misses` | 2 |
-| `ctrl_bench.checks` | 13228 |
-| Model parameters | 0.620477 uA, 0.9916%, 7.98142, 15.65 ns |
-| Untrimmed full scale of the model, TRIM after the search | -0.954%, TRIM 17 |
-| Trimmed full scale at code 255 | +0.028% |
-| Smallest step of the code walk | 1.000000 LSB |
-| Discharge steps 1, 2, 3 | 96.6, 106.1, 106.0 uA |
-| Electrode after the 1 ms pulse, and at 20 ms | 0.6377 V, 28.3 mV |
+| `ctrl_bench.known_misses` | 0 |
+| `ctrl_bench.checks` | 13246 |
+| Untrimmed full scale of the model, TRIM after the search | -1.016%, TRIM 17 |
+| Trimmed full scale at code 255 | -0.034% |
+| Smallest settled step of the code walk | 1.000000 LSB |
+| Discharge steps 1, 2, 3 | 98.9, 107.2, 106.8 uA |
+| Electrode after the 1 ms pulse, and at 20 ms | 0.6373 V, 25.98 mV |
 | Searches at -20, -2.5, 0, +2.5, +20% | TRIM 31 with ERR, 19, 16, 14, 0 with ERR |
-| Trimmed full scale of the three searches inside the range | +0.401%, +0.000%, +0.467% |
+| Trimmed full scale of the three searches inside the range | +0.400%, +0.000%, +0.435% |
 
-The discharge steps agree with the transistor-level `discharge` bench at typical (97.9, 106.1 and
-106.0 uA), whose residue is 25.5 mV. The model's leg resistances are nominal, so this bench does
-not replace that row at the other corners.
+The model's legs are now simulated at the corner, and the discharge steps lie within 1.1 uA of the
+transistor-level `discharge` bench at typical (97.9, 106.1 and 106.0 uA), whose residue is 25.5 mV.
+The bench runs at typical only, so it does not replace that row at the other corners.
 
 Times on one core vary with the load that other jobs put on the machine. Over three runs:
 
 | Step | Time on one core |
 |---|---|
-| Block decks | 19 to 29 s |
+| Block decks | 19 to 29 s, and about 70 s since the turn-on, trip and leg decks joined them (one run) |
 | Build and run of `ctrl_bench` | 34 to 40 s and 50 to 64 s |
-| Build and run of `ctrl_bench_trim` | 18 to 29 s and under 0.1 s |
+| Build and run of `ctrl_bench_trim` | 18 to 29 s and under 0.1 s, and 2.3 s to run since it waits out the 20 ms window (one run) |
 | Whole bench through signoff | 121 to 170 s |
 
 ## Known misses
@@ -112,14 +110,16 @@ such a case as `MISS` and counts them in `ctrl_bench.known_misses`.
 `tests/faults/early_leg1.patch` switches the legs from the pulse state of the edge that ends the
 pulse, so leg 1 closes on the edge that clears the lines and groups, and after a full window legs 2
 and 3 close with it for one clock. The `[[fault]]` entry runs `spec:controller_bench`, whose driver
-builds from the patched source. It was caught with `ctrl_bench.failures` at 13 (128 to 180 s): the
-leg-current monitor in eight cases and in the trim searches, the first leg on the end edge itself
-in `stim_held` and `discharge`, and step 3 peaking at 266 and 270 uA in `discharge` and
+builds from the patched source. On a clone of commit 59811fd with the patch applied,
+`signoff sim signoff/hostim.toml ctrl_bench -j 1` (151 s) read `ctrl_bench.failures` at 14: the
+leg-current monitor in nine cases and in the trim searches, the first leg on the end edge itself
+in `stim_held` and `discharge`, and step 3 peaking at 274 and 277 uA in `discharge` and
 `reset_in_window`.
 
 Other slips were run once by hand, each a patch to a copy of the controller, through both tops
-with the parameters above typed in. Each was caught. The runs came before the trim top's monitors
-had a case of their own (`searches`), so the counts leave those out.
+with the model's parameters of the time typed in. Each was caught. The runs came before the trim
+top's monitors had a case of their own (`searches`), and before a reset opened the window, so the
+counts leave those out.
 
 | Slip | Failed checks | First caught in |
 |---|---|---|

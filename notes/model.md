@@ -117,23 +117,35 @@ weight, which steps -7% from TRIM 15 to 16 and still gives a mean of 0.74%.
 
 ## Results
 
-From `signoff sim signoff/hostim.toml model --corner CORNER -j 1`, with the same figures in a
-partial run of the model rows alone.
+From `signoff sim signoff/hostim.toml model --corner CORNER -j 1` at commit cac73dd, one corner at a
+time.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | UnitCurrent (`model.unit_current_ua`) | 0.62048 uA | 0.61121 uA | 0.62634 uA |
-| TrimStep (`model.trim_step_pct`) | 0.992% | 0.967% | 1.006% |
-| MirrorGain (`model.mirror_gain`) | 7.9814 | 7.9784 | 7.9885 |
-| Output stage edge to 97.5% (`model.edge_ns`) | 57.7 ns | 59.7 ns | 56.0 ns |
-| SettleTime (`model.settle_time_ns`) | 15.7 ns | 16.2 ns | 15.2 ns |
-| Transistors' full scale (`model.transistor_fs_ma`) | 1.2617 mA | 1.2424 mA | 1.2749 mA |
-| Model's full scale (`model.model_fs_ma`) | 1.2628 mA | 1.2435 mA | 1.2759 mA |
+| Trim weights 0 to 4 (`model.trim_weight0_pct` to `trim_weight4_pct`) | 0.992, 1.983, 3.965, 7.927, 15.890% | 0.967, 1.933, 3.864, 7.716, 15.549% | 1.006, 2.012, 4.023, 8.045, 16.112% |
+| Largest step, within 1.2% (`model.trim_step_max_pct`) | 0.995% | 0.976% | 1.008% |
+| Smallest step, above 0.5% (`model.trim_step_min_pct`) | 0.988% | 0.953% | 1.004% |
+| Mean step (`model.trim_step_pct`) | 0.992% | 0.967% | 1.006% |
+| Largest error of the weighted law against the sweep (`model.trim_law_error_pct`) | 0.033% | 0.103% | 0.020% |
+| MirrorGain (`model.mirror_gain`) | 7.9765 | 7.9740 | 7.9808 |
+| Code 1 into the band, Delay1, Settle1 | 11.48 us, 7.54 us, 1.069 us | 11.93 us, 8.23 us, 1.003 us | 10.96 us, 6.45 us, 1.224 us |
+| Code 16 into the band, Delay16, Settle16 | 992 ns, 675 ns, 85.9 ns | 1007 ns, 704 ns, 82.1 ns | 998 ns, 635 ns, 98.5 ns |
+| Code 255 into the band, Delay255, Settle255 | 106.2 ns, 59.6 ns, 12.6 ns | 107.1 ns, 61.2 ns, 12.4 ns | 107.9 ns, 58.3 ns, 13.4 ns |
+| TripCurrent (`model.trip_current_ma`) | 1.28078 mA | 1.27662 mA | 1.28121 mA |
+| Leg 1, 2 and 3 (`model.leg1_kohm` to `leg3_kohm`) | 4.744, 4.038, 0.876 kOhm | 5.285, 4.495, 0.956 kOhm | 4.244, 3.620, 0.825 kOhm |
+| Transistors' full scale (`model.transistor_fs_ma`) | 1.2609 mA | 1.2417 mA | 1.2736 mA |
+| Model's full scale (`model.model_fs_ma`) | 1.2621 mA | 1.2428 mA | 1.2747 mA |
 | Agreement (`model.fs_agreement_pct`), within 1% | +0.089% | +0.092% | +0.082% |
-| Time of the bench | 82 s | 69 s | 53 s |
+| Time of the bench | 111 s | 116 s | 100 s |
 
 The reference run holds the whole channel with the drawn array and takes 3.8 GB, so run the
 corners one at a time.
+
+The three steps from idle take about 15 s each. To check the interpolation, the same deck was run
+once at tt at codes 4 and 64 (`run_deck` of `measure/model.py` with the tt header of the run
+above). The circuit enters the band after 3.382 us and 302.1 ns, and the model's law, from the tt
+figures above, after 3.374 us (-0.2%) and 321.6 ns (+6.4%).
 
 The model reads 0.08 to 0.09% high at every corner, and the whole difference lies in the unit
 current. At ff_hot the drawn array at code 255 carries 0.625825 uA a unit, and the same circuit
@@ -144,34 +156,44 @@ full-scale level, moves the row current by 0.00015%. The mirror gain is taken at
 input current and at the channel's cathode voltage, so the bow at low codes
 (`slice_cascode_ionization`) does not enter the row.
 
+The simulated legs are 3 to 12% below their nominal 4.9, 4.2 and 1.0 kOhm at tt and ff_hot, and
+up to 8% above them at ss_cold, where res_high_po is high. The trip current lies 0.05% below the
+design value 127.5 x 1.005 x 10 uA at tt and 0.37% below it at ss_cold.
+
 ## Limits of the model
 
-- One time constant cannot show the channel's edge. The output stage alone reaches 97.5% 58 ns
-  after the step, but in `fast_edge` at ss_cold the channel with the drawn array reaches 63% after
-  41 ns and 97.5% only after 0.286 us, because VBPC, kicked by the release, recovers over
-  microseconds. The model's edge is that of the output stage.
+- The turn-on is a dead time and one time constant, fitted at three codes. It matches each of
+  them into the 2.5% band by construction and lies within 6.4% of the circuit at codes 4 and 64
+  (tt). It does not show the channel's edge at full scale: in `fast_edge` at ss_cold the channel
+  with the drawn array reaches 97.5% only after 0.286 us, because VBPC, kicked by the release,
+  recovers over microseconds. The model's edge is that of the output stage.
+- Idle is the gate line at its operating point with no input. After a short pause the gate line
+  has not decayed that far, so the circuit turns on sooner than the model.
+- A code that falls within a pulse settles with the constant of the lower code, where the circuit
+  starts faster.
 - The sink is ideal. It has no compliance limit, and its gain does not rise at low codes as the
-  transistors' does near VDDH.
-- The leg resistances do not follow the resistor corner, and the model has no comparator offset
-  or trim step mismatch.
+  transistors' does near VDDH. The calibration path has the cathode's gain (`cal_vs_cathode`
+  holds the difference within 0.3%).
+- The model has no comparator offset, trim step mismatch or leg mismatch.
 
 ## Planted fault
 
 `tests/faults/short_trim_bit4.patch` draws the 16 units of trim bit 4 in `bias_gen` at L = 10 um
-instead of 20 um, so bit 4 carries 31% of IREF instead of 16%. The project row `model_trim_step`
-holds the mean step that the model takes to 0.5 to 1.2%. Half the largest step is the quantisation
-term of the trim budget (0.6% at 1.2%), and the largest step is never below the mean. At half its
-nominal size the step still gives a range of -8% to +7.5%, three times the largest untrimmed error.
+instead of 20 um, so bit 4 carries about twice its weight. Its `[[fault]]` entry runs
+`spec:model_trim_step_max`. On a clone of commit 59811fd with the patch applied,
+`signoff sim signoff/hostim.toml model --corner tt -j 1` (116 s) gave:
 
-| Figure under the fault | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| TrimStep | 1.288% | 1.254% | 1.307% |
-| UnitCurrent at TRIM 16 | 0.71616 uA | 0.70233 uA | 0.72486 uA |
-| Agreement | +0.098% | +0.102% | +0.090% |
+| Figure under the fault, tt | Value | Row |
+|---|---|---|
+| Trim weights 0 to 4 | 0.856, 1.712, 3.423, 6.842, 27.127% | |
+| Largest step | 14.22% | `model_trim_step_max` missed |
+| Smallest step | 0.853% | `model_trim_step_min` met |
+| Mean step | 1.288% | `model_trim_step` missed |
+| UnitCurrent at TRIM 16 | 0.71616 uA | |
+| Agreement | +0.098% | `model_full_scale` met |
 
-The fault is caught at every corner (`signoff run` on a configuration that holds the model rows
-alone, `--only faults`, 395 s on one core). The agreement does not move, because the model takes
-its unit current from the same faulty bias generator.
+The agreement does not move, because the model takes its unit current from the same faulty bias
+generator.
 
 ## Failures met
 
