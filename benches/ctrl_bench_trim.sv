@@ -31,8 +31,8 @@ module ctrl_bench_trim #(
   localparam int  SyncEdges = 3;
 
   // Untrimmed full-scale errors, two of them outside the trim range
-  // Each channel takes the measured trim step, gain and settling, and a unit
-  // current scaled to its error.
+  // Each channel takes every measured parameter but the unit current, which is
+  // scaled to its error.
   localparam int  Channels = 5;
   localparam real Errors[Channels] = '{-0.20, -0.025, 0.0, 0.025, 0.20};
 

@@ -65,8 +65,9 @@ The model is sampled 20 ns and 400 ns after every rising clock. The first sample
 closes while the sink is still falling, the second sees settled currents. A cathode counts as
 sinking above 1 uA. The legs carry the sink current less the electrode current across the
 capacitor and the electrode resistance, so the bench reads their resistance as
-(V_C + I_e x 1.7 kOhm) / (I_sink - I_e), which is 4.9, 2.26 and 0.69 kOhm for one, two and three
-legs. The reading needs at least 1 mV across the legs.
+(V_C + I_e x 1.7 kOhm) / (I_sink - I_e). It splits the model's totals of one, two and three legs
+(4.74, 2.18 and 0.62 kOhm at tt) at their geometric means, and counts the legs as open above four
+times leg 1. The reading needs at least 1 mV across the legs.
 
 ## Results
 
