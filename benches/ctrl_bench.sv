@@ -2,9 +2,22 @@
 
 module ctrl_bench #(
     parameter real UnitCurrent,
-    parameter real TrimStep,
+    parameter real TrimWeight0,
+    parameter real TrimWeight1,
+    parameter real TrimWeight2,
+    parameter real TrimWeight3,
+    parameter real TrimWeight4,
     parameter real MirrorGain,
-    parameter real SettleTime
+    parameter real Delay1,
+    parameter real Delay16,
+    parameter real Delay255,
+    parameter real Settle1,
+    parameter real Settle16,
+    parameter real Settle255,
+    parameter real TripCurrent,
+    parameter real Leg1Resistance,
+    parameter real Leg2Resistance,
+    parameter real Leg3Resistance
 );
 
   timeunit 1ns;
@@ -40,16 +53,39 @@ module ctrl_bench #(
 
   ctrl_bench_channel #(
       .UnitCurrent(UnitCurrent),
-      .TrimStep(TrimStep),
+      .TrimWeight0(TrimWeight0),
+      .TrimWeight1(TrimWeight1),
+      .TrimWeight2(TrimWeight2),
+      .TrimWeight3(TrimWeight3),
+      .TrimWeight4(TrimWeight4),
       .MirrorGain(MirrorGain),
-      .SettleTime(SettleTime)
+      .Delay1(Delay1),
+      .Delay16(Delay16),
+      .Delay255(Delay255),
+      .Settle1(Settle1),
+      .Settle16(Settle16),
+      .Settle255(Settle255),
+      .TripCurrent(TripCurrent),
+      .Leg1Resistance(Leg1Resistance),
+      .Leg2Resistance(Leg2Resistance),
+      .Leg3Resistance(Leg3Resistance)
   ) channel (
       .*
   );
 
-  // Compute the expected currents
+  // Compute the expected currents and the search result
   function automatic real full_scale(input logic [4:0] trim);
-    return 255.0 * UnitCurrent * (1.0 + TrimStep * (real'(int'(trim)) - 16.0)) * MirrorGain;
+    return 255.0 * UnitCurrent * channel.model.trim_share(trim) * MirrorGain;
+  endfunction
+
+  function automatic logic [4:0] searched_trim();
+    logic [4:0] result;
+    result = '0;
+    for (int b = 4; b >= 0; b--) begin
+      result[b] = 1'b1;
+      if (full_scale(result) >= TripCurrent) result[b] = 1'b0;
+    end
+    return result;
   endfunction
 
   function automatic int devices_of(input logic [2:0] field);
@@ -105,6 +141,8 @@ module ctrl_bench #(
   endtask
 
   // Assert RST_N between two edges and release it three clocks later
+  // The window that a release opens ends as if a pulse had ended on the edge
+  // before it.
   int release_edge;
 
   task automatic reset_pulse();
@@ -190,16 +228,22 @@ module ctrl_bench #(
     real  charge;
     logic [4:0] trim_before;
 
-    $display("ctrl_bench: unit current %.6g A, trim step %.5g, mirror gain %.6g, settling %.4g s",
-             UnitCurrent, TrimStep, MirrorGain, SettleTime);
+    $display("ctrl_bench: unit current %.6g A, trim weights %.4g %.4g %.4g %.4g %.4g, mirror gain %.6g",
+             UnitCurrent, TrimWeight0, TrimWeight1, TrimWeight2, TrimWeight3, TrimWeight4, MirrorGain);
+    $display("ctrl_bench: dead times %.4g %.4g %.4g s and settling %.4g %.4g %.4g s at codes 1, 16, 255",
+             Delay1, Delay16, Delay255, Settle1, Settle16, Settle255);
+    $display("ctrl_bench: trip current %.6g A, legs %.5g %.5g %.5g Ohm", TripCurrent, Leg1Resistance, Leg2Resistance,
+             Leg3Resistance);
 
     // Reset and calibrate at power-up
     begin_case("power_up");
     cycles(3);
     check(channel.dis == 3'b001, "DIS closes leg 1 alone in reset");
     check(channel.largest_since_clear() < SinkFloor, "no cathode current in reset");
-    rst_n = 1'b1;
-    en    = 1'b1;
+    rst_n        = 1'b1;
+    en           = 1'b1;
+    release_edge = channel.edge_number;
+    last_end     = release_edge - 1;
 
     // The logic leaves reset on the second edge after RST_N rises
     await_ready(channel.edge_number + 2, "a reset released with EN high");
@@ -209,7 +253,16 @@ module ctrl_bench #(
     $display("  untrimmed full scale %s, TRIM %0d", percent(full_scale(5'd16) / FullScaleTarget - 1.0), channel.trim);
     end_case();
 
-    // Refuse every invalid SPLIT before any pulse, so that no window bears on it
+    // Refuse STIM in the window of the power-up release
+    begin_case("reset_window");
+    code  = 8'hFF;
+    split = 12'h006;
+    check_refused("STIM as READY rises");
+    reach(last_end + WindowClocks - 1 - SyncEdges);
+    check_refused("STIM on the last edge of the window");
+    end_case();
+
+    // Refuse every invalid SPLIT after that window and before any pulse, so that no window bears on it
     begin_case("split_refused");
     code  = 8'hFF;
     count = 0;
@@ -223,6 +276,8 @@ module ctrl_bench #(
     end_case();
 
     // Walk every code through the row and column lines in one pulse
+    // A low code takes microseconds to turn on from idle, so each code is judged by
+    // the current that the model settles to, and the settling at full scale.
     begin_case("linearity");
     code  = 8'd0;
     split = 12'h006;
@@ -231,21 +286,23 @@ module ctrl_bench #(
     check(!channel.err, "a valid SPLIT clears the refusal");
     check(channel.grp_en != '0 && channel.cathode_current[0] < SinkFloor, "code 0 sinks no current");
     amplitude = full_scale(channel.trim) / 255.0;
-    previous  = channel.cathode_current[0];
+    previous  = channel.settled_current(0);
     smallest  = 2.0;
     for (int value = 1; value < 256; value++) begin
       code = 8'(value);
       cycles(1);
-      step = (channel.cathode_current[0] - previous) / amplitude;
+      step = (channel.settled_current(0) - previous) / amplitude;
       if (step < smallest) smallest = step;
       check(step > 0.0, $sformatf("code %0d: step of %.4g LSB", value, step));
-      check(magnitude(channel.cathode_current[0] - value * amplitude) <= CurrentTolerance * 255.0 * amplitude,
-            $sformatf("code %0d: %.6g A, expected %.6g A", value, channel.cathode_current[0], value * amplitude));
-      previous = channel.cathode_current[0];
+      check(magnitude(channel.settled_current(0) - value * amplitude) <= CurrentTolerance * 255.0 * amplitude,
+            $sformatf("code %0d: %.6g A, expected %.6g A", value, channel.settled_current(0), value * amplitude));
+      previous = channel.settled_current(0);
     end
-    check(magnitude(previous - FullScaleTarget) <= 0.5 * TrimStep * full_scale(5'd16),
-          $sformatf("trimmed full scale %.6g A is %s from 1.275 mA, more than half a trim step", previous,
-                    percent(previous / FullScaleTarget - 1.0)));
+    cycles(5);
+    check(magnitude(channel.cathode_current[0] - previous) <= CurrentTolerance * previous,
+          $sformatf("full scale settles to %.6g A, expected %.6g A", channel.cathode_current[0], previous));
+    check(channel.trim == searched_trim(),
+          $sformatf("the search ends at TRIM %0d, the largest code below the trip current is %0d", channel.trim, searched_trim()));
     $display("  smallest step %.6f LSB, trimmed full scale %s", smallest, percent(previous / FullScaleTarget - 1.0));
     drop_stim();
     reach(stop_edge + 1);
@@ -435,13 +492,15 @@ module ctrl_bench #(
     check(channel.pulses == pulses_before + 1, "no pulse under the STIM held through the reset");
     drop_stim();
     cycles(SyncEdges + 1);
-    last_end = release_edge;
+    last_end = release_edge - 1;
     end_case();
 
     // Reset in the discharge window of a 1 ms pulse
     begin_case("reset_in_window");
     channel.clear_watch();
     request_after_window();
+    reach(act_edge + 3);
+    check(channel.sink_start_edge == act_edge + 1, "the first edge after the window of the last release takes the request");
     reach(act_edge + 1 + PulseClocks - SyncEdges);
     drop_stim();
     reach(stop_edge + Leg2Clocks + 1500);
@@ -456,13 +515,11 @@ module ctrl_bench #(
           $sformatf("leg 3 closes %0d clocks after RST_N rises, expected %0d", channel.legs_edge[3] - release_edge, Leg3Clocks));
     check_steps("reset in the window");
     check(channel.ready && !channel.err, "calibrated again");
-    last_end = release_edge;
+    last_end = release_edge - 1;
     end_case();
 
     // Reset within the window, then STIM before the window has passed
-    // The controller cannot tell this reset from power-up, so it accepts
-    // the pulse; the host must wait 20 ms after such a reset.
-    begin_case("reset_window_after_pulse", 1'b1);
+    begin_case("reset_window_after_pulse");
     request_after_window();
     reach(act_edge + 100);
     drop_stim();
@@ -479,7 +536,7 @@ module ctrl_bench #(
           $sformatf("no cathode current within 20 ms of the pulse's end, got %.4g A", channel.largest_since_clear()));
     drop_stim();
     reach(stop_edge + 1);
-    last_end = channel.pulses == pulses_before ? release_edge : stop_edge;
+    last_end = channel.pulses == pulses_before ? release_edge - 1 : stop_edge;
     end_case();
 
     summary("ctrl_bench");

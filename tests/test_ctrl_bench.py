@@ -5,6 +5,7 @@ import subprocess
 import pytest
 
 from measure import ctrl_bench, figures
+from tests.test_model import PARAMETERS
 
 LOG = """ctrl_bench: unit current 6.2e-07 A
 case power_up: running at 0.000 ms
@@ -13,9 +14,9 @@ case discharge: running at 1143.930 ms
 FAIL discharge: step 1 peaks at 272.1 uA, limit 127.5 uA
 FAIL discharge: leg 1 closes on edge 0 after the end, expected 1
 case discharge: 2 failed checks
-case reset_window_after_pulse (a known miss): running at 1233.344 ms
-MISS reset_window_after_pulse: no cathode current within 20 ms of the pulse's end, got 0.001275 A
-case reset_window_after_pulse: 1 failed checks
+case stim_window (a known miss): running at 1233.344 ms
+MISS stim_window: no cathode current within 20 ms of the pulse's end, got 0.001275 A
+case stim_window: 1 failed checks
 ctrl_bench: 40 checks, 2 failed, 1 known misses
 """
 
@@ -28,11 +29,11 @@ def test_tally_known_answer():
         "FAIL discharge: leg 1 closes on edge 0 after the end, expected 1",
     ]
     assert counts["missed"] == [
-        "MISS reset_window_after_pulse: no cathode current within 20 ms of the pulse's end, got 0.001275 A"]
+        "MISS stim_window: no cathode current within 20 ms of the pulse's end, got 0.001275 A"]
 
 
 def test_tally_keeps_failures_and_misses_apart():
-    swapped = LOG.replace("FAIL discharge", "MISS discharge").replace("MISS reset", "FAIL reset")
+    swapped = LOG.replace("FAIL discharge", "MISS discharge").replace("MISS stim", "FAIL stim")
     swapped = swapped.replace("2 failed, 1 known misses", "1 failed, 2 known misses")
     counts = ctrl_bench.tally(swapped, "ctrl_bench")
     assert len(counts["failed"]) == 1 and len(counts["missed"]) == 2
@@ -74,7 +75,7 @@ def test_main_fails_when_a_deck_fails(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("top", list(ctrl_bench.TOPS))
 def test_bench_lints_in_verilator(top):
     assert shutil.which("verilator"), "verilator is not installed"
-    parameters = ["-GUnitCurrent=0.625e-6", "-GTrimStep=0.01", "-GMirrorGain=8.0", "-GSettleTime=16e-9"]
+    parameters = [f"-G{key}={value}" for key, value in PARAMETERS.items()]
     command = ["verilator", "--lint-only", "--timing", "--timescale", "1ns/1ps", "--top-module", top] + parameters
     sources = [str(source) for source in ctrl_bench.SOURCES] + [str(ctrl_bench.ROOT / "benches" / f"{top}.sv")]
     result = subprocess.run(command + sources, capture_output=True, text=True)
