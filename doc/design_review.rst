@@ -99,10 +99,11 @@ name, and every one of them was met there.
      - A reset in the discharge window after a normal pulse cleared the 20 ms window, so the next
        pulse stacked charge on the capacitor and leg 1 could draw 228 uA.
      - serious
-     - None in logic yet. The controller cannot tell a power-up reset from a later one without
-       a power-on signal, which the channel does not have. The host must wait 20 ms after any
-       reset that follows a pulse's end by less than 20 ms.
-     - Open, listed in ``signoff/pending``
+     - Every reset release opens the 20 ms window as a pulse's end does, because the controller
+       cannot tell a power-up reset from a later one. The host waits 20 ms after every reset
+       release, power-up included (case D5 below).
+     - ``controller_bench`` (``reset_window``, ``reset_window_after_pulse``,
+       ``reset_in_window``) and the Icarus cases ``reset_window`` and ``reset_in_pulse``
    * - R3
      - STIM was taken as a level, so a held STIM restarted pulses every 20 ms and a refused
        request turned into a pulse when the window expired.
@@ -117,8 +118,7 @@ name, and every one of them was met there.
      - A configuration of kind analog for the array, with DRC, LVS and an extracted code walk
        across row and column boundaries, and a planted layout fault aimed at it.
      - ``array_walk`` in ``signoff/hostim_array.toml``, with its DRC, LVS and extraction, and the
-       planted fault ``swapped_row_lines``. The row is pending while its bench's bias generator
-       and mirror reference are schematics.
+       planted fault ``last_row_tap``
    * - R5
      - The 2% budget left out the mismatch between group 1, which is trimmed, and the mirror
        devices of cathodes 2 to 4.
@@ -279,3 +279,85 @@ for C10, C15 and C16, unless the case names another run.
        starts. An accepted request clears only a refusal.
      - ``controller_bench`` (searches at -20% and +20% untrimmed error) and the case
        ``range_error`` of the controller's Icarus test
+
+Review of the third landing
+---------------------------
+
+The third landing was reviewed from every block, the layout, the controller, the model and the
+flow, with benches rerun at other seeds and at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 10 25 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D2
+     - Low codes took microseconds to turn on. The controller cleared the row and column lines
+       between pulses, so at each pulse start the mirror gate line (about 25 pF) charged from the
+       code's few unit currents: 6.0 us into the 2.5% band at code 1 and 1.75 us at code 4 at
+       ss_cold, on an output stage with half today's gate area and no array.
+     - moderate
+     - The controller holds the lines at CODE whenever it is enabled and calibrated, with every
+       group off, so the code's units settle the line between pulses at no extra power. A
+       16/0.15 nfet in each slice, driven by the slice's inverted enable, takes back the charge
+       that the mirror drains give the line as the cascodes turn on (8.7 mV at code 1 without it).
+       Codes 1, 4 and 16 stay in the band from at most 0.26 us after the release at ss_cold.
+     - ``low_code_edge`` (ss_cold, extracted array); the controller's Icarus cases check the lines
+       at each pulse's start and end
+   * - D4
+     - ``model_trim_step`` judged the mean step (I31 - I0)/31, so a trim MSB at half its weight
+       passed with a mean of 0.74% while it steps -7% from TRIM 15 to 16. The model also took
+       typed figures for the trip and the legs, and one time constant that turned code 1 on in
+       99 ns where the output stage took 11.5 us from idle.
+     - moderate
+     - The model takes five trim bit weights, a turn-on at codes 1, 16 and 255, the ``cal_path``
+       trip current and the three leg resistances, all from block testbenches at the same corner.
+       ``model_trim_step_max`` and ``model_trim_step_min`` hold every step at every corner, and
+       ``short_trim_bit4`` aims at ``model_trim_step_max`` (14.2% under the fault at tt).
+     - ``model_trim_step_max``, ``model_trim_step_min``, ``model_full_scale``,
+       ``controller_bench``
+   * - D5
+     - A reset within 20 ms of a pulse's end let the next pulse stack charge (case R2).
+     - serious
+     - Every reset release opens the 20 ms window as a pulse's end does. The host waits 20 ms
+       after every reset release, power-up included.
+     - ``controller_bench`` (``reset_window``, ``reset_window_after_pulse``,
+       ``reset_in_window``) and the Icarus cases ``reset_window`` and ``reset_in_pulse``
+   * - D6
+     - The centre-out row and column order cancels a linear gradient, but under a radial
+       quadratic gradient its integral error is 2,162 gradient units, against 1,116 for plain
+       order, while its comment claimed the opposite.
+     - moderate
+     - The order 11 2 13 3 8 12 0 9 6 15 7 1 10 5 14 4, the best of a seeded local search in
+       ``layout/line_order.py`` against x, y, diagonal and radial gradients: 6.9, 62.7, 62.6 and
+       328.1 gradient units, against 7.5, 112.9, 105.9 and 2,161.7 for centre-out.
+     - ``tests/test_line_order.py`` and the table in ``notes/layout.md`` (``make line-order``)
+   * - D7
+     - The CTJ lane ran 0.62 um beside IOUT over the whole column height while DUMP had no
+       switching neighbour, so IOUT coupled 162 fF to the column lines against 19.5 fF for DUMP.
+     - moderate
+     - A VSS shield lane beside IOUT and beside DUMP at the same 0.65 um pitch, tied to VSS in
+       every cell row. The column-line coupling is now 1.5 fF for IOUT and 0.2 fF for DUMP.
+     - ``python3 -m measure.coupling`` on the extraction, DRC and LVS in
+       ``signoff/hostim_array.toml``, and ``fast_edge``
+   * - D8
+     - ``array_walk`` held ``bias_gen``, ``output_ref``, ``cal_load`` and the comparator, which
+       will not be drawn, so the array's configuration could never pass. The layout fault was a
+       typed exchange of two pin names.
+     - moderate
+     - The walk's testbench biases the array from a cascoded PMOS diode and a VBPC diode fed from
+       a 10 uA reference through an nfet mirror, and loads IOUT with a copy of the mirror input,
+       all kit devices in the deck. The configuration lists only ``unit_cell``. The fault
+       ``last_row_tap`` ends the row-tap loop one line early.
+     - ``array_walk`` and the fault ``last_row_tap`` in ``signoff/hostim_array.toml``
+   * - D9
+     - The array picture showed the whole array at 900 pixels with clipped labels, and neither
+       the dummy ring nor the line order could be read.
+     - minor
+     - ``layout/plot.py`` draws the array with the dummy ring shaded and each slot numbered with
+       its line, and a close-up of one unit cell, both 800 pixels wide.
+     - ``make pictures``

@@ -101,6 +101,12 @@
    2 mV of where it started, because the bench rests on the operating point being the settled
    idle state. A canceller of 20 um once gave a false operating point at code 16 (the line at
    0.512 V instead of 0.599 V, after dynamic gmin stepping failed).
+   `benches/code_load.sp`, which is not in CI, writes code 1 over code 0 and over code 255 with
+   every group off and releases group 1 20 us later. At ss_cold both stay in the band from
+   0.258 us after the release, as from a settled line, and the mirror input sits within 0.1 mV of
+   its final value at the release (one `signoff sim` run through a configuration that adds the
+   deck to `signoff/hostim.toml`, on commit d6ae955). From code 0 the line needs about 10 us to
+   come within 0.5 mV, and from code 255 about 4 us.
 
 ## Unit array at the mirror input
 
