@@ -28,7 +28,7 @@ longest tests.
 | RST_N | digital | in | 0 to VDD | Reset, active low, asserted at once and released on the second rising CLK |
 | EN | digital | in | 0 to VDD | Channel enable, synchronised. A rising EN, or EN high when the reset releases, starts calibration |
 | STIM | digital | in | 0 to VDD | Pulse request on the rising edge, synchronised. The pulse lasts while STIM is high, at most 1000 clocks |
-| CODE[7:0] | digital | in | 0 to VDD | Amplitude, 5 uA x CODE, followed during the pulse one clock late |
+| CODE[7:0] | digital | in | 0 to VDD | Amplitude, 5 uA x CODE, followed one clock late between pulses and during a pulse |
 | SPLIT[11:0] | digital | in | 0 to VDD | Share of the current for each cathode, 3 bits a cathode, SPLIT[2:0] for CATH1 |
 | READY | digital | out | 0 to VDD | Calibration done |
 | ERR | digital | out | 0 to VDD | The last request was refused, or the last trim search ended at TRIM 0 or 31 |
@@ -61,6 +61,9 @@ rise of STIM until the current starts.
 | Current stops | Legs 1, 2 and 3 close | 1 clock, 5.5 ms and 9.5 ms |
 | RST_N rises | Legs 2 and 3 close | 5.5 ms and 9.5 ms |
 | Current stops | Next request accepted | 20 ms |
+| RST_N rises | First request accepted | 20 ms |
+| CODE changes | DAC lines follow, READY high | 1 clock |
+| CODE changes | Lowest codes start in time at the next STIM | 20 us |
 
 ### Power-up and calibration
 
@@ -75,8 +78,8 @@ A rising EN, or EN already high when the reset releases, starts calibration. The
 on every unit and steers group 1 through its own calibration cascodes into the dummy load, never
 into a cathode. It then searches TRIM MSB first, starting from 16. Each of the five trials takes
 5 clocks, because the synchroniser samples the comparator 3 clocks after the trim code or the lines
-change and the decision follows 2 clocks later. The controller then releases the lines and raises
-READY 28 to 29 clocks after EN (`calibration_time`, where EN rises midway between two clock edges).
+change and the decision follows 2 clocks later. The controller then raises READY 28 to 29 clocks
+after EN (`calibration_time`, where EN rises midway between two clock edges).
 
 If the search ends at TRIM 0 or 31, ERR rises with READY, because the untrimmed current then lies
 at or beyond the end of the trim range and full scale may miss its 2%. Every rising EN calibrates
@@ -88,16 +91,25 @@ through a reset calibrates again once the reset releases.
 
 ### Pulses
 
+While EN is high and READY is high, the DAC lines follow CODE one clock late, also between pulses.
+Every group enable is then low, so the code's unit currents flow only into the mirror reference and
+settle its gate line, at no more supply current than with the units idle. A pulse then only turns
+on the output slices, and even code 1 reaches its band 0.26 us after the release (`low_code_edge`).
+The gate line carries about 25 pF and a low code charges it slowly, so write CODE at least 20 us
+before STIM rises. Code 1 written 20 us ahead, over code 0 or code 255, starts as from a settled
+line (`benches/code_load.sp`, outside CI). A low code written later starts late, by up to about
+12 us at code 1 when CODE was 0 before.
+
 A rising STIM with READY high requests a pulse. The controller checks SPLIT on the edge that
-accepts the request, opens the discharge legs, and loads the DAC lines and the group enables one
-clock later, so the current starts 3 to 4 clocks after STIM rises. The checked SPLIT is held for
+accepts the request, opens the discharge legs, and loads the group enables one clock later, so the
+current starts 3 to 4 clocks after STIM rises. The checked SPLIT is held for
 the pulse. During the pulse the current follows CODE one clock late, which lets you shape a pulse.
 The pulse ends 2 to 3 clocks after STIM falls, or after 1000 clocks (1 ms at 1 MHz), whichever
 comes first. Both edges of STIM pass the same synchroniser, so the pulse lasts as long as STIM is
 high, to within a clock. STIM must be seen low before the next rising STIM counts as a request, and
 a STIM held high through a reset is no request.
 
-When a pulse ends, the DAC lines and group enables clear on the same edge and the discharge legs
+When a pulse ends, the group enables clear, the DAC lines keep the code, and the discharge legs
 close 1 clock, 5.5 ms and 9.5 ms later. All three stay closed until the next pulse.
 
 The clock must run at 1 MHz. The pulse limit, the discharge schedule and the 20 ms window all
@@ -111,7 +123,7 @@ allows a longer pulse, which leaves more charge on the capacitor and a larger fi
 ### Refused requests and ERR
 
 A request is refused when a SPLIT field is 7, when the fields do not add up to I0, or when the
-request comes within 20 ms (20,000 clocks) of the end of the last pulse. The 20 ms window lets the
+request comes within 20 ms (20,000 clocks) of the end of the last pulse or of a reset release. The 20 ms window lets the
 discharge bring the capacitor below 100 mV before the next pulse. ERR reports refusals and a trim
 search that ended at either end of the range, as below.
 
@@ -129,10 +141,14 @@ A falling RST_N stops the cathode current at once and closes leg 1 alone, which 
 out of a charged capacitor (`reset_leg1`). Legs 2 and 3 then close 5.5 ms and 9.5 ms after RST_N
 rises, as after the end of a pulse.
 
-After a reset that comes less than 20 ms after a pulse's end, you must wait 20 ms before the next
-STIM. The controller cannot tell such a reset from the one at power-up, so it starts the 20 ms
-window only at the end of a real pulse. A pulse right after the reset would stack its charge on
-the charge left on the capacitor, and leg 1 could then draw about 228 uA.
+A reset release starts the 20 ms discharge window as the end of a pulse does, because the
+controller cannot tell a power-up from a reset that cut a pulse or its discharge. A pulse right
+after such a reset would stack its charge on the charge left on the capacitor, and leg 1 could then
+draw about 228 uA. No request is accepted before the 19,999th rising CLK after RST_N rises, so you
+must wait 20 ms after every reset release, power-up included, before the first STIM. A rising STIM
+before READY is no request and leaves ERR as it is. A rising STIM after READY and inside the window
+is refused: ERR rises, no current flows and the closed legs stay closed. A STIM held high past the
+end of the window starts nothing, so STIM must fall and rise again.
 
 ## Test conditions
 
@@ -249,7 +265,8 @@ in all at 2 V.
 
 `model/hostim_model.sv` models the analog channel between the controller's outputs and the
 cathodes, for records too long for transistors (every code, every split, the whole 20 ms
-discharge). Its unit current, trim step, mirror gain and settling time constant are not typed in.
+discharge). Its unit current, trim bit weights, mirror gain, turn-on, trip current and leg
+resistances are not typed in.
 The command bench `model` (`python3 -m measure.model`) measures them at each corner from block
 testbenches, runs the model with them in Icarus, and holds the model's full scale against the
 transistors' at the same corner, code and trim (`model_full_scale`).
@@ -257,14 +274,17 @@ transistors' at the same corner, code and trim (`model_full_scale`).
 | Figure | Testbench | Source |
 |---|---|---|
 | Unit current | `bias_gen` and one row of 16 unit cells into `output_ref` at TRIM 16, divided by 16 | schematic |
-| Trim step | The same row swept over the 32 trim codes, mean step as a share of the current at TRIM 16 | schematic |
+| Trim bit weights | The same row swept over the 32 trim codes: I(16 + 2^b) - I(16) for bits 0 to 3 and I(16) - I(0) for bit 4, shares of I(16) | schematic |
 | Mirror gain | `output_stage` with 255 unit currents at its input, group 1 on, cathode 1 through 1.7 kOhm to VDDH | schematic |
-| Settling time constant | The same output stage stepped from zero, time to 97.5% divided by ln 40 | schematic |
+| Turn-on at codes 1, 16 and 255 | `output_stage` and `bias_gen` stepped from idle to 1, 16 and 255 unit currents with group 1 on, cathode 1 through 1.7 kOhm to VDDH: a dead time and a time constant through the 90% and 97.5% points | schematic |
+| Trip current | `cal_path` deck without mismatch: CAL current where the comparator falls | schematic |
+| Leg resistances | Each leg alone through its level shifter, cathode 0.65 V below the anode | schematic |
 | Transistors' full scale | Whole channel at code 255 and TRIM 16, group 1 on, legs open, cathode 1 through 1.7 kOhm to VDDH | extracted array |
-| Model's full scale | The model with the four figures above, code 255 and TRIM 16 on cathode 1 | model |
+| Model's full scale | The model with the figures above, code 255 and TRIM 16 on cathode 1 | model |
 
-The project row `model_trim_step` holds the model's trim step to 0.5 to 1.2%, the range in which
-the trim budget holds and the search keeps its range.
+The project row `model_trim_step` holds the model's mean trim step to 0.5 to 1.2%, the range in
+which the trim budget holds and the search keeps its range, and `model_trim_step_max` and
+`model_trim_step_min` hold every step of the sweep to at most 1.2% and above 0.5%.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -280,16 +300,17 @@ The model reads 0.08 to 0.09% high at every corner. The whole difference lies in
 because the extracted unit cells of the channel carry other junction areas than the schematic row
 of the block testbench and source 0.08% less.
 
-The model has one time constant and an ideal sink, and its discharge legs keep their nominal
-resistances at every corner. It therefore shows neither the channel's edge, which is set by the
-recovery of VBPC, nor the resistor corners of the discharge.
-Those figures come from transistors only, and no row of this datasheet other than those of the
-model and of `controller_bench` comes from the model.
+The model's gate line follows the DAC lines whatever the group enables, so it is settled at a
+pulse's start when CODE was written early, as in the channel. Its turn-on is a dead time and one
+time constant fitted at three codes. It does not show the channel's full-scale edge, which is set
+by the recovery of VBPC, nor the 0.26 us of a low code from a settled line, and it has an ideal
+sink and no mismatch. Those figures come from transistors only, and no row of this datasheet other
+than those of the model and of `controller_bench` comes from the model.
 
 ### Controller
 
 The controller is checked by three command benches, each at one corner because no analog corner
-bears on it. Its own test in Icarus (`make ctrl-test`, 14 cases) also runs in CI ahead of the
+bears on it. Its own test in Icarus (`make ctrl-test`, 15 cases) also runs in CI ahead of the
 sign-off.
 
 | Testbench | Tool | What it checks | Rows |
@@ -316,10 +337,13 @@ have been open for a clock.
 | `discharge` | A 1 ms full-scale pulse, each step at most 127.5 uA, under 100 mV at 20 ms |
 | `en_drop_pulse`, `en_drop_calibration` | Dropping EN ends a pulse or aborts a calibration |
 | `reset_in_pulse`, `reset_in_window` | A reset stops the current within 300 ns, keeps leg 1 and restarts the leg schedule from the release |
+| `reset_window`, `reset_window_after_pulse` | A reset release opens the 20 ms window: requests inside it are refused, the first after it is accepted |
 | Searches | TRIM within half a step of 1.275 mA at -2.5, 0 and +2.5%, TRIM 31 or 0 with ERR at -20 and +20% |
 
-The case `reset_window_after_pulse` runs a reset 5 ms after a pulse and a request 6 ms after the
-pulse. Its two checks fail, as described under Operation, and are counted apart as known misses.
+The whole-channel testbenches (`channel`, and the smoke test of the d_cosim build) run the
+controller through a wrapper that shortens the 20 ms window to 32 clocks, because a transistor run
+cannot hold 20,000 idle clocks. The legs still close at 5.5 ms and 9.5 ms there, and every other
+testbench and the flow use the full window.
 
 The flow repairs and times the controller at two library corners. The slow one (ss, 100 C,
 1.60 V) encloses the core's range, and the fast one (ff, -40 C, 1.95 V) is the kit's fastest.
@@ -363,7 +387,12 @@ the same run.
 | Extracted wiring, capacitance only | 7,414 fF |
 | `array_walk`, smallest step of the extracted array's code walk across row and column boundaries | 0.620, 0.611 and 0.626 uA at tt, ss_cold and ff_hot, pending |
 
-![Unit array with its dummy ring and line buffers](dac_array.png)
+The walk's testbench holds the extracted array alone, with its bias and a copy of the output
+mirror's input written in the testbench from kit devices.
+
+![Unit array with its dummy ring shaded and each slot numbered with its row or column line](dac_array.png)
+
+![One unit cell with its tracks, lanes and VSS shields](unit_cell.png)
 
 ### Planted faults
 
@@ -373,10 +402,10 @@ must fail on it. Every fault was caught in the run.
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
 | `slow_cascode_gate` | The switch that passes VCN to each output cascode gate drawn at L = 20 um instead of 0.35 um | `fast_edge` | 1.47 us at ss_cold |
-| `short_trim_bit4` | Trim bit 4 drawn at half its length, so it carries 31% of IREF instead of 16% | `model_trim_step` | 1.254 to 1.307%, above 1.2% at every corner |
+| `short_trim_bit4` | Trim bit 4 drawn at half its length, so it carries 31% of IREF instead of 16% | `model_trim_step_max` | 14.2% at tt |
 | `unreset_trim` | The trim register left out of the reset | `controller_reset` | 5 bits unknown |
 | `early_leg1` | The legs switched from the pulse state of the edge that ends the pulse, so leg 1 closes while the current still flows | `controller_bench` | 13 failed checks |
-| `swapped_row_lines` | Row lines 14 and 15 of the drawn array exchanged | `array_walk` | -8.76 to -8.55 uA, a falling step at every corner |
+| `last_row_tap` | The loop that taps the row lines ends one line early, so RTN of row line 14's cells is tied to VSS instead of row line 15 | `array_walk` | -9.38 to -9.19 uA, a falling step at every corner |
 
 ## Supply current
 
