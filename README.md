@@ -35,7 +35,7 @@ controller runs in ngspice through d_cosim and Verilator, and it goes through th
 flow on sky130_fd_sc_hd by `flow/ctrl_flow.py`. The 16 x 16 unit array is drawn by a Magic Tcl
 script, and every bench that contains it simulates its extracted netlist.
 
-![Unit array with its dummy ring and line buffers](doc/dac_array.png)
+![Unit array with its dummy ring shaded and each slot numbered with its row or column line](doc/dac_array.png)
 
 ## Results
 
@@ -116,7 +116,7 @@ Run every test and the whole sign-off of both configurations, as CI does:
 | RST_N | in | Reset, active low, asserted at once and released on the second rising CLK |
 | EN | in | Channel enable; a rising EN, or EN high at reset release, starts calibration |
 | STIM | in | A rising STIM requests a pulse, which lasts while STIM is high, at most 1000 clocks |
-| CODE[7:0] | in | Amplitude, 5 uA x CODE, followed during the pulse one clock late |
+| CODE[7:0] | in | Amplitude, 5 uA x CODE, followed one clock late between pulses and during a pulse |
 | SPLIT[11:0] | in | 3 bits per cathode: 0, I0/4, I0/3, I0/2, 2I0/3, 3I0/4, I0 (codes 0 to 6) |
 | READY | out | Calibration done |
 | ERR | out | The last request was refused, or the last trim search ended at 0 or 31 |
@@ -129,13 +129,16 @@ in between.
 
 A pulse request is taken once per rising STIM with READY high. It is refused, with ERR, when a
 SPLIT field is 7, when the fields do not add up to I0, or when it comes within 20 ms of the end of
-the last pulse. An accepted request clears the ERR of a refusal. The current starts three to four
-clocks after STIM rises and stops two to three clocks after STIM falls. SPLIT and CODE are not
+the last pulse or of a reset release. An accepted request clears the ERR of a refusal. Between
+pulses the DAC lines follow CODE with every output group off, so the mirror is settled when a pulse
+starts. Write CODE at least 20 us before STIM, because a low code settles the mirror's 25 pF gate
+line slowly. The current starts three to four clocks after STIM rises and stops two to three clocks
+after STIM falls. SPLIT and CODE are not
 synchronised, so hold SPLIT steady from the rise of STIM until the current starts. When a pulse
 ends, the discharge legs close 1 clock, 5.5 ms and 9.5 ms later. Dropping EN ends a pulse in the
-same way and aborts a calibration. After a reset that comes less than 20 ms after a pulse's end,
-you must wait 20 ms before the next STIM, because the controller cannot tell such a reset from the
-one at power-up.
+same way and aborts a calibration. Every reset release opens the 20 ms window as a pulse's end
+does, because the controller cannot tell a power-up from a reset that cut a pulse, so you must
+wait 20 ms after every reset release, power-up included, before the first STIM.
 
 ## Bench times
 
