@@ -165,6 +165,21 @@
    | `maxord=1 noopiter`, mismatch sample 1 | 255 to 0 | 18,251 (20,018 as committed) | 18 (17) |
    | `maxord=1 noopiter`, mismatch sample 2 | 255 to 0 | 21,768 (26,795 as committed) | 24 |
 
+   Later trials on the `dac_ramp` deck of the clean-clone run of commit 461234e, tt mismatch
+   sample 1, one thread, against 37,773 iterations and 39 gmin stepping runs for that deck as run:
+
+   | Change | Codes | Newton iterations | Gmin stepping runs |
+   |---|---|---|---|
+   | `maxord=1 noopiter`, each code held for two points (sweep step 0.5) | 255 to 0 | 43,222 | 39 |
+   | `maxord=1 noopiter`, each code held for three points | 255 to 0 | 49,457 | 36 |
+   | `gminsteps=10` (stepped gmin instead of dynamic) | 255 to 0 | stopped after 9 minutes | |
+   | `gminsteps=0` (source stepping only) | 255 to 0 | stopped after 9 minutes | |
+
+   With `maxord=1` a code held for two points should give its successor a state of its own code
+   to limit against, but the repeated point is itself limited against the code before, so both
+   variants cost more. Stepped gmin and source stepping both failed on the first operating point,
+   which then fell back to a transient operating point and took longer than the whole ramp as run.
+
    Smaller steps and held codes only put more points under a stale state, and the transient costs
    about as many iterations a code at twice the time an iteration. `maxord=1` (ngspice allows
    no less) makes the state two points old, and `noopiter` skips the plain Newton attempt before
