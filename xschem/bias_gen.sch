@@ -20,11 +20,11 @@ C {opin.sym} -200 130 0 0 {name=p12 lab=IB_CN}
 C {opin.sym} -200 160 0 0 {name=p13 lab=IB_CMP}
 C {opin.sym} -200 190 0 0 {name=p14 lab=IRC}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=Mreference[24:0] W=1 L=20 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=IREF}
+C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=ref_drain}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-T {IREF diode, 25 units of 0.04 IREF, 1/20 for a Vov near 0.2 V} 240 -20 0 0 0.2 0.2 {}
+T {IREF diode, 25 units of 0.04 IREF, 1/20 for a Vov near 0.2 V, drain held with the copy's near 0.45 V} 240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mtrim_base[20:0] W=1 L=20 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l5 lab=VBP}
 C {lab_pin.sym} 780 0 0 0 {name=l6 lab=IREF}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 220 2670 0 0 {name=l145 lab=copy_top}
 C {lab_pin.sym} 180 2700 0 0 {name=l146 lab=copy_gate}
 C {lab_pin.sym} 220 2730 0 0 {name=l147 lab=copy}
 C {lab_pin.sym} 220 2700 0 0 {name=l148 lab=VSS}
-T {cascode, 4x replica density} 240 2680 0 0 0.2 0.2 {}
+T {copy cascode, same device and current as the diode cascode} 240 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2700 0 0 {name=Mcopy_switch W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 2670 0 0 {name=l149 lab=IRC}
 C {lab_pin.sym} 780 2700 0 0 {name=l150 lab=CMP_EN}
@@ -256,12 +256,18 @@ T {0.25 IREF} 1440 2680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2700 0 0 {name=Mcopy_gate W=2.5 L=1 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 2670 0 0 {name=l157 lab=copy_gate}
 C {lab_pin.sym} 1980 2700 0 0 {name=l158 lab=copy_gate}
-C {lab_pin.sym} 2020 2730 0 0 {name=l159 lab=copy_replica}
+C {lab_pin.sym} 2020 2730 0 0 {name=l159 lab=drain_level}
 C {lab_pin.sym} 2020 2700 0 0 {name=l160 lab=VSS}
-T {replica of the cascode} 2040 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 3000 0 0 {name=Mcopy_replica[5:0] W=1 L=20 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2970 0 0 {name=l161 lab=copy_replica}
-C {lab_pin.sym} 180 3000 0 0 {name=l162 lab=copy_replica}
+T {cascode gate level, cascode density at 0.25 IREF} 2040 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 3000 0 0 {name=Mdrain_level W=20 L=0.5 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 2970 0 0 {name=l161 lab=drain_level}
+C {lab_pin.sym} 180 3000 0 0 {name=l162 lab=drain_level}
 C {lab_pin.sym} 220 3030 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 220 3000 0 0 {name=l164 lab=VSS}
-T {diode replica, 0.24 IREF} 240 2980 0 0 0.2 0.2 {}
+T {LVT in weak inversion, sets both mirror drains at 0.39 to 0.50 V over the corners} 240 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=Mdiode_cascode W=10 L=1 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2970 0 0 {name=l165 lab=IREF}
+C {lab_pin.sym} 780 3000 0 0 {name=l166 lab=copy_gate}
+C {lab_pin.sym} 820 3030 0 0 {name=l167 lab=ref_drain}
+C {lab_pin.sym} 820 3000 0 0 {name=l168 lab=VSS}
+T {IREF diode cascode, 1 uA per square like the copy's} 840 2980 0 0 0.2 0.2 {}
