@@ -16,8 +16,10 @@ xbias vdd 0 iref 0 0 0 0 hi hi vbp vbpc ib_cn ib_cmp vref bias_gen
 * The ramped current enters IOUT where the array hands over its cascoded current,
 * and the figure is read on the CAL line, so it does not rest on the ramp. A DC
 * sweep of this deck needs gmin stepping at every point (about 3 minutes a run).
-* The ramp of 0.22 uA/us at CAL leaves the trip within 0.001% of the DC sweep's.
-isweep vdd iout pwl(0 156.8u 200u 162.4u)
+* The ramp spans -3.2% to +3.6% of the nominal trip at a mirror gain of 8, so a
+* sample whose gain is 1.3% low still trips. At 0.44 uA/us on CAL it reads each of
+* 30 tt samples 0.007% higher than a ramp of half the slope.
+isweep vdd iout pwl(0 155u 200u 166u)
 cwire_iout iout 0 0.2p
 xout vdd 0 vddh iout ib_cn hi
 + 0 0 0 0 0 0 0 0 0 0 0 0
