@@ -112,6 +112,19 @@ def idle(folder):
     return {"power_mw": figures.average(times, power, start, times[-1]) * 1e3}
 
 
+def standby(folder):
+    result = {}
+    for name, suffix in (("standby.txt", ""), ("standby_no_iref.txt", "_no_iref")):
+        table = read_table(os.path.join(folder, name), ["time", "ivdd", "ivddh"])
+        times = table["time"]
+
+        # Average each supply over the second half of the run
+        start = times[0] + (times[-1] - times[0]) / 2
+        result[f"vdd{suffix}_ua"] = figures.average(times, table["ivdd"], start, times[-1]) * 1e6
+        result[f"vddh{suffix}_ua"] = figures.average(times, table["ivddh"], start, times[-1]) * 1e6
+    return result
+
+
 def channel(folder):
     bits = [f"code{bit}" for bit in range(8)]
     trims = [f"trim{bit}" for bit in range(5)]
@@ -339,6 +352,7 @@ BENCHES = {
     "fast_edge": fast_edge,
     "discharge": discharge,
     "idle": idle,
+    "standby": standby,
     "channel": channel,
     "output_loop": output_loop,
 }

@@ -349,6 +349,44 @@ def test_idle_power(tmp_path):
     assert post.idle(str(tmp_path))["power_mw"] == pytest.approx(0.4)
 
 
+def write_standby(folder, on, off, settle=None):
+    times = [index * 1e-6 for index in range(21)]
+    for name, (vdd, vddh) in (("standby.txt", on), ("standby_no_iref.txt", off)):
+        ivdd = [vdd] * 21
+        if settle is not None:
+            ivdd = [settle if time < 9.5e-6 else vdd for time in times]
+        write_table(folder / name, {"time": times, "ivdd": ivdd, "ivddh": [vddh] * 21})
+
+
+def test_standby_known_currents(tmp_path):
+    write_standby(tmp_path, (180e-6, 2.5e-6), (0.04e-6, 2.2e-6))
+    result = post.standby(str(tmp_path))
+    assert result["vdd_ua"] == pytest.approx(180)
+    assert result["vddh_ua"] == pytest.approx(2.5)
+    assert result["vdd_no_iref_ua"] == pytest.approx(0.04)
+    assert result["vddh_no_iref_ua"] == pytest.approx(2.2)
+
+
+def test_standby_skips_the_first_half(tmp_path):
+    write_standby(tmp_path, (180e-6, 2.5e-6), (0.04e-6, 2.2e-6), settle=400e-6)
+    result = post.standby(str(tmp_path))
+    assert result["vdd_ua"] == pytest.approx(180)
+    assert result["vdd_no_iref_ua"] == pytest.approx(0.04)
+
+
+def test_standby_fails_on_missing_or_garbled_runs(tmp_path):
+    write_standby(tmp_path, (180e-6, 2.5e-6), (0.04e-6, 2.2e-6))
+    os.remove(tmp_path / "standby_no_iref.txt")
+    with pytest.raises(TableError):
+        post.standby(str(tmp_path))
+    (tmp_path / "standby_no_iref.txt").write_text("time ivdd ivddh\n0 1e-6 x\n1e-6 1e-6 2e-6\n")
+    with pytest.raises(TableError):
+        post.standby(str(tmp_path))
+    (tmp_path / "standby_no_iref.txt").write_text("time ivdd\n0 1e-6\n1e-6 1e-6\n")
+    with pytest.raises(TableError):
+        post.standby(str(tmp_path))
+
+
 def channel_waves(levels, untrimmed_ratio):
     """A calibration at TRIM 16 then 24, then one pulse through the codes given."""
     step = 0.1e-6
