@@ -212,5 +212,33 @@ operating point at the same code was right, so `trim_step` turns bypass off, and
 `trim_step_fast_cold` keeps the case. The code walk's bow at ff, 85 C and 1.62 V is kept by the
 stretch row `inl_fast_low_supply`. The calibration trip error moves to -0.66% at ss with low
 resistors (tt -0.07%). The full-scale budget, worked at tt, does not cover that crossing, and the
-whole channel was not run there. The `dac_ramp` and
+whole channel was not run there. With 30 samples that crossing read -1.10% at 3 sigma, and -0.83%
+once the IREF diode was cascoded (notes/calibration.md, item 5 and open points). The `dac_ramp` and
 `channel` decks, which take 100 to 1900 s a run, were not run at the crossings.
+
+## Standby
+
+With EN low the controller holds RT, CT, CAL, CMP_EN and GRP_EN low, keeps TRIM, and closes all
+three discharge legs 9.5 ms after the last pulse or reset. The analog lines are then the same as
+between pulses with EN high, so EN low switches nothing off that is not already off at code zero
+(the comparator, the R_ref copy and the output groups). Everything that IREF feeds keeps running:
+the bias generator and the 255 unit sources, which dump into VSS. `standby` runs the whole
+channel in that state at ff_hot for 20 us with IREF on and again with the host's IREF at zero.
+
+| Supply current at ff_hot, EN low | IREF on | IREF off |
+|---|---|---|
+| VDD | 211.6 uA | 12.5 uA |
+| VDDH | 15.7 uA | 15.7 uA |
+
+These come from `signoff sim signoff/hostim.toml standby --corner ff_hot` on commit cbe3119,
+with the extracted array and every other block as its schematic. The controller is not in the
+deck, so its own leakage and clock power are not included.
+
+A one-off operating point of the same deck with a zero-volt source in each block's supply, not
+committed, splits the figures. With IREF on, the array draws 174.7 uA from VDD (159 uA of unit
+current) and `bias_gen` 36.9 uA. With IREF off, `bias_gen` draws 0.4 nA and the array 12.55 uA,
+which is the leakage of the decoder gates of the 255 unit cells (every device L = 0.15 um). VDDH
+feeds `stack_bias` (2.9 uA, its resistor string, whatever IREF does) and the three level shifters
+of the closed legs (12.8 uA). Each shifter's keeper pfet has VDDH - VDD on its gate and fights the
+pull-down while its leg is closed, and with the legs open the shifters draw 1.7 nA.
+
