@@ -236,8 +236,9 @@ deck, so its own leakage and clock power are not included.
 
 A one-off operating point of the same deck with a zero-volt source in each block's supply, not
 committed, splits the figures. With IREF on, the array draws 174.7 uA from VDD (159 uA of unit
-current) and `bias_gen` 36.9 uA. With IREF off, `bias_gen` draws 0.4 nA and the array 12.55 uA,
-which is the leakage of the decoder gates of the 255 unit cells (every device L = 0.15 um). VDDH
+current) and `bias_gen` 36.9 uA. With IREF off, `bias_gen` draws 0.4 nA, so the unit sources are
+off, and the array still draws 12.55 uA. That is the leakage of its logic, the decoders of the
+255 unit cells and the line buffers, whose devices are all 0.15 um long. VDDH
 feeds `stack_bias` (2.9 uA, its resistor string, whatever IREF does) and the three level shifters
 of the closed legs (12.8 uA). Each shifter's keeper pfet has VDDH - VDD on its gate and fights the
 pull-down while its leg is closed, and with the legs open the shifters draw 1.7 nA.
