@@ -219,10 +219,9 @@ once the IREF diode was cascoded (notes/calibration.md, item 5 and open points).
 ## Standby
 
 With EN low the controller holds RT, CT, CAL, CMP_EN and GRP_EN low, keeps TRIM, and closes all
-three discharge legs 9.5 ms after the last pulse or reset. The analog lines are then the same as
-between pulses with EN high, so EN low switches nothing off that is not already off at code zero
-(the comparator, the R_ref copy and the output groups). Everything that IREF feeds keeps running:
-the bias generator and the 255 unit sources, which dump into VSS. `standby` runs the whole
+three discharge legs 9.5 ms after the last pulse or reset. EN low therefore turns off only the
+comparator, the R_ref copy and the output groups, which are off between pulses anyway. Everything
+that IREF feeds keeps running: the bias generator and the 255 unit sources, which dump into VSS. `standby` runs the whole
 channel in that state at ff_hot for 20 us with IREF on and again with the host's IREF at zero.
 
 | Supply current at ff_hot, EN low | IREF on | IREF off |
