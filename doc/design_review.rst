@@ -295,6 +295,19 @@ flow, with benches rerun at other seeds and at the crossings.
      - Severity
      - Fix
      - Covered by
+   * - D1
+     - At ss_cold the R_ref copy's cascode gate was a replica of the IREF diode plus a cascode
+       V_GS, 1.57 V on a 1.62 V supply. Its bias device kept 47 mV against a V_DSAT of 159 mV, the
+       cascode was in triode and the series switch held the copy's top at 0.755 V, so the copy
+       sat at 0.709 V against the diode's 0.845 V and carried 10.015 uA instead of 10.05 uA. The
+       trip read -0.36% without mismatch and -1.02% at 3 sigma over 30 samples, outside 0.9%,
+       while ``cal_path_mismatch`` ran at tt alone.
+     - serious
+     - The IREF diode has its own cascode on the copy's gate, and that gate sits one cascode V_GS
+       above an LVT diode, so both mirror drains sit at 0.39 to 0.50 V (gate 1.29 V at ss_cold,
+       334 mV on its bias device). The trip ramp is widened so that a sample with a low mirror
+       gain still trips.
+     - ``cal_path_mismatch`` at every corner (30 samples, 3 sigma)
    * - D2
      - Low codes took microseconds to turn on. The controller cleared the row and column lines
        between pulses, so at each pulse start the mirror gate line (about 25 pF) charged from the
@@ -308,6 +321,14 @@ flow, with benches rerun at other seeds and at the crossings.
        Codes 1, 4 and 16 stay in the band from at most 0.26 us after the release at ss_cold.
      - ``low_code_edge`` (ss_cold, extracted array); the controller's Icarus cases check the lines
        at each pulse's start and end
+   * - D3
+     - No testbench showed what the channel draws with EN low. EN low leaves every IREF-fed
+       block running, and the legs' level shifters draw from VDDH while the legs are closed.
+     - minor
+     - ``standby`` runs the whole channel with EN low at ff_hot, with IREF on and off, and prints
+       each supply's current. The datasheet says what the host can switch off.
+     - ``standby_vdd``, ``standby_vddh``, ``standby_vdd_no_iref``, ``standby_vddh_no_iref``
+       (printed)
    * - D4
      - ``model_trim_step`` judged the mean step (I31 - I0)/31, so a trim MSB at half its weight
        passed with a mean of 0.74% while it steps -7% from TRIM 15 to 16. The model also took
