@@ -412,12 +412,18 @@ must fail on it. Every fault was caught in the run.
 | Condition | Figure | Source |
 |---|---|---|
 | Enabled at code zero, tt, power from both supplies | 0.406 mW | `idle` |
-| Enabled at code zero, current from VDD and from VDDH separately | not measured | |
+| EN low, ff_hot, IREF on | 211.6 uA from VDD, 15.7 uA from VDDH | `standby` |
+| EN low, ff_hot, IREF off | 12.5 uA from VDD, 15.7 uA from VDDH | `standby` |
 | Full scale, current from VDD and from VDDH | not measured | |
 
-The `idle` testbench prints only the sum of the power from both supplies, and no testbench prints
-a supply current during a pulse. During a pulse the cathode current itself (up to 1.275 mA)
-flows from VDDH through the electrode, in addition to the supply currents that are not measured.
+EN low stops calibration and pulses but not the bias. While IREF flows, the bias generator runs
+and the 255 unit sources keep dumping their current into VSS. In standby you can switch IREF off,
+which leaves the leakage of the unit cells' decoder logic on VDD. On VDDH, the level shifters of
+the three closed discharge legs draw about 12.8 uA and the stack bias divider 2.9 uA, and switching
+VDDH off removes both. The return of VDDH with VDD up has not been simulated. The controller's own
+leakage and clock power are not in these figures. During a pulse the cathode current itself (up
+to 1.275 mA) flows from VDDH through the electrode, and no testbench prints the supply currents
+then.
 
 ## Area
 
