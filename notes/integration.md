@@ -174,7 +174,14 @@
    | `maxord=1 noopiter`, each code held for three points | 255 to 0 | 49,457 | 36 |
    | `gminsteps=10` (stepped gmin instead of dynamic) | 255 to 0 | stopped after 9 minutes | |
    | `gminsteps=0` (source stepping only) | 255 to 0 | stopped after 9 minutes | |
+   | Transient, code on a linear ramp of 1 ms a code, backward Euler, `trtol=1e6`, `itl4=100`, no XSPICE instance | 255 to 0 | stopped after 10.5 minutes | |
+   | Eight sweeps of 32 codes, each from its own operating point | 255 to 0 | 34,641 | 37 |
 
+   The eight short sweeps show where the fresh solves fall: the first continuation after each
+   operating point, the code just below each row boundary (239, 207, 175, ...) and the one or two
+   codes after it, and the step from column 1 to column 0 of a row (224, 192, 160, ...). A row
+   boundary turns one row line off and all 15 column lines on, so every cell's decoder moves, and
+   the two codes after it still limit against the state from before the boundary.
    With `maxord=1` a code held for two points should give its successor a state of its own code
    to limit against, but the repeated point is itself limited against the code before, so both
    variants cost more. Stepped gmin and source stepping both failed on the first operating point,
