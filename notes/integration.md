@@ -176,6 +176,7 @@
    | `gminsteps=0` (source stepping only) | 255 to 0 | stopped after 9 minutes | |
    | Transient, code on a linear ramp of 1 ms a code, backward Euler, `trtol=1e6`, `itl4=100`, no XSPICE instance | 255 to 0 | stopped after 10.5 minutes | |
    | Eight sweeps of 32 codes, each from its own operating point | 255 to 0 | 34,641 | 37 |
+   | `itl1` of 20 or 40 | 255 to 0 | 37,773 (unchanged) | 39 |
 
    The eight short sweeps show where the fresh solves fall: the first continuation after each
    operating point, the code just below each row boundary (239, 207, 175, ...) and the one or two
