@@ -315,10 +315,10 @@ flow, with benches rerun at other seeds and at the crossings.
        ss_cold, on an output stage with half today's gate area and no array.
      - moderate
      - The controller holds the lines at CODE whenever it is enabled and calibrated, with every
-       group off, so the code's units settle the line between pulses at no extra power. A
-       16/0.15 nfet in each slice, driven by the slice's inverted enable, takes back the charge
-       that the mirror drains give the line as the cascodes turn on (8.7 mV at code 1 without it).
-       Codes 1, 4 and 16 stay in the band from at most 0.26 us after the release at ss_cold.
+       group off, so the code's units settle the line between pulses at no extra power. A MIM
+       capacitor of 1.7 x 1.7 um in each slice, driven by the slice's inverted enable, takes back
+       the charge that the mirror drains give the line as the cascodes turn on (8.7 mV at code 1
+       without it).
      - ``low_code_edge`` (ss_cold, extracted array); the controller's Icarus cases check the lines
        at each pulse's start and end
    * - D3

@@ -68,9 +68,7 @@ C {lab_pin.sym} 440 -200 0 0 {name=l34 lab=VHOLD}
 C {lab_pin.sym} 480 -170 0 0 {name=l35 lab=MID}
 C {lab_pin.sym} 480 -200 0 0 {name=l36 lab=VSTACK}
 T {hold source; L=20 and 1/476 of the diode for about 15 nA} 500 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 120 0 0 {name=MK W=16 L=0.15 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1140 90 0 0 {name=l37 lab=ENB}
-C {lab_pin.sym} 1100 120 0 0 {name=l38 lab=MG}
-C {lab_pin.sym} 1140 150 0 0 {name=l39 lab=ENB}
-C {lab_pin.sym} 1140 120 0 0 {name=l40 lab=VSS}
-T {kick canceller; the falling ENB takes back the charge that X gives MG as the cascode turns on, sized at ss_cold code 1} 1160 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 120 0 0 {name=CK model=cap_mim_m3_1 W=1.7 L=1.7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 90 0 0 {name=l37 lab=MG}
+C {lab_pin.sym} 1120 150 0 0 {name=l39 lab=ENB}
+T {kick canceller; about 8.4 fF at ss_cold, the falling ENB takes back the charge that X gives MG as the cascode turns on} 1160 100 0 0 0.2 0.2 {}

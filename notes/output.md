@@ -87,20 +87,23 @@
      which the reference diode removed with a time constant of about 1.3 us, so code 1 entered
      the band only 1.93 us after the release. A filtered gate for the reference cascode, so that
      its XR would not follow the 140 mV dip of VCN, left the kick unchanged. Each slice now has
-     an nfet_01v8 16/0.15 with its gate on MG and its drain and source on the slice's inverted
-     enable, which falls as X rises and takes the charge back. Capacitors of 10 and 20 fF, and
-     devices of 8, 12, 16 and 20 um, were tried at ss_cold. At 20 um code 1 undershot and code
-     16 overshot the other way; at 16 um the current peaks 1.2% (code 1), 2.2% (code 4) and 2.6%
-     (code 16) over its final value in the first microsecond.
+     a cap_mim_m3_1 of 1.7 x 1.7 um (about 8.4 fF at ss_cold) from MG to the slice's inverted
+     enable, which falls as X rises and takes the charge back. At ss_cold, ideal capacitors of
+     10 and 20 fF, nfet_01v8 devices of 8 to 20 um with drain and source on the inverted enable,
+     and MIM capacitors of 1.5, 1.7 and 2.0 um were tried. Code 1 then enters the band 0.83 us
+     (1.5 um, too little), 0.27 us (1.7 um) and 1.0 us (2.0 um, too much) after the release.
+     The nfet of 16 um did as well as the 1.7 um capacitor, but with it the DC operating point of
+     `split` at ff_hot and of one `group_match` sample at tt failed in the clean-clone run of
+     commit b596db3, after gmin stepping, source stepping and the transient operating point.
+     Without it, or with the capacitor, both converge. A capacitor has no DC path at all.
    The row `low_code_edge` steps codes 1, 4 and 16 on the whole channel with the extracted array,
    the lines loaded at the operating point and group 1 released into 1.7 kOhm and 2 uF. The
-   current stays in the band from 0.26 us (code 1), 0.07 us (code 4) and 0.11 us (code 16) after
-   the release at ss_cold, and at worst 0.33 us at tt and 0.41 us at ff_hot (one `signoff sim` run
-   each). `fast_edge`, which releases the lines and the groups together, still reads 0.292 us and
-   1.89% of overshoot at ss_cold. The post refuses a run whose mirror input does not end within
+   current stays in the band from 0.27 us (code 1), 0.07 us (code 4) and 0.10 us (code 16) after
+   the release at ss_cold (one `signoff sim` run with the 1.7 um capacitor). `fast_edge` still
+   releases the lines and the groups together, the harder case. The post refuses a run whose mirror input does not end within
    2 mV of where it started, because the bench rests on the operating point being the settled
-   idle state. A canceller of 20 um once gave a false operating point at code 16 (the line at
-   0.512 V instead of 0.599 V, after dynamic gmin stepping failed).
+   idle state. An nfet canceller of 20 um once gave a false operating point at code 16 (the line
+   at 0.512 V instead of 0.599 V, after dynamic gmin stepping failed).
    `benches/code_load.sp`, which is not in CI, writes code 1 over code 0 and over code 255 with
    every group off and releases group 1 20 us later. At ss_cold both stay in the band from
    0.258 us after the release, as from a settled line, and the mirror input sits within 0.1 mV of
@@ -170,5 +173,6 @@ this bench.
 - An off slice cascode has VSTACK (3.55 V at ff_hot) from gate to drain, and the stack device has at most VDDH - VSTACK (1.95 V) from gate to drain.
 - An inactive cathode pulled below about VSTACK - 1 V takes the hold current of its 12 slices, because the stack devices then conduct towards the cathode: 0.18 uA at tt and ff_hot with the cathode at 2 V, as `steering` holds cathodes 3 and 4. A cathode that carried the last pulse sits at most 0.64 V under the anode (1.275 uC on 2 uF).
 - R_d is 400 Ohm: 1 Ohm of shared wiring in the VDD or VCAL path is 0.25% of full scale. R_d and R_ref need a star connection to VDD, and the comparator must sense VCAL at the resistor's terminal.
+- The turn-on canceller of each slice is a MIM capacitor, which does not track the mirror elements' gate-drain charge over process. With the 1.7 um capacitor, code 1 enters its band 0.23 us after the release at tt and 1.40 us at ff_hot, where the capacitors are low and the kick is undercompensated, and code 4 in 0.41 and 0.61 us (one `signoff sim` run of `low_code_edge` at each corner). The row holds ss_cold only.
 - The mirror gate line carries 99 elements of 29.4 um2 (about 2900 um2, roughly 20 to 25 pF). Loaded from ground at code 1 it needs some tens of microseconds, so a pulse at a low code starts in time only when CODE was written that long before STIM.
 - Mismatch spreads the untrimmed gain by 0.8% sigma. The calibration cascodes share the mirror elements, so calibration removes this; the cathode-to-calibration difference is under 0.1% at every corner (0.003% at ff_hot).
