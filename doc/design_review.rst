@@ -4,10 +4,11 @@ Design review
 The plan of hostim was reviewed before any circuit was drawn, from the requirements and the plan
 alone. Each finding below is a failing case that the reviewers worked through by hand, with the fix
 now in the design and the test or sign-off row that covers it. A second review of the plan added
-cases R1 to R5, and a review of the first cut and later reviews added cases C1 to C16 in the second table.
+cases R1 to R5, a review of the first cut and later reviews added cases C1 to C16 in the second
+table, and the review of the third landing added cases D1 to D9 in the third.
 Rows named here are rows of ``signoff/hostim.toml`` or of the locked limits, and
 each figure comes from the schematic unless it says otherwise. Every covering row ran in the
-clean-clone ``.ci/run`` of commit 461234e on 2026-12-22, the run that the README and the datasheet
+clean-clone ``.ci/run`` of commit bdc4d17 on 2026-12-22, the run that the README and the datasheet
 name, and every one of them was met there.
 
 .. list-table::
@@ -249,7 +250,7 @@ for C10, C15 and C16, unless the case names another run.
        1,604). ``steering``, ``group_match``, ``split`` and ``discharge`` hold the output stage
        and bias generator instead of the whole channel. The stacked slice doubles the code
        sweep's iterations again, so the sign-off does not yet fit its time.
-     - The README's bench-time table, from the clean-clone run of commit 461234e; ``ci_time`` in ``signoff/pending``
+     - The README's bench-time table, from the clean-clone run of commit bdc4d17; ``ci_time`` in ``signoff/pending``
    * - C11
      - At ff_hot, V(CAL) and V(REF) still drifted 1.7 us after CAL rose, and CMP changed twice
        within the first trial.
@@ -284,7 +285,8 @@ Review of the third landing
 ---------------------------
 
 The third landing was reviewed from every block, the layout, the controller, the model and the
-flow, with benches rerun at other seeds and at the crossings.
+flow, with benches rerun at other seeds and at the crossings. The figures given for a fix come from
+the clean-clone run of commit bdc4d17.
 
 .. list-table::
    :header-rows: 1

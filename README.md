@@ -42,36 +42,39 @@ script, and every bench that contains it simulates its extracted netlist.
 The [datasheet](doc/datasheet.md) gives every figure of the specification and of the project's own
 rows at each corner, with the netlist or model that it comes from, the pending rows with their
 reasons, the area and the plots. Its figures come from one run of `make test`, a clean-clone
-`.ci/run` of commit 461234e on 2026-12-22. The unit array is its extracted layout in every bench
+`.ci/run` of commit bdc4d17 on 2026-12-22. The unit array is its extracted layout in every bench
 that holds it, and every other block is its schematic. Only `model_full_scale` and the
 controller's bench use the real-number model.
 
-In that run the channel's configuration ends SIGNOFF PASS. Every row that gates it is met, the
-model's and the controller's included, and every planted fault is caught. The drawn array's
-configuration ends SIGNOFF OPEN on its walk, whose bench still holds schematic blocks
-(`signoff/pending`). Each output slice shares the cathode's voltage between a cascode and a stack
-device, so the stretch INL rows are met too: 0.56 LSB at tt at worst over ten samples, and
-0.11 LSB at ff_hot with VDD at 1.62 V (notes/output.md, items 10, 12 and 13).
+In that run both configurations end SIGNOFF PASS. Every row that gates them is met, the model's
+and the controller's included, and every planted fault is caught. The drawn array is walked on a
+bench of its own, with its bias and a copy of the mirror input written in the deck from kit
+devices. Each output slice shares the cathode's voltage between a cascode and a stack device, so
+the stretch INL rows are met too: 0.54 LSB at tt at worst over ten samples, and 0.11 LSB at ff_hot
+with VDD at 1.62 V (notes/output.md, items 10, 12 and 13). Between pulses the controller holds the
+DAC lines at CODE with every output group off, so code 1 reaches its band 0.27 us after a pulse
+starts at ss_cold (notes/output.md, item 14).
 
 ## Sign-off time
 
-The whole sign-off of both configurations does not yet fit the 30 minutes on 8 cores that it
-aims at, and its runs add up to just over 3 core-hours, so it stands in `signoff/pending` as
-`ci_time`. The run named under Results took 44 minutes from a clean clone with five simulations at
-a time, and 3.24 CPU-hours summed over every process (`/usr/bin/time` around `.ci/run`). The
-checks of `signoff/hostim.toml` took 36 minutes of it. Its runs add up to 2.97 hours and the drawn
-array's walk to 0.09 hours, the planted faults aside (94 s and 156 s for the two configurations'
-fault checks). Those sums are ngspice's own elapsed time (`rusage`) where the deck prints it, and
-otherwise the time from the run's folder to its last file. The same decks with six simulations at a time took
-39 minutes and 3.39 CPU-hours (commit fde6232), but six runs of 4.1 GB each left no memory free,
-so `make test` now gives each job 4.3 GB.
+The whole sign-off of both configurations does not fit the 30 minutes on 8 cores that it aims at,
+and its runs add up to more than 3 core-hours, so it stands in `signoff/pending` as `ci_time`. The
+run named under Results took 58 minutes 41 seconds from a clean clone with five simulations at a
+time. BSD process accounting (`accton`) over that run gives 4.17 CPU-hours for its 311 ngspice
+processes, the planted faults' runs included, and 4.23 CPU-hours for every process. The checks of
+`signoff/hostim.toml` took 49 minutes (2920 s), its faults 246 s, and the drawn array's
+configuration about 5 minutes. ngspice's own `rusage` times are wall-clock times in this build:
+two copies of one deck on one core each reported twice the analysis time of a copy alone.
 
-The 30 runs of `dac_ramp` take about 76% of the run time. In this ngspice build each
-point of a DC sweep limits BSIM4 against the device state of two or three points back, so a code
-whose lines switched still disturbs the next ones, and some codes are solved afresh with gmin
-stepping (notes/integration.md, items 8 to 13). The stacked slice adds such codes: a tt sample
-now takes 36,952 Newton iterations on average, where the single cascode took 18,251 and 21,768
-for samples 1 and 2 with the same options.
+The 31 runs of `dac_ramp` take about 73% of the run time. In this ngspice build each point of a
+DC sweep limits BSIM4 against the device state of two points back, so the code below each row
+boundary, the one or two codes after it and the step to column 0 of each row fail to continue and
+are solved afresh with gmin stepping, about 750 Newton iterations each (notes/integration.md,
+items 8 to 13). A tt sample took 41,700 iterations on average in this run, against 36,952 in the
+run of commit 461234e, because the reordered array draws other mismatch values, and the runs beside
+it slowed its iterations by up to a factor of two (575 s on average and 1025 s at most, where sample 1
+of the deck of commit 461234e took 368 to 380 s alone on the same day). The calibration row now runs at every corner (90 runs instead of 30),
+and `model`, `low_code_edge` and `standby` are new or longer.
 The measures in place are device bypass in the transient decks and in the ramp, whose false points
 are swept again without it, ngspice's event-driven DC path for the sweeps, `maxord=1` and
 `noopiter` in the code and trim sweeps, a ramp swept from full scale down, block testbenches of
@@ -147,34 +150,35 @@ time on the machine (mean over the mismatch samples where a row has them, and th
 The time is ngspice's own elapsed time (`rusage`) where the deck prints it, and otherwise the time
 from the run's command file to its last file, which includes loading the netlist and any wait for
 a free job. The iterations are ngspice's Newton iterations of the tt runs. "Alone" is the same
-deck at tt with nothing else running on the machine (mismatch samples 1 and 2 where the row has
-samples), given only for the decks that print `rusage`.
+deck at tt with nothing else running on the machine, measured on commit 461234e (mismatch samples
+1 and 2 where the row has samples), given only for the decks that print `rusage`.
 
 | Deck | Newton iterations at tt | Alone at tt | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| `dac_ramp` (10 samples) | 36,952 | 326 s | 389 s (up to 602 s) | 73 s (up to 79 s) | 336 s (up to 525 s), 131 s at 1.62 V |
-| `channel` | 21,180 | 416 s | 443 s | 436 s | 426 s |
-| `cal_settle` |  |  | 74 s | 71 s | 85 s |
-| `fast_edge` | 1,209 | 43 s | 39 s | 44 s | 37 s |
-| `model` |  |  | 29 s | 34 s | 24 s |
-| `cal_gain` |  |  | 32 s | 36 s | 24 s |
-| `output_loop` |  |  | 22 s | 26 s | 17 s |
-| `idle` | 151 | 17 s | 18 s |  |  |
-| `discharge` | 4,134 | 9 s | 8 s | 9 s | 8 s |
-| `steering` (10 samples) | 44 | 2 s | 2 s | 2 s | 2 s |
-| `group_match` (30 samples) | 309 | 2 s | 2 s |  |  |
-| `split` | 10,787 | 18 s | 17 s | 15 s | 17 s |
-| `trim_step` (30 samples) |  |  | 2 s (up to 3 s) |  |  |
-| `cal_path` (30 samples) |  |  | 6 s (up to 7 s) |  |  |
+| `dac_ramp` (10 samples) | 41,700 | 326 s | 575 s (up to 1025 s) | 89 s (up to 101 s) | 388 s (up to 414 s), 136 s at 1.62 V |
+| `channel` | 20,869 | 416 s | 495 s | 511 s | 488 s |
+| `cal_path` (30 samples) |  |  | 7 s (up to 9 s) | 8 s (up to 13 s) | 7 s (up to 9 s) |
+| `array_walk` (drawn array) |  |  | 132 s | 45 s | 130 s |
+| `cal_settle` |  |  | 90 s | 78 s | 72 s |
+| `model` |  |  | 71 s | 75 s | 75 s |
+| `cal_gain` |  |  | 46 s | 48 s | 39 s |
+| `fast_edge` | 1,318 | 43 s | 42 s | 50 s | 41 s |
+| `low_code_edge` |  |  |  | 123 s |  |
+| `output_loop` |  |  | 23 s | 28 s | 30 s |
+| `standby` |  |  |  |  | 27 s |
+| `idle` | 164 | 17 s | 18 s |  |  |
+| `split` | 10,481 | 18 s | 16 s | 16 s | 18 s |
+| `discharge` | 4,171 | 9 s | 10 s | 11 s | 11 s |
+| `steering` (10 samples) | 40 | 2 s | 2 s | 2 s | 2 s |
+| `group_match` (30 samples) | 285 | 2 s | 2 s (up to 3 s) |  |  |
+| `trim_step` (30 samples) |  |  | 2 s (up to 3 s) |  | 3 s at 0 C and 1.62 V |
 | `shifter_wake` |  |  | 3 s | 3 s | 3 s |
-| `ctrl_flow` (no corner) |  |  | 163 s |  |  |
-| `ctrl_bench` (no corner) |  |  | 56 s |  |  |
-| `ctrl_reset` (no corner) |  |  | 2 s |  |  |
+| `ctrl_flow` (no corner) |  |  | 177 s |  |  |
+| `ctrl_bench` (no corner) |  |  | 113 s |  |  |
+| `ctrl_reset` (no corner) |  |  | 8 s |  |  |
 
-The runs of `signoff/hostim.toml` add up to 2.97 hours, the planted faults aside (94 s for the
-four faults' check), and `dac_ramp` takes 76% of it. The array's own configuration adds 0.09 hours
-for its three walks. A ramp sample that runs beside four others takes about 5 to 20% longer than
-alone (tt samples 1 and 2: 388 and 349 s against 316 and 336 s, with the same iterations).
+The runs of both configurations add up to 4.08 hours by these times, the planted faults aside
+(246 s and 139 s for the two configurations' fault checks), and `dac_ramp` takes 73% of it.
 
 ## Repository
 

@@ -94,7 +94,8 @@ through a reset calibrates again once the reset releases.
 While EN is high and READY is high, the DAC lines follow CODE one clock late, also between pulses.
 Every group enable is then low, so the code's unit currents flow only into the mirror reference and
 settle its gate line, at no more supply current than with the units idle. A pulse then only turns
-on the output slices, and even code 1 reaches its band 0.26 us after the release (`low_code_edge`).
+on the output slices, and even code 1 reaches its band 0.27 us after the release at ss_cold
+(`low_code_edge`).
 The gate line carries about 25 pF and a low code charges it slowly, so write CODE at least 20 us
 before STIM rises. Code 1 written 20 us ahead, over code 0 or code 255, starts as from a settled
 line (`benches/code_load.sp`, outside CI). A low code written later starts late, by up to about
@@ -166,7 +167,7 @@ VDDH through 10 kOhm. Rows with samples run fixed-seed mismatch samples at each 
 ## Performance
 
 Every figure in this section comes from one run of both sign-off configurations, a clean-clone
-`.ci/run` of commit 461234e on 2026-12-22. Every testbench that contains the unit array simulates
+`.ci/run` of commit bdc4d17 on 2026-12-22. Every testbench that contains the unit array simulates
 its extracted layout (capacitance only) and the schematics of every other block, which the Source
 column gives as "extracted array". "Schematic" marks a testbench without the array, "model" a figure
 of the real-number model, "logic" the controller's RTL in simulation, and "routed layout" the
@@ -180,27 +181,27 @@ nothing.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| `monotonic` | Smallest step of the 255-code DC ramp, worst of 10 samples | at least 0.01 LSB | 0.955 LSB | 0.950 LSB | 0.958 LSB | extracted array |
-| `dnl` | Largest DNL of the ramp, worst of 10 samples | at most 0.5 LSB | 0.048 LSB | 0.050 LSB | 0.055 LSB | extracted array |
-| `inl` (stretch) | Largest INL of the ramp, endpoint fit, worst of 10 samples | at most 1 LSB | 0.56 LSB | | | extracted array |
-| `trimmed_full_scale` | Full scale into 1.7 kOhm after trim, error against 1.275 mA | within 2% | -0.12% | -0.74% | -0.11% | extracted array |
-| `untrimmed_full_scale` (stretch) | Cathode 1 current at TRIM 16 into 1.7 kOhm, before trim, error against 1.275 mA, printed | none | -1.11% | -2.61% | -0.11% | extracted array |
+| `monotonic` | Smallest step of the 255-code DC ramp, worst of 10 samples | at least 0.01 LSB | 0.958 LSB | 0.954 LSB | 0.960 LSB | extracted array |
+| `dnl` | Largest DNL of the ramp, worst of 10 samples | at most 0.5 LSB | 0.051 LSB | 0.053 LSB | 0.047 LSB | extracted array |
+| `inl` (stretch) | Largest INL of the ramp, endpoint fit, worst of 10 samples | at most 1 LSB | 0.54 LSB | | | extracted array |
+| `trimmed_full_scale` | Full scale into 1.7 kOhm after trim, error against 1.275 mA | within 2% | -0.24% | +0.07% | +0.08% | extracted array |
+| `untrimmed_full_scale` (stretch) | Cathode 1 current at TRIM 16 into 1.7 kOhm, before trim, error against 1.275 mA, printed | none | -0.23% | -1.82% | +1.09% | extracted array |
 | `calibration_time` (stretch) | EN to READY | at most 30 us | 28.5 us | 28.5 us | 28.5 us | extracted array |
-| `function_typical` | Worst amplitude error over the code walk of the whole channel, share of full scale | at most 2% | 0.12% | | | extracted array |
-| `function` | The same at every corner | at most 2% | 0.12% | 0.74% | 0.11% | extracted array |
-| `fast_edge` | Full scale from idle to 97.5% of its final value, from the release of the DAC lines | at most 1 us | | 0.292 us | | extracted array |
-| `cathode_matching` | I0/2 and I0/2 at full scale, both cathodes at 0.85 V, difference as a share of I0, worst of 10 samples | at most 4% | 0.29% | 0.30% | 0.26% | schematic |
+| `function_typical` | Worst amplitude error over the code walk of the whole channel, share of full scale | at most 2% | 0.24% | | | extracted array |
+| `function` | The same at every corner | at most 2% | 0.24% | 0.09% | 0.08% | extracted array |
+| `fast_edge` | Full scale from idle to 97.5% of its final value, from the release of the DAC lines and the groups together | at most 1 us | | 0.286 us | | extracted array |
+| `cathode_matching` | I0/2 and I0/2 at full scale, both cathodes at 0.85 V, difference as a share of I0, worst of 10 samples | at most 4% | 0.43% | 0.45% | 0.40% | schematic |
 | `discharge_step1` | Peak current of the first discharge step after a 1 ms full-scale pulse | at most 127.5 uA | 98.6 uA | 91.0 uA | 107.0 uA | schematic |
 | `discharge_step2` | Peak current of the second step | at most 127.5 uA | 106.9 uA | 103.8 uA | 109.6 uA | schematic |
 | `discharge_step3` | Peak current of the third step | at most 127.5 uA | 106.8 uA | 111.0 uA | 101.8 uA | schematic |
 | `discharge_residue` | Capacitor voltage 20 ms after the pulse | at most 100 mV | 25.7 mV | 29.0 mV | 23.0 mV | schematic |
-| `idle_power` | Enabled at code zero, both supplies | at most 0.8 mW | 0.406 mW | | | extracted array |
-| `model_full_scale` | Full scale of the real-number model against the transistors at the same trim code | within 1% | +0.089% | +0.092% | +0.082% | model against extracted array |
+| `idle_power` | Enabled at code zero, both supplies | at most 0.8 mW | 0.410 mW | | | extracted array |
+| `model_full_scale` | Full scale of the real-number model against the transistors at the same trim code | within 1% | +0.090% | +0.093% | +0.083% | model against extracted array |
 | `controller_bench` | Failed checks of the controller's bench around the model | 0 | 0 | | | logic around the model |
 | `controller_reset` | Output bits unknown after reset in Icarus | 0 | 0 | | | logic |
 | `controller_routing` | Routing violations of the controller in the OpenROAD flow on sky130_fd_sc_hd | 0 | 0 | | | routed layout |
-| `controller_setup_slow`, `controller_hold_slow` | Worst setup and hold slack at the slow library corner, 5% derate | at least 0 ns | 19.36 ns, 0.519 ns | | | routed layout |
-| `controller_setup_fast`, `controller_hold_fast` | Worst setup and hold slack at the fast library corner, 5% derate | at least 0 ns | 19.80 ns, 0.112 ns | | | routed layout |
+| `controller_setup_slow`, `controller_hold_slow` | Worst setup and hold slack at the slow library corner, 5% derate | at least 0 ns | 19.36 ns, 0.313 ns | | | routed layout |
+| `controller_setup_fast`, `controller_hold_fast` | Worst setup and hold slack at the fast library corner, 5% derate | at least 0 ns | 19.80 ns, 0.086 ns | | | routed layout |
 
 The controller's rows sit in the tt column because signoff runs them once, and the flow sets its
 own library corners (see Controller). The row `untrimmed_full_scale` comes from `cal_gain`, which
@@ -215,7 +216,7 @@ Each output slice shares the drop from the cathode between two g5v0d10v5 devices
 stack device whose gate sits near 2/3 VDDH, so no conducting device sees more than about 3.15 V.
 Before the stack, the single cascode saw about 4.5 V at low codes, and the substrate current of
 impact ionization raised the mirror gain from 8.01 at full scale to 8.41 at code 1, which bowed
-the ramp (INL 1.85 LSB at tt). The INL is now 0.56 LSB at worst at tt and 0.11 LSB at ff_hot with
+the ramp (INL 1.85 LSB at tt). The INL is now 0.54 LSB at worst at tt and 0.11 LSB at ff_hot with
 VDD at 1.62 V.
 
 ### Rows of the project
@@ -223,23 +224,27 @@ VDD at 1.62 V.
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | `inl_fast_low_supply` (stretch) | Largest INL of the ramp at VDD 1.62 V, one run | at most 1 LSB | | | 0.11 LSB | extracted array |
-| `edge_in_band` | Full scale from idle until the current last leaves 2.5% of its final value | at most 1 us | | 0.292 us | | extracted array |
-| `edge_overshoot` | Overshoot of the full-scale step, which stands for the output loop's phase margin | at most 10% | 1.95% | 1.86% | 1.65% | extracted array |
-| `loop_peaking` | Peak of the mirror input's small-signal response at full scale over its low-frequency value, the output loop's damping | at most 2.3 dB | 0 dB | 0 dB | 0.037 dB | extracted array |
-| `loop_bandwidth` (stretch) | Small-signal -3 dB frequency of the cathode current at full scale, printed | none | 14.1 MHz | 14.9 MHz | 13.2 MHz | extracted array |
-| `edge_bias_vbp`, `edge_bias_vbpc`, `edge_bias_common` (stretch) | VBP, VBPC and a unit cell's switch node from 1 us after the release, distance from final, printed | none | 2.2, 23.0, 0.75 mV | 2.1, 18.4, 0.74 mV | 2.2, 28.3, 0.70 mV | extracted array |
-| `cal_path_mismatch` | CAL current at the comparator trip against 127.5 x 1.005 IREF, mean and 3 sigma of 30 samples | within 0.9% | -0.70% to +0.57% | | | schematic |
-| `cal_vs_cathode` | Group 1 current into V(CAL) against cathode 1 at VDDH - 2.17 V | within 0.3% | 0.006% | 0.016% | 0.002% | extracted array |
+| `edge_in_band` | Full scale from idle until the current last leaves 2.5% of its final value | at most 1 us | | 0.286 us | | extracted array |
+| `edge_overshoot` | Overshoot of the full-scale step, which stands for the output loop's phase margin | at most 10% | 1.78% | 1.77% | 1.52% | extracted array |
+| `low_code_edge` | Codes 1, 4 and 16 with their lines loaded between pulses, from the group release until the current last leaves 2.5% of its final value, latest of the three | at most 1 us | | 0.267 us | | extracted array |
+| `loop_peaking` | Peak of the mirror input's small-signal response at full scale over its low-frequency value, the output loop's damping | at most 2.3 dB | 0 dB | 0 dB | 0.033 dB | extracted array |
+| `loop_bandwidth` (stretch) | Small-signal -3 dB frequency of the cathode current at full scale, printed | none | 13.9 MHz | 14.6 MHz | 13.1 MHz | extracted array |
+| `edge_bias_vbp`, `edge_bias_vbpc`, `edge_bias_common` (stretch) | VBP, VBPC and a unit cell's switch node from 1 us after the release, distance from final, printed | none | 2.1, 23.0, 0.70 mV | 2.1, 18.2, 0.71 mV | 2.1, 28.1, 0.65 mV | extracted array |
+| `standby_vdd`, `standby_vddh` (stretch) | Supply currents with EN low and IREF on, printed | none | | | 211.6 uA, 15.7 uA | extracted array |
+| `standby_vdd_no_iref`, `standby_vddh_no_iref` (stretch) | Supply currents with EN low and IREF off, printed | none | | | 12.5 uA, 15.7 uA | extracted array |
+| `cal_path_mismatch` | CAL current at the comparator trip against 127.5 x 1.005 IREF, mean and 3 sigma of 30 samples | within 0.9% | -0.60% to +0.50% | -0.62% to +0.49% | -0.55% to +0.50% | schematic |
+| `cal_vs_cathode` | Group 1 current into V(CAL) against cathode 1 at VDDH - 2.17 V | within 0.3% | 0.006% | 0.017% | 0.003% | extracted array |
 | `legs_wake_off` | Peak leg current from 0.65 V over VDDH ramps of 100 us and 10 ms with VDD at 0 | at most 1 uA | 0.076 uA | 0.042 uA | 0.37 uA | schematic |
 | `legs_after_wake` | Leg 2 of four cathodes once VDD is up, from 0.65 V | at least 150 uA | 237 uA | 227 uA | 246 uA | schematic |
 | `reset_leg1` | Leg 1 alone from 0.65 V on 2 uF, as after a reset, peak current | at most 127.5 uA | 100.9 uA | 93.1 uA | 109.4 uA | schematic |
 | `trim_step_max` | Largest trim step, share of the unit current at TRIM 16, mean plus 3 sigma of 30 samples | at most 1.2% | 1.15% | | | schematic |
-| `trim_step_min` | Smallest trim step, mean minus 3 sigma of 30 samples | at least 0.5% | 0.77% | | | schematic |
+| `trim_step_min` | Smallest trim step, mean minus 3 sigma of 30 samples | at least 0.5% | 0.78% | | | schematic |
 | `trim_step_fast_cold` | Smallest trim step at ff, 0 C and 1.62 V | at least 0.5% | | | 0.97% | schematic |
-| `cal_trial_settling` | V(CAL) - V(REF) at the sampling edge of the first two trials against its settled value, share of a trim step | at most 10% | 0.89% | 0.66% | 1.11% | extracted array |
-| `group_match` | Full scale of cathodes 2 to 4 against cathode 1, mean plus 3 sigma of 30 samples | at most 0.9% | 0.72% | | | schematic |
+| `cal_trial_settling` | V(CAL) - V(REF) at the sampling edge of the first two trials against its settled value, share of a trim step | at most 10% | 0.96% | 0.74% | 1.18% | extracted array |
+| `group_match` | Full scale of cathodes 2 to 4 against cathode 1, mean plus 3 sigma of 30 samples | at most 0.9% | 0.69% | | | schematic |
 | `split_accuracy` | Every valid SPLIT at full scale, each cathode into 1.7 kOhm to VDDH: largest error of an active cathode against its share of its own one-cathode full scale | at most 1% | 0.25% | 0.26% | 0.24% | schematic |
 | `model_trim_step` | Mean trim step from TRIM 0 to 31 as the model takes it, share of the unit current at TRIM 16 | 0.5 to 1.2% | 0.99% | 0.97% | 1.01% | schematic |
+| `model_trim_step_max`, `model_trim_step_min` | Largest and smallest step of the same sweep | at most 1.2%, at least 0.5% | 0.99%, 0.99% | 0.98%, 0.95% | 1.01%, 1.00% | schematic |
 
 `inl_fast_low_supply` and `trim_step_fast_cold` run the process, resistors and capacitors of
 ff_hot at a VDD of 1.62 V (and 0 C for the trim step), the crossings of the ranges at which the
@@ -288,13 +293,20 @@ which the trim budget holds and the search keeps its range, and `model_trim_step
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Unit current | 0.6205 uA | 0.6112 uA | 0.6263 uA |
-| Trim step | 0.992% | 0.967% | 1.006% |
+| Unit current | 0.6260 uA | 0.6162 uA | 0.6339 uA |
+| Trim bit weights 0 to 4 | 0.99, 1.98, 3.96, 7.93, 15.89% | 0.97, 1.93, 3.86, 7.71, 15.54% | 1.01, 2.01, 4.02, 8.04, 16.11% |
+| Largest and smallest trim step | 0.994%, 0.988% | 0.976%, 0.952% | 1.008%, 1.004% |
 | Mirror gain | 7.976 | 7.974 | 7.981 |
-| Output stage edge to 97.5% | 99.3 ns | 100.0 ns | 101.0 ns |
-| Settling time constant | 26.9 ns | 27.1 ns | 27.4 ns |
-| Transistors' full scale | 1.2609 mA | 1.2417 mA | 1.2736 mA |
-| Model's full scale | 1.2621 mA | 1.2428 mA | 1.2747 mA |
+| Code 1 from idle: into the band, dead time, time constant | 11.94, 7.95, 1.081 us | 12.51, 8.76, 1.017 us | 11.28, 6.73, 1.233 us |
+| Code 16 from idle | 1023, 702, 87.0 ns | 1048, 740, 83.5 ns | 1019, 653, 99.0 ns |
+| Code 255 from idle | 108.4, 61.4, 12.7 ns | 110.0, 63.6, 12.6 ns | 109.3, 59.5, 13.5 ns |
+| Trip current | 1.2807 mA | 1.2806 mA | 1.2809 mA |
+| Legs 1, 2 and 3 | 4.74, 4.04, 0.876 kOhm | 5.29, 4.50, 0.956 kOhm | 4.24, 3.62, 0.825 kOhm |
+| Transistors' full scale | 1.2721 mA | 1.2518 mA | 1.2890 mA |
+| Model's full scale | 1.2732 mA | 1.2530 mA | 1.2901 mA |
+
+"Idle" in the turn-on rows is the gate line at ground with no input, as after a change of CODE
+between pulses, not the start of a pulse, whose line is already settled.
 
 The model reads 0.08 to 0.09% high at every corner. The whole difference lies in the unit current,
 because the extracted unit cells of the channel carry other junction areas than the schematic row
@@ -303,7 +315,7 @@ of the block testbench and source 0.08% less.
 The model's gate line follows the DAC lines whatever the group enables, so it is settled at a
 pulse's start when CODE was written early, as in the channel. Its turn-on is a dead time and one
 time constant fitted at three codes. It does not show the channel's full-scale edge, which is set
-by the recovery of VBPC, nor the 0.26 us of a low code from a settled line, and it has an ideal
+by the recovery of VBPC, nor the 0.27 us of a low code from a settled line, and it has an ideal
 sink and no mismatch. Those figures come from transistors only, and no row of this datasheet other
 than those of the model and of `controller_bench` comes from the model.
 
@@ -361,19 +373,19 @@ the run are these:
 
 | Testbench | Figure | Result | Source |
 |---|---|---|---|
-| `ctrl_bench` | Checks run, known misses | 13,228, 2 | logic around the model |
-| `ctrl_bench` | Untrimmed full scale of the model, TRIM after the search | -1.02%, TRIM 17 | logic around the model |
-| `ctrl_bench` | Trimmed full scale at code 255, smallest step of the code walk | -0.034%, 1.000000 LSB | logic around the model |
-| `ctrl_bench` | Discharge steps, electrode at 20 ms | 96.6, 106.1 and 106.0 uA, 28.3 mV | logic around the model |
+| `ctrl_bench` | Checks run, known misses | 13,246, 0 | logic around the model |
+| `ctrl_bench` | Untrimmed full scale of the model, TRIM after the search | -0.14%, TRIM 16 | logic around the model |
+| `ctrl_bench` | Trimmed full scale at code 255, smallest step of the code walk | -0.14%, 1.000000 LSB | logic around the model |
+| `ctrl_bench` | Discharge steps, electrode at 20 ms | 98.8, 107.0 and 106.7 uA, 26.0 mV | logic around the model |
 | `ctrl_bench` | Searches at -20, -2.5, 0, +2.5 and +20% | TRIM 31 with ERR, 19, 16, 14, 0 with ERR | logic around the model |
-| `ctrl_reset` | Output bits sampled, samples | 91, 16,235 | logic |
+| `ctrl_reset` | Samples | 56,235 | logic |
 | `ctrl_flow` | Router DRC, unrouted nets, antenna nets | 0, 0, 0 | routed layout |
 
 The worst setup slack is the 20 ns bound on the asynchronous inputs, and the worst hold slack is
 the reset synchroniser's second flop, whose D pin is wired straight to the first. The discharge
-steps of `ctrl_bench` agree with the transistor-level `discharge` testbench at tt, but the model's
-legs keep their nominal resistances, so the row `discharge_step1` and its neighbours still come
-from transistors at every corner.
+steps of `ctrl_bench` lie within 1% of the transistor-level `discharge` testbench at tt, with leg
+resistances simulated at tt. The row `discharge_step1` and its neighbours still come from
+transistors at every corner.
 
 ### Drawn unit array
 
@@ -384,8 +396,8 @@ the same run.
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS against `spice/dac_array.spice` | 3196 devices and 37 ports match |
-| Extracted wiring, capacitance only | 7,414 fF |
-| `array_walk`, smallest step of the extracted array's code walk across row and column boundaries | 0.620, 0.611 and 0.626 uA at tt, ss_cold and ff_hot, pending |
+| Extracted wiring, capacitance only | 8,048 fF (commit 9ccaf38, `signoff extract`) |
+| `array_walk`, smallest step of the extracted array's code walk across row and column boundaries | 0.621, 0.613 and 0.625 uA at tt, ss_cold and ff_hot |
 
 The walk's testbench holds the extracted array alone, with its bias and a copy of the output
 mirror's input written in the testbench from kit devices.
@@ -401,10 +413,10 @@ must fail on it. Every fault was caught in the run.
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
-| `slow_cascode_gate` | The switch that passes VCN to each output cascode gate drawn at L = 20 um instead of 0.35 um | `fast_edge` | 1.47 us at ss_cold |
-| `short_trim_bit4` | Trim bit 4 drawn at half its length, so it carries 31% of IREF instead of 16% | `model_trim_step_max` | 14.2% at tt |
+| `slow_cascode_gate` | The switch that passes VCN to each output cascode gate drawn at L = 20 um instead of 0.35 um | `fast_edge` | 1.43 us at ss_cold |
+| `short_trim_bit4` | Trim bit 4 drawn at half its length, so it carries 31% of IREF instead of 16% | `model_trim_step_max` | 13.8 to 14.5%, above 1.2% at every corner |
 | `unreset_trim` | The trim register left out of the reset | `controller_reset` | 5 bits unknown |
-| `early_leg1` | The legs switched from the pulse state of the edge that ends the pulse, so leg 1 closes while the current still flows | `controller_bench` | 13 failed checks |
+| `early_leg1` | The legs switched from the pulse state of the edge that ends the pulse, so leg 1 closes while the current still flows | `controller_bench` | 14 failed checks |
 | `last_row_tap` | The loop that taps the row lines ends one line early, so RTN of row line 14's cells is tied to VSS instead of row line 15 | `array_walk` | -9.38 to -9.19 uA, a falling step at every corner |
 
 ## Supply current
@@ -430,35 +442,31 @@ then.
 | Block | Device area | Area | Method |
 |---|---|---|---|
 | `dac_array` | 3,829 um2 | 38,565 um2 | drawn |
-| `bias_gen` | 3,564 um2 | 10,693 um2 | estimated |
-| `output_stage` | 12,090 um2 | 36,270 um2 | estimated |
+| `bias_gen` | 3,464 um2 | 10,393 um2 | estimated |
+| `output_stage` | 12,229 um2 | 36,686 um2 | estimated |
 | `cal_load` | 8,729 um2 | 26,186 um2 | estimated |
 | `comparator` | 739 um2 | 2,218 um2 | estimated |
 | `discharge` | 928 um2 | 2,784 um2 | estimated |
-| Analog channel | | 116,716 um2 | |
-| `hostim_ctrl` | | 17,403 um2 | routed die |
-| Channel | | 134,119 um2 | |
+| Analog channel | | 116,832 um2 | |
+| `hostim_ctrl` | | 16,744 um2 | routed die |
+| Channel | | 133,576 um2 | |
 
 Each analog block that is not drawn yet is estimated as three times the sum of W x L over its
 transistors and res_high_po resistors, taken from the netlist that the channel testbench simulated
 at tt. The drawn array comes to ten times its own device area, because it is mostly small logic
 devices and has a dummy ring, while the other blocks hold mostly long matched devices and wide
-resistors. The controller's area is the die of its routed layout, 131.92 um square. Its 1009
-instances (126 flops, tap cells included, fill aside) cover 8,596 um2, 52% of the core, by the
-flow's final report. The channel is therefore about 0.13 mm2, and the estimated blocks are the less
+resistors. The controller's area is the die of its routed layout, about 129.4 um square. Its cells
+cover 8,260 um2, 52% of the core, by the flow's log. The channel is therefore about 0.13 mm2, and the estimated blocks are the less
 certain part of it.
 
 ## Open items
 
-Every row that gates the sign-off is met in the run above. The channel's configuration ends
-SIGNOFF PASS, and the array's ends SIGNOFF OPEN on `array_walk` alone. The items of
-`signoff/pending` are these:
+Every row that gates the sign-off is met in the run above, and both configurations end SIGNOFF
+PASS. The one item of `signoff/pending` is this:
 
 | Item | Reason |
 |---|---|
-| `array_walk` | The walk's testbench feeds the array from `bias_gen` and loads it with `output_ref`, `cal_load` and the comparator, which are not drawn yet, so the row is judged on their schematics. The extracted array meets it at every corner. |
-| `reset_window_after_pulse` | The controller cannot tell a reset within 20 ms of a pulse's end from power-up, so the host must wait 20 ms (see Operation). `ctrl_bench` counts the case's two failed checks as known misses. |
-| `ci_time` | The whole `.ci/run` took 44 minutes in the run above, with five simulations at a time, against an aim of 30 minutes on 8 cores, and the runs of both configurations add up to about 3.06 hours against 3 core-hours. |
+| `ci_time` | The whole `.ci/run` took 59 minutes in the run above, with five simulations at a time, against an aim of 30 minutes on 8 cores, and its ngspice runs add up to 4.17 CPU-hours against 3 core-hours. |
 
 The plots in this datasheet are written by `doc/plots.py` from the run's own outputs
 (`make plots`), and `make area` prints the area table. Both take the sign-off build folder as
