@@ -5,8 +5,9 @@ stimulation chip. It sinks 0 to 1.275 mA in 5 uA steps from one of four cathodes
 shares it between two to four of them, and returns the charge through a three-step passive discharge
 to the anode. The amplitude comes from a fully monotonic 8-bit current-steering DAC whose 255 PMOS
 unit sources each decode their own row and column thermometer lines, so a rising code only ever
-adds units. A power-up trim brings full scale within 2% of 1.275 mA. The channel runs from a 1.8 V
-core (1.62 to 1.98 V) and a 4.5 to 5.5 V electrode supply on g5v0d10v5 devices, over 0 to 85 C.
+adds units. A power-up trim brings full scale within 2% of 1.275 mA at the supply and temperature of
+the calibration. The channel runs from a 1.8 V core (1.62 to 1.98 V) and a 4.5 to 5.5 V electrode
+supply on g5v0d10v5 devices, over 0 to 85 C.
 
 ```
  IREF 10 uA                 VDD                                     VDDH = ANODE

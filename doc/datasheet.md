@@ -9,10 +9,10 @@ thermometer lines, so a rising code only ever adds units. A cascoded NMOS mirror
 g5v0d10v5 cascodes carries the array current to the cathodes. At power-up a successive-approximation
 search sets a 5-bit trim of the bias generator, comparing the current in a res_high_po dummy load
 with the reference current across a matched resistor, so full scale rests on a resistor ratio and
-is within 2% of 1.275 mA. The channel runs from a 1.8 V core and a 4.5 to 5.5 V electrode supply
-over 0 to 85 C. A synthesisable controller, placed and routed on sky130_fd_sc_hd, sequences
-calibration, pulses and discharge, and a real-number model of the analog channel carries its
-longest tests.
+is within 2% of 1.275 mA at the supply and temperature of the calibration. The channel runs from a
+1.8 V core and a 4.5 to 5.5 V electrode supply over 0 to 85 C. A synthesisable controller, placed
+and routed on sky130_fd_sc_hd, sequences calibration, pulses and discharge, and a real-number model
+of the analog channel carries its longest tests.
 
 ## Pins
 
@@ -83,9 +83,11 @@ after EN (`calibration_time`, where EN rises midway between two clock edges).
 
 If the search ends at TRIM 0 or 31, ERR rises with READY, because the untrimmed current then lies
 at or beyond the end of the trim range and full scale may miss its 2%. Every rising EN calibrates
-again. Dropping EN aborts a calibration, ends a pulse through its normal end sequence and clears
-READY, so you must wait for READY after each rising EN before you request a pulse. An EN held high
-through a reset calibrates again once the reset releases.
+again. The 2% holds at the VDD and temperature of the last calibration. Full scale moves with both
+afterwards and can leave the 2% over the full ranges, so raise EN again after either changes.
+Dropping EN aborts a calibration, ends a pulse through its normal end sequence and clears READY, so
+you must wait for READY after each rising EN before you request a pulse. An EN held high through a
+reset calibrates again once the reset releases.
 
 ![Trim search in the channel testbench at each corner](trim_search.png)
 
@@ -184,7 +186,7 @@ nothing.
 | `monotonic` | Smallest step of the 255-code DC ramp, worst of 10 samples | at least 0.01 LSB | 0.958 LSB | 0.954 LSB | 0.960 LSB | extracted array |
 | `dnl` | Largest DNL of the ramp, worst of 10 samples | at most 0.5 LSB | 0.051 LSB | 0.053 LSB | 0.047 LSB | extracted array |
 | `inl` (stretch) | Largest INL of the ramp, endpoint fit, worst of 10 samples | at most 1 LSB | 0.54 LSB | | | extracted array |
-| `trimmed_full_scale` | Full scale into 1.7 kOhm after trim, error against 1.275 mA | within 2% | -0.24% | +0.07% | +0.08% | extracted array |
+| `trimmed_full_scale` | Full scale into 1.7 kOhm after trim at the same corner, error against 1.275 mA | within 2% | -0.24% | +0.07% | +0.08% | extracted array |
 | `untrimmed_full_scale` (stretch) | Cathode 1 current at TRIM 16 into 1.7 kOhm, before trim, error against 1.275 mA, printed | none | -0.23% | -1.82% | +1.09% | extracted array |
 | `calibration_time` (stretch) | EN to READY | at most 30 us | 28.5 us | 28.5 us | 28.5 us | extracted array |
 | `function_typical` | Worst amplitude error over the code walk of the whole channel, share of full scale | at most 2% | 0.24% | | | extracted array |
