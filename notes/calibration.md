@@ -132,14 +132,14 @@ calibration path as a root sum square, because the two are independent.
    whose output stage gain was 1.3% low, never tripped on the ramp of 156.8 to 162.4 uA, and
    the row failed for lack of a value. Fix: the ramp runs from 155 to 166 uA in the same
    200 us. The doubled slope reads every one of 30 tt samples 0.007% higher.
-7. **Trim stated over the full ranges.** The README and the datasheet said that the power-up
-   trim brings full scale within 2% of 1.275 mA, with no condition. The controller calibrates
-   only on a rising EN, so the code found at power-up stays while VDD and temperature move, and
-   full scale follows them, mostly through VDD in the bias generator and the unit array. Every
-   bench calibrates and measures at one corner, so none showed it; whole-channel operating
-   points calibrated at one end of the ranges and run at the other, outside the committed
-   benches, did. Fix: both documents say that the 2% holds at the VDD and temperature of the
-   last calibration, and the datasheet tells the host to raise EN again after either changes.
+7. **Trim stated over the full ranges.** The README and the datasheet said that the power-up trim
+   brings full scale within 2% of 1.275 mA, with no condition. The controller calibrates only on a
+   rising EN or a reset release with EN high, so the code found at power-up stays while VDD and
+   temperature move, and full scale follows them, mostly through VDD in the bias generator and the
+   unit array. Every bench calibrates and measures at one corner, so none showed it; whole-channel
+   operating points calibrated at one end of the ranges and run at the other, outside the committed
+   benches, did. Fix: both documents say that the 2% holds at the VDD and temperature of the last
+   calibration, and the datasheet tells the host to raise EN again after either changes.
 
 ## Open points
 
